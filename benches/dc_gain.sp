@@ -1,0 +1,99 @@
+dc_gain: open-loop differential DC gain over a 0.8 Vpp output at the corner's trim code and its neighbours
+* pfb_amp open loop (benches/openloop.inc): output level set by a 1 GH servo, gain from .ac at 1 Hz with
+* its sign, at nine differential output levels -0.4..+0.4 V, for codes c-1, c, c+1 (c from
+* design/trim_codes.spice). A code latches where the sign of its gain flips (g_r < 0).
+* Figures: gain_min_db, the least gain of code c over the levels, in dB (a level where c latches is
+* printed as the negative of its gain in dB, so it fails the row); neighbours_latching, how many of
+* c-1 and c+1 latch at any level. Also prints the .op against a settled transient at level 0 (R3).
+.include design/pfb_amp.spice
+.include design/trim_codes.spice
+.include benches/openloop.inc
+.csparam code={trim_code}
+.csparam vddc={vdd}
+.control
+set noaskquit
+setplot new
+set res = $curplot
+let gmin_c = 1e30
+let nlatch = 0
+foreach dc -1 0 1
+  let c = code + $dc
+  let b0 = vddc*(floor(c/1)-2*floor(c/2))
+  let b1 = vddc*(floor(c/2)-2*floor(c/4))
+  let b2 = vddc*(floor(c/4)-2*floor(c/8))
+  let b3 = vddc*(floor(c/8)-2*floor(c/16))
+  let b4 = vddc*(floor(c/16)-2*floor(c/32))
+  let b5 = vddc*(floor(c/32)-2*floor(c/64))
+  alter vt0 dc = $&b0
+  alter vt1 dc = $&b1
+  alter vt2 dc = $&b2
+  alter vt3 dc = $&b3
+  alter vt4 dc = $&b4
+  alter vt5 dc = $&b5
+  let latched = 0
+  foreach lev -0.4 -0.3 -0.2 -0.1 0 0.1 0.2 0.3 0.4
+    alter vlev dc = $lev
+    op
+    let vod = v(voutp) - v(voutn)
+    let vocm = 0.5*(v(voutp) + v(voutn))
+    set opp = $curplot
+    ac lin 1 1 1
+    let g = -real((v(voutp) - v(voutn)) / (v(xp) - v(xn)))
+    set acp = $curplot
+    setplot $res
+    let g = {$acp}.g
+    let gdb = 20*log10(abs(g))
+    let vod = {$opp}.vod
+    let vocm = {$opp}.vocm
+    echo "code $&c level $lev V: output $&vod V, CM $&vocm V, gain $&g ($&gdb dB)"
+    if g < 0
+      let latched = 1
+      let gdb = -gdb
+    end
+    if $dc = 0
+      if gdb < gmin_c
+        let gmin_c = gdb
+      end
+    end
+    destroy $opp
+    destroy $acp
+  end
+  if $dc <> 0
+    let nlatch = nlatch + latched
+  end
+  if latched > 0
+    echo "code $&c latches"
+  end
+end
+* R3: the .op of code c at level 0 beside a settled transient with the sc_cmfb switching
+let c = code
+let b0 = vddc*(floor(c/1)-2*floor(c/2))
+let b1 = vddc*(floor(c/2)-2*floor(c/4))
+let b2 = vddc*(floor(c/4)-2*floor(c/8))
+let b3 = vddc*(floor(c/8)-2*floor(c/16))
+let b4 = vddc*(floor(c/16)-2*floor(c/32))
+let b5 = vddc*(floor(c/32)-2*floor(c/64))
+alter vt0 dc = $&b0
+alter vt1 dc = $&b1
+alter vt2 dc = $&b2
+alter vt3 dc = $&b3
+alter vt4 dc = $&b4
+alter vt5 dc = $&b5
+alter vlev dc = 0
+op
+let op_cm = 0.5*(v(voutp) + v(voutn))
+let op_o1 = 0.5*(v(xamp.o1p) + v(xamp.o1n))
+let op_ctl = v(xamp.ctl)
+echo ".op at code $&c, level 0: output CM $&op_cm V, o1 CM $&op_o1 V, ctl $&op_ctl V"
+tran 1n 2u
+let cm_t = 0.5*(v(voutp) + v(voutn))
+let o1_t = 0.5*(v(xamp.o1p) + v(xamp.o1n))
+meas tran tr_cm avg cm_t from=1.8u to=2u
+meas tran tr_o1 avg o1_t from=1.8u to=2u
+meas tran tr_ctl avg v(xamp.ctl) from=1.8u to=2u
+echo "transient, sc_cmfb switching, mean over 1.8..2 us: output CM $&tr_cm V, o1 CM $&tr_o1 V, ctl $&tr_ctl V"
+setplot $res
+echo "gain_min_db = $&gmin_c"
+echo "neighbours_latching = $&nlatch"
+.endc
+.end

@@ -1,0 +1,26 @@
+offset: output offset with zero differential input, one mismatch sample, typical corner
+* croft_hold released from power-down at 30 ns, both inputs at vcm, clocked at 10 MHz; the held
+* differential output 45 ns into the hold that starts at 950 ns (clk fall) is the output offset of this
+* sample. signoff runs it for 30 fixed seeds and takes sigma. A seed whose first stage latched stays in the
+* statistic; it is flagged (R6): latched when |v(o1p) - v(o1n)| exceeds 0.1 V or the held output 0.2 V.
+.include design/pfb_amp.spice
+.include design/croft_hold.spice
+.include design/trim_codes.spice
+.include benches/ports.inc
+vinp_src vinp_src 0 0.6
+vinn_src vinn_src 0 0.6
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+.options method=gear reltol=1e-4
+.save v(voutp) v(voutn) v(xch.xamp.o1p) v(xch.xamp.o1n)
+.control
+set noaskquit
+tran 0.1n 1u
+meas tran vos find v(voutp,voutn) at=995n
+meas tran vo1 find v(xch.xamp.o1p,xch.xamp.o1n) at=995n
+let vos_mv = vos*1e3
+let latched = (abs(vo1) > 0.1) | (abs(vos) > 0.2)
+echo "first stage output difference $&vo1 V; latched flag $&latched"
+echo "vos_mv = $&vos_mv"
+.endc
+.end

@@ -1,0 +1,343 @@
+"""Trim-code search for the k-network (Croft-Hold architecture, "Trim codes"; design review R6;
+second review, case 2).
+
+Run as a command bench of the sign-off configuration (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
+works in $SIGNOFF_DIR), or through `make sweep-k CORNER=<process>`, which also writes the chosen code
+into design/trim_codes.spice.
+
+What it simulates (pfb_amp open loop with its bias generator, benches/openloop.inc):
+  1. at 27 C and 1.2 V, the signed DC gain A (positive = amplifying, negative = the first stage latches,
+     g_r < 0) of every code 0..63 at nine differential output levels over -0.4..+0.4 V;
+  2. at the other eight supply and temperature points (-20/27/85 C x 1.08/1.2/1.32 V), the candidates and
+     their neighbours;
+  3. a fixed-seed mismatch run of the first candidate's neighbourhood at 27 C, 1.2 V, 0 V output, which gives
+     the spread of g_r in trim steps.
+
+How it chooses (R6 with the 3-sigma margin of case 2). With r = 1/A, which is proportional to g_r at a
+given point and output level, and the local step dr = |r(c) - r(c +- 1)|:
+  - candidates: codes 1..62 that neither latch nor border a latching code at 27 C, 1.2 V;
+  - keep those whose neighbours c-1 and c+1 latch nowhere over the nine points and the output range;
+  - keep those whose margin min(r/dr) over the nine points and the output range is at least
+    1 + 3 * sigma_steps (one step plus three sigma of mismatch, in steps);
+  - of those, the one whose least gain over the other eight points and the output range is highest.
+It prints `code`, `latching_codes`, `margin_excess_steps` (the chosen code's margin less 1 + 3 sigma) and
+`sigma_steps` as figures, and the tables as plain text. No code left: a message and exit status 3.
+A simulation that fails, or an expected gain line that is missing or garbled: exit status 2.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+
+CODES = range(64)
+LEVELS = [round(-0.4 + 0.1 * i, 3) for i in range(9)]        # V, differential output
+NOMINAL = (27.0, 1.2)
+POINTS = [(t, v) for t in (-20.0, 27.0, 85.0) for v in (1.08, 1.2, 1.32)]
+MC_SEEDS = list(range(1, 13))                                 # fixed seeds
+BITS = 6
+
+
+class SimError(Exception):
+    pass
+
+
+class NoCode(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- selection (pure functions, tested)
+
+def latches(table: dict, code: int) -> bool:
+    """True if `code` has a non-positive gain at any output level of `table` {(code, level): A}."""
+    return any(a <= 0 for (c, _), a in table.items() if c == code)
+
+
+def least_gain_db(table: dict, code: int) -> float:
+    gains = [a for (c, _), a in table.items() if c == code]
+    if not gains:
+        raise KeyError(code)
+    worst = min(gains)
+    return 20 * math.log10(worst) if worst > 0 else -math.inf
+
+
+def margin_steps(table: dict, code: int) -> float:
+    """min over output levels of r(c)/dr, r = 1/A; negative where the code latches."""
+    out = math.inf
+    levels = sorted({lev for (c, lev) in table if c == code})
+    for lev in levels:
+        r = 1.0 / table[(code, lev)]
+        steps = [abs(r - 1.0 / table[(n, lev)]) for n in (code - 1, code + 1) if (n, lev) in table]
+        if not steps:
+            raise KeyError(f"no neighbour of code {code} at level {lev}")
+        dr = sum(steps) / len(steps)
+        out = min(out, r / dr if dr > 0 else -math.inf)
+    return out
+
+
+def candidates(t27: dict) -> list[int]:
+    codes = sorted({c for (c, _) in t27})
+    lat = {c for c in codes if latches(t27, c)}
+    return [c for c in codes if 0 < c < 63 and c not in lat and (c - 1) not in lat and (c + 1) not in lat
+            and (c - 1) in codes and (c + 1) in codes]
+
+
+def choose(t27: dict, others: dict, sigma_steps: float) -> tuple[int, dict]:
+    """Apply the rule. `others` maps each of the other eight points to its table."""
+    need = 1.0 + 3.0 * sigma_steps
+    report = {"candidates": candidates(t27), "rejected": {}, "need_steps": need}
+    best = None
+    for c in report["candidates"]:
+        tables = [t27] + list(others.values())
+        if any(latches(t, n) for t in tables for n in (c - 1, c + 1)):
+            report["rejected"][c] = "a neighbour latches at some supply and temperature"
+            continue
+        m = min(margin_steps(t, c) for t in tables)
+        if m < need:
+            report["rejected"][c] = f"margin {m:.2f} steps < {need:.2f}"
+            continue
+        worst = min(least_gain_db(t, c) for t in others.values()) if others else least_gain_db(t27, c)
+        if best is None or worst > best[1]:
+            best = (c, worst, m)
+    if best is None:
+        raise NoCode("no code meets the rule: " + "; ".join(f"{c}: {why}" for c, why in report["rejected"].items())
+                     if report["rejected"] else "no code meets the rule: no candidate at 27 C, 1.2 V")
+    report.update(code=best[0], least_gain_db=best[1], margin_steps=best[2])
+    return best[0], report
+
+
+# ---------------------------------------------------------------- simulation
+
+GAIN_RE = re.compile(r"^GAIN\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
+LEV_RE = re.compile(r"^OPLEV\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
+
+
+def parse_gains(text: str, codes, levels) -> tuple[dict, dict]:
+    """Gain and op-level lines of one run; every (code, level) must be there and numeric."""
+    gains, ops = {}, {}
+    for line in text.splitlines():
+        for rx, dst in ((GAIN_RE, gains), (LEV_RE, ops)):
+            m = rx.match(line.strip())
+            if m:
+                try:
+                    dst[(int(m.group(1)), round(float(m.group(2)), 3))] = float(m.group(3))
+                except ValueError as exc:
+                    raise SimError(f"garbled line: {line.strip()!r}") from exc
+    missing = [(c, lev) for c in codes for lev in levels if (c, lev) not in gains]
+    if missing:
+        raise SimError(f"{len(missing)} gain lines missing, first {missing[0]}")
+    bad = [k for k, v in gains.items() if not math.isfinite(v)]
+    if bad:
+        raise SimError(f"non-finite gain at {bad[0]}")
+    return gains, ops
+
+
+def header_lines(path: str, mismatch_seed: int | None = None) -> list[str]:
+    out = []
+    with open(path) as fh:
+        for line in fh:
+            s = line.strip()
+            if s.startswith(".temp") or s.startswith(".param vdd") or s.startswith(".option seed"):
+                continue
+            if mismatch_seed is not None and s.startswith(".lib") and not s.endswith("_mismatch"):
+                name = s.split()[-1]
+                if re.match(r"(mos|res|cap|hbt)_", name):
+                    line = line.rstrip("\n") + "_mismatch\n"
+            out.append(line.rstrip("\n"))
+    if mismatch_seed is not None:
+        out.append(f".option seed={mismatch_seed}")
+    return out
+
+
+def trim_levels(code: int, vdd: float) -> list[float]:
+    return [vdd * ((code >> b) & 1) for b in range(BITS)]
+
+
+def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes, levels) -> str:
+    lines = [f"sweep_k: open-loop gain against code and output level at {temp} C, {vdd} V"]
+    lines += hdr
+    lines += [f".temp {temp}", f".param vdd={vdd}", f".include {netlist}",
+              f".include {os.path.join(root, 'design', 'pfb_amp.spice')}",
+              f".include {os.path.join(root, 'benches', 'openloop.inc')}",
+              ".control", "set noaskquit"]
+    for c in codes:
+        for b, v in enumerate(trim_levels(c, vdd)):
+            lines.append(f"alter vt{b} dc = {v}")
+        for lev in levels:
+            lines += [f"alter vlev dc = {lev}", "op",
+                      "let vod = v(voutp) - v(voutn)", f'echo "OPLEV {c} {lev} $&vod"',
+                      "ac lin 1 1 1",
+                      "let g = -real((v(voutp) - v(voutn)) / (v(xp) - v(xn)))",
+                      f'echo "GAIN {c} {lev} $&g"', "destroy all"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(workdir: str, tag: str, text: str, codes, levels) -> dict:
+    path = os.path.join(workdir, f"{tag}.sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    try:
+        res = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True,
+                             timeout=1800)
+    except subprocess.TimeoutExpired as exc:
+        raise SimError(f"{tag}: ngspice timed out") from exc
+    log = res.stdout + res.stderr
+    with open(os.path.join(workdir, f"{tag}.log"), "w") as fh:
+        fh.write(log)
+    if res.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
+        raise SimError(f"{tag}: ngspice failed (exit {res.returncode}); see {tag}.log")
+    gains, ops = parse_gains(log, codes, levels)
+    off = [k for k, v in ops.items() if abs(v - k[1]) > 0.01]
+    if off:
+        print(f"{tag}: output level missed by the servo at {len(off)} points, e.g. code {off[0][0]} "
+              f"level {off[0][1]} V: {ops[off[0]]:.4f} V")
+    return gains
+
+
+def fmt_table(table: dict, codes) -> list[str]:
+    rows = []
+    for c in codes:
+        vals = [table.get((c, lev)) for lev in LEVELS]
+        cells = ["     -" if v is None else (f"{20 * math.log10(v):6.1f}" if v > 0 else " latch") for v in vals]
+        rows.append(f"  {c:2d} " + " ".join(cells))
+    return rows
+
+
+def write_codes(path: str, process: str, code: int, note: str) -> None:
+    codes = {"tt": None, "ss": None, "ff": None}
+    notes = {"tt": "not searched", "ss": "not searched", "ff": "not searched"}
+    if os.path.isfile(path):
+        with open(path) as fh:
+            for line in fh:
+                m = re.match(r"^\* (tt|ss|ff): code (\d+|none)\s*\((.*)\)\s*$", line.strip())
+                if m and m.group(2) != "none":
+                    codes[m.group(1)] = int(m.group(2))
+                    notes[m.group(1)] = m.group(3)
+    codes[process] = code
+    notes[process] = note
+    fallback = codes["tt"] if codes["tt"] is not None else 32
+    with open(path, "w") as fh:
+        fh.write("* generated by scripts/sweep_k.py (make sweep-k CORNER=<process>); do not edit by hand\n")
+        fh.write("* The k-network trim code of each process corner; benches select it by process_id (0 tt, 1 ss, 2 ff).\n")
+        for p in ("tt", "ss", "ff"):
+            shown = codes[p] if codes[p] is not None else "none"
+            fh.write(f"* {p}: code {shown} ({notes[p] if codes[p] is not None else 'not searched; the tt code stands in'})\n")
+        tt, ss, ff = (codes[p] if codes[p] is not None else fallback for p in ("tt", "ss", "ff"))
+        fh.write(f".param code_tt={tt} code_ss={ss} code_ff={ff}\n")
+        fh.write(".param trim_code={process_id == 0 ? code_tt : (process_id == 1 ? code_ss : code_ff)}\n")
+
+
+def committed_code(path: str, process: str) -> int | None:
+    if not os.path.isfile(path):
+        return None
+    with open(path) as fh:
+        for line in fh:
+            m = re.match(rf"^\* {process}: code (\d+) ", line.strip())
+            if m:
+                return int(m.group(1))
+    return None
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description="k-network trim-code search")
+    ap.add_argument("--write", help="update this trim-code file (design/trim_codes.spice) with the chosen code")
+    ap.add_argument("--record", metavar="JSON",
+                    help="no simulation: write the code of a finished run (its sweep_k.json) into --write")
+    args = ap.parse_args(argv)
+    root = os.getcwd()
+    if args.record:
+        if not args.write:
+            print("sweep_k.py: --record needs --write", file=sys.stderr)
+            return 2
+        try:
+            with open(args.record) as fh:
+                done = json.load(fh)
+            code, process = int(done["code"]), done["process"]
+            note = (f"least gain {done['least_gain_db']:.1f} dB, margin {done['margin_steps']:.2f} steps, "
+                    f"sigma {done['sigma_steps']:.2f} steps")
+        except (OSError, ValueError, KeyError) as exc:
+            print(f"sweep_k.py: cannot read the run's result {args.record}: {exc}", file=sys.stderr)
+            return 2
+        write_codes(args.write, process, code, note)
+        print(f"wrote code {code} for {process} into {args.write}")
+        return 0
+    try:
+        workdir = os.environ["SIGNOFF_DIR"]
+        hdr_path = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        process = os.environ["SIGNOFF_PROCESS"]
+    except KeyError as exc:
+        print(f"sweep_k.py: {exc.args[0]} is not set: run it as the sweepk bench of signoff", file=sys.stderr)
+        return 2
+    corner = os.environ.get("SIGNOFF_CORNER", process)
+    try:
+        hdr = header_lines(hdr_path)
+        t27 = simulate(workdir, "nominal", deck(hdr, netlist, root, *NOMINAL, CODES, LEVELS), CODES, LEVELS)
+        print(f"signed DC gain (dB) at 27 C, 1.2 V, {corner}; columns: output level {LEVELS[0]}..{LEVELS[-1]} V")
+        print("\n".join(fmt_table(t27, CODES)))
+        lat = [c for c in CODES if latches(t27, c)]
+        print(f"latching codes at 27 C, 1.2 V: {lat if lat else 'none'}")
+        cands = candidates(t27)
+        print(f"candidates (neither latch nor border a latching code, not 0 or 63): {cands}")
+        if not cands:
+            raise NoCode("no candidate at 27 C, 1.2 V")
+        need = sorted({n for c in cands for n in (c - 1, c, c + 1)})
+        others = {}
+        for temp, vdd in POINTS:
+            if (temp, vdd) == NOMINAL:
+                continue
+            tag = f"t{int(temp)}_v{vdd}".replace("-", "m")
+            others[(temp, vdd)] = simulate(workdir, tag, deck(hdr, netlist, root, temp, vdd, need, LEVELS),
+                                           need, LEVELS)
+        # mismatch: the spread of r at the middle candidate, in local steps, 0 V output
+        c0 = cands[len(cands) // 2]
+        rs, drs = [], []
+        for seed in MC_SEEDS:
+            g = simulate(workdir, f"mc{seed}", deck(header_lines(hdr_path, seed), netlist, root, *NOMINAL,
+                                                   [c0 - 1, c0, c0 + 1], [0.0]), [c0 - 1, c0, c0 + 1], [0.0])
+            r = [1.0 / g[(c, 0.0)] for c in (c0 - 1, c0, c0 + 1)]
+            rs.append(r[1])
+            drs.append((abs(r[0] - r[1]) + abs(r[2] - r[1])) / 2)
+        sigma_steps = statistics.pstdev(rs) / statistics.mean(drs)
+        print(f"mismatch, {len(MC_SEEDS)} fixed seeds at code {c0}: sigma of g_r = {sigma_steps:.3f} steps")
+        print("g_r of each candidate in trim steps (least over the output range), by point:")
+        for c in cands:
+            row = [margin_steps(t27, c)] + [margin_steps(t, c) for t in others.values()]
+            print(f"  {c:2d} " + " ".join(f"{m:7.2f}" for m in row))
+        code, rep = choose(t27, others, sigma_steps)
+    except SimError as exc:
+        print(f"sweep_k.py: {exc}", file=sys.stderr)
+        return 2
+    except NoCode as exc:
+        print(f"sweep_k.py: {exc}", file=sys.stderr)
+        print(f"sweep_k.py: {exc}")
+        return 3
+    for c, why in rep["rejected"].items():
+        print(f"rejected code {c}: {why}")
+    print(f"chosen code {code}: least gain {rep['least_gain_db']:.1f} dB over the other eight points, "
+          f"margin {rep['margin_steps']:.2f} steps (needs {rep['need_steps']:.2f})")
+    with open(os.path.join(workdir, "sweep_k.json"), "w") as fh:
+        json.dump({"process": process, "code": code, "sigma_steps": sigma_steps,
+                   "latching_27C": lat, **{k: v for k, v in rep.items() if k != "rejected"}}, fh, indent=1)
+    mine = committed_code(os.path.join(root, "design", "trim_codes.spice"), process)
+    print(f"committed code for {process}: {mine if mine is not None else 'none'}")
+    if args.write:
+        write_codes(args.write, process, code, f"least gain {rep['least_gain_db']:.1f} dB, "
+                    f"margin {rep['margin_steps']:.2f} steps, sigma {sigma_steps:.2f} steps")
+        print(f"wrote {args.write}")
+    print(f"code = {code}")
+    print(f"latching_codes = {len(lat)}")
+    print(f"sigma_steps = {sigma_steps:.4g}")
+    print(f"margin_excess_steps = {rep['margin_steps'] - rep['need_steps']:.4g}")
+    print(f"code_differs = {0 if mine == code else 1}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
