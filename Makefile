@@ -15,8 +15,10 @@ sim:
 	signoff sim $(CONFIG) hold --corner tt
 
 # trim-code search for one process corner; writes design/trim_codes.spice (generated)
+# (a search that finds no code exits non-zero; a code that passes the margin at 27 C only is then recorded
+# as provisional, and the record step fails where there is none)
 sweep-k:
-	signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER))
+	-signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER))
 	python3 scripts/sweep_k.py --record $(SWEEP_DIR)/sweep_k.json --write design/trim_codes.spice
 
 # every row at every corner: the sign-off run

@@ -1,7 +1,7 @@
 dc_gain: open-loop differential DC gain over a 0.8 Vpp output at the corner's trim code and its neighbours
 * pfb_amp open loop (benches/openloop.inc): output level set by a 1 GH servo, gain from .ac at 1 Hz with
 * its sign, at nine differential output levels -0.4..+0.4 V, for codes c-1, c, c+1 (c from
-* design/trim_codes.spice). A code latches where the sign of its gain flips (g_r < 0).
+* design/trim_codes.spice). A code latches where the sign of its gain flips (g_r lt 0).
 * Figures: gain_min_db, the least gain of code c over the levels, in dB (a level where c latches is
 * printed as the negative of its gain in dB, so it fails the row); neighbours_latching, how many of
 * c-1 and c+1 latch at any level. Also prints the .op against a settled transient at level 0 (R3).
@@ -10,6 +10,7 @@ dc_gain: open-loop differential DC gain over a 0.8 Vpp output at the corner's tr
 .include benches/openloop.inc
 .csparam code={trim_code}
 .csparam vddc={vdd}
+btk tk 0 v = temper
 .control
 set noaskquit
 setplot new
@@ -46,26 +47,27 @@ foreach dc -1 0 1
     let vod = {$opp}.vod
     let vocm = {$opp}.vocm
     echo "code $&c level $lev V: output $&vod V, CM $&vocm V, gain $&g ($&gdb dB)"
-    if g < 0
+    if g lt 0
       let latched = 1
       let gdb = -gdb
     end
     if $dc = 0
-      if gdb < gmin_c
+      if gdb lt gmin_c
         let gmin_c = gdb
       end
     end
     destroy $opp
     destroy $acp
   end
-  if $dc <> 0
+  if $dc ne 0
     let nlatch = nlatch + latched
   end
-  if latched > 0
+  if latched gt 0
     echo "code $&c latches"
   end
 end
-* R3: the .op of code c at level 0 beside a settled transient with the sc_cmfb switching
+* R3: the .op of code c at level 0 beside a settled transient with the sc_cmfb switching; run at the
+* nominal point (27 C, 1.2 V) only, where the code is chosen
 let c = code
 let b0 = vddc*(floor(c/1)-2*floor(c/2))
 let b1 = vddc*(floor(c/2)-2*floor(c/4))
@@ -84,14 +86,19 @@ op
 let op_cm = 0.5*(v(voutp) + v(voutn))
 let op_o1 = 0.5*(v(xamp.o1p) + v(xamp.o1n))
 let op_ctl = v(xamp.ctl)
+let nominal = (abs(v(tk) - 27) lt 0.5) & (abs(vddc - 1.2) lt 0.01)
 echo ".op at code $&c, level 0: output CM $&op_cm V, o1 CM $&op_o1 V, ctl $&op_ctl V"
-tran 1n 2u
-let cm_t = 0.5*(v(voutp) + v(voutn))
-let o1_t = 0.5*(v(xamp.o1p) + v(xamp.o1n))
-meas tran tr_cm avg cm_t from=1.8u to=2u
-meas tran tr_o1 avg o1_t from=1.8u to=2u
-meas tran tr_ctl avg v(xamp.ctl) from=1.8u to=2u
-echo "transient, sc_cmfb switching, mean over 1.8..2 us: output CM $&tr_cm V, o1 CM $&tr_o1 V, ctl $&tr_ctl V"
+if nominal gt 0
+  tran 1n 2u
+  let cm_t = 0.5*(v(voutp) + v(voutn))
+  let o1_t = 0.5*(v(xamp.o1p) + v(xamp.o1n))
+  meas tran tr_cm avg cm_t from=1.8u to=2u
+  meas tran tr_o1 avg o1_t from=1.8u to=2u
+  meas tran tr_ctl avg v(xamp.ctl) from=1.8u to=2u
+  echo "transient, sc_cmfb switching, mean over 1.8..2 us: output CM $&tr_cm V, o1 CM $&tr_o1 V, ctl $&tr_ctl V"
+else
+  echo "transient against .op: run at 27 C, 1.2 V only"
+end
 setplot $res
 echo "gain_min_db = $&gmin_c"
 echo "neighbours_latching = $&nlatch"

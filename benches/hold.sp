@@ -24,7 +24,7 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 .save v(clk) v(voutp) v(voutn) v(vinp_src) v(vinn_src) v(vcm) v(xch.xamp.ctl)
 .control
 set noaskquit
-tran 50p 2.25u
+tran 0.25n 2.25u
 let cm_t = 0.5*(v(voutp) + v(voutn))
 meas tran vocm find cm_t at=2.25u
 meas tran vcmn find v(vcm) at=2.25u

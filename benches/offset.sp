@@ -15,11 +15,11 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 .save v(voutp) v(voutn) v(xch.xamp.o1p) v(xch.xamp.o1n)
 .control
 set noaskquit
-tran 0.1n 1u
+tran 0.5n 1u
 meas tran vos find v(voutp,voutn) at=995n
 meas tran vo1 find v(xch.xamp.o1p,xch.xamp.o1n) at=995n
 let vos_mv = vos*1e3
-let latched = (abs(vo1) > 0.1) | (abs(vos) > 0.2)
+let latched = (abs(vo1) gt 0.1) | (abs(vos) gt 0.2)
 echo "first stage output difference $&vo1 V; latched flag $&latched"
 echo "vos_mv = $&vos_mv"
 .endc

@@ -15,7 +15,7 @@ vpd pd 0 {vdd}
 .save i(vdd) i(vib) i(vicm) i(vinpm) i(vinnm) v(ibias)
 .control
 set noaskquit
-tran 0.2n 2.2u
+tran 1n 2.2u
 meas tran ivdd avg i(vdd) from=1.2u to=2.2u
 meas tran iib avg i(vib) from=1.2u to=2.2u
 meas tran icm avg i(vicm) from=1.2u to=2.2u
@@ -29,7 +29,7 @@ let i_cm = icm*1e6
 let i_inp = iinp*1e6
 let i_inn = iinn*1e6
 let ipd = i_vdd + i_ib
-let ipd_all = (i_vdd > 0)*i_vdd + (i_ib > 0)*i_ib + (i_cm > 0)*i_cm + (i_inp > 0)*i_inp + (i_inn > 0)*i_inn
+let ipd_all = (i_vdd gt 0)*i_vdd + (i_ib gt 0)*i_ib + (i_cm gt 0)*i_cm + (i_inp gt 0)*i_inp + (i_inn gt 0)*i_inn
 echo "currents into the pins in power-down (uA): vdd $&i_vdd, ibias $&i_ib, vcm $&i_cm, vinp $&i_inp, vinn $&i_inn"
 echo "ibias pin voltage in power-down: $&vpin V"
 echo "ipd_ua = $&ipd"

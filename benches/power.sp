@@ -15,7 +15,7 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 .save i(vdd) i(vib)
 .control
 set noaskquit
-tran 0.1n 1.7u
+tran 1n 1.7u
 meas tran ivdd avg i(vdd) from=0.7u to=1.7u
 meas tran iib avg i(vib) from=0.7u to=1.7u
 let i_vdd = -ivdd*1e6

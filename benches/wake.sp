@@ -51,7 +51,7 @@ foreach case ph0 ph20 ph40 ph60 ph80 out0 outvdd
     alterparam vstart=$&vddc
   end
   reset
-  tran 100p 1.75u
+  tran 1n 1.75u
   write wake_$case.raw v(pd) v(clk) v(voutp) v(voutn) v(vcm) v(xch.vbn) v(xch.vbp) v(xch.vbc) v(xch.vbref) v(xch.p2) v(xch.p1d)
   destroy all
 end

@@ -1,0 +1,51 @@
+flip_ron: flip_array switch on-resistance over 0.4..0.8 V, all phase switches closed, 1-2 mV across each
+* Budget (architecture, flip_array row; R12), at ss_cold: input (p1d) <= 1 kOhm, flip (p2) <= 1 kOhm,
+* reset (p1e) <= 500 Ohm. Method: with p1d, p2 and p1e closed at once, vin -> bottom plate -> vout is one
+* DC path (input and flip switches in series, split by the bottom-plate voltage read inside the block) and
+* x -> vout the other (reset switch). Every switch sits within 2 mV of the swept level vlev.
+.include design/flip_array.spice
+vdd vdd 0 {vdd}
+vlev lev 0 0.6
+vinp vinp lev 2m
+vinn vinn lev 2m
+vop  voutp lev 0
+von  voutn lev 0
+vxp  xp lev 1m
+vxn  xn lev 1m
+vcm  vcm 0 0.6
+* control levels: every phase switch closed, power-down ties open
+vp1e  p1e  0 {vdd}
+vp1eb p1eb 0 0
+vp1d  p1d  0 {vdd}
+vp1db p1db 0 0
+vp2   p2   0 {vdd}
+vp2b  p2b  0 0
+vpda  pda  0 0
+vpdab pdab 0 {vdd}
+XF vinp vinn xp xn voutp voutn vcm p1e p1eb p1d p1db p2 p2b pda pdab vdd 0 flip_array
+.control
+dc vlev 0.4 0.8 0.005
+let rin_p  = (v(vinp) - v(xf.bpp)) / abs(i(vinp))
+let rfl_p  = (v(xf.bpp) - v(voutp)) / abs(i(vinp))
+let rrs_p  = 1m / abs(i(vxp))
+let rin_n  = (v(vinn) - v(xf.bpn)) / abs(i(vinn))
+let rfl_n  = (v(xf.bpn) - v(voutn)) / abs(i(vinn))
+let rrs_n  = 1m / abs(i(vxn))
+meas dc rin_p_max  max rin_p
+meas dc rfl_p_max  max rfl_p
+meas dc rrs_p_max  max rrs_p
+meas dc rin_n_max  max rin_n
+meas dc rfl_n_max  max rfl_n
+meas dc rrs_n_max  max rrs_n
+echo "worst Ron over 0.4..0.8 V (Ohm): input p $&rin_p_max n $&rin_n_max (budget 1000)"
+echo "worst Ron over 0.4..0.8 V (Ohm): flip  p $&rfl_p_max n $&rfl_n_max (budget 1000)"
+echo "worst Ron over 0.4..0.8 V (Ohm): reset p $&rrs_p_max n $&rrs_n_max (budget 500)"
+let a0 = rin_p[0]
+let a1 = rin_p[40]
+let a2 = rin_p[80]
+let b0 = rrs_p[0]
+let b1 = rrs_p[40]
+let b2 = rrs_p[80]
+echo "Ron at 0.4 / 0.6 / 0.8 V (Ohm): input $&a0 $&a1 $&a2; reset $&b0 $&b1 $&b2"
+.endc
+.end
