@@ -1,12 +1,15 @@
 dc_gain: open-loop differential DC gain over a 0.8 Vpp output at the corner's trim code and its neighbours
-* pfb_amp open loop (benches/openloop.inc): output level set by a 1 GH servo, gain from .ac at 1 Hz with
-* its sign, at nine differential output levels -0.4..+0.4 V, for codes c-1, c, c+1 (c from
+* pfb_amp open loop (benches/openloop.inc): output level set by a servo, gain from .ac at 1 Hz with its
+* sign (voltage injection), at nine differential output levels -0.4..+0.4 V, for codes c-1, c, c+1 (c from
 * design/trim_codes.spice). A code latches where the sign of its gain flips (g_r lt 0).
 * Figures: gain_min_db, the least gain of code c over the levels, in dB (a level where c latches is
 * printed as the negative of its gain in dB, so it fails the row); neighbours_latching, how many of
-* c-1 and c+1 latch at any level. Also prints the .op against a settled transient at level 0 (R3).
+* c-1 and c+1 latch at any level. An operating point that misses its servo (input not at its output
+* less the level by 1 mV) or whose output CM is 0.1 V off vcm is not an answer: it is counted as
+* latching (ngspice's transient op can land there after source stepping fails). Also prints the .op against a settled transient at level 0 (R3).
 .include design/pfb_amp.spice
 .include design/trim_codes.spice
+.include benches/ibias.inc
 .include benches/openloop.inc
 .csparam code={trim_code}
 .csparam vddc={vdd}
@@ -37,19 +40,40 @@ foreach dc -1 0 1
     op
     let vod = v(voutp) - v(voutn)
     let vocm = 0.5*(v(voutp) + v(voutn))
+    let levv = $lev
+    let res_p = abs(v(xp) - v(voutp) + levv/2)
+    let res_n = abs(v(xn) - v(voutn) - levv/2)
+    let bad = (res_p gt 1e-3) | (res_n gt 1e-3) | (abs(vocm - v(vcm)) gt 0.1)
+    if bad gt 0
+*     one retry with gmin stepping and more iterations, kept for this point's ac
+      destroy $curplot
+      option gminsteps=20 itl1=300
+      op
+      let vod = v(voutp) - v(voutn)
+      let vocm = 0.5*(v(voutp) + v(voutn))
+      let levv = $lev
+      let res_p = abs(v(xp) - v(voutp) + levv/2)
+      let res_n = abs(v(xn) - v(voutn) - levv/2)
+      let bad = (res_p gt 1e-3) | (res_n gt 1e-3) | (abs(vocm - v(vcm)) gt 0.1)
+    end
     set opp = $curplot
     ac lin 1 1 1
-    let g = -real((v(voutp) - v(voutn)) / (v(xp) - v(xn)))
+    let g = real(1/(v(xp) - v(xn)) - 1)
     set acp = $curplot
     setplot $res
     let g = {$acp}.g
     let gdb = 20*log10(abs(g))
     let vod = {$opp}.vod
     let vocm = {$opp}.vocm
+    let bad = {$opp}.bad
     echo "code $&c level $lev V: output $&vod V, CM $&vocm V, gain $&g ($&gdb dB)"
+    if bad gt 0
+      echo "code $&c level $lev V: operating point not found (the servo or the common mode is off); counted as latching"
+      let g = -1
+    end
     if g lt 0
       let latched = 1
-      let gdb = -gdb
+      let gdb = -abs(gdb)
     end
     if $dc = 0
       if gdb lt gmin_c
@@ -58,6 +82,7 @@ foreach dc -1 0 1
     end
     destroy $opp
     destroy $acp
+    option gminsteps=0 itl1=100
   end
   if $dc ne 0
     let nlatch = nlatch + latched

@@ -44,14 +44,16 @@ vpreb preb 0 {vdd}
 vpda pda 0 0
 vpdab pdab 0 {vdd}
 .csparam vddc={vdd}
+.options gminsteps=0 itl1=100
 .control
 set noaskquit
 setplot new
 set res = $curplot
 let pm_hold = -999
 let pm_track = -999
-foreach cfg hold track
-  if $cfg = track
+* k = 0: hold (the figure), k = 1: track
+foreach k 0 1
+  if $k eq 1
     alter vp2 dc = 0
     alter vp2b dc = $&vddc
     alter vp1e dc = $&vddc
@@ -86,8 +88,12 @@ foreach cfg hold track
   let fc = {$pc}.fc
   let pm = 180 + {$pc}.phc
   let a0 = {$pc}.a0
-  echo "$cfg loop: low-frequency loop gain $&a0 dB, crossover $&fc Hz, phase margin $&pm deg"
-  if $cfg = hold
+  set lab = hold
+  if $k eq 1
+    set lab = track
+  end
+  echo "$lab loop: low-frequency loop gain $&a0 dB, crossover $&fc Hz, phase margin $&pm deg"
+  if $k eq 0
     let pm_hold = pm
   else
     let pm_track = pm

@@ -11,7 +11,7 @@ noise: sampled noise estimate, .noise of the track and hold configurations plus 
 vdd vdd 0 {vdd}
 vcm_src vcm_s 0 0.6
 rcm vcm_s vcm 1k
-vinp_src vinp_src 0 0.6
+vinp_src vinp_src 0 dc 0.6 ac 1
 vinn_src vinn_src 0 0.6
 rinp vinp_src vinp 500
 rinn vinn_src vinn 500
@@ -40,6 +40,8 @@ vpreb preb 0 {vdd}
 vpda pda 0 0
 vpdab pdab 0 {vdd}
 btk tk 0 v = temper
+* straight to source stepping: gmin stepping fails on every operating point of this loop (design notes)
+.options gminsteps=0 itl1=100
 .csparam vddc={vdd}
 .control
 set noaskquit

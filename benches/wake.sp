@@ -8,15 +8,15 @@ wake: power-down release to the first hold within 0.05 % of 0.8 V, bias and comm
 .include design/croft_hold.spice
 .include design/trim_codes.spice
 .include benches/ports.inc
-.param trel=300n force=0 vstart=0
+.param trel_ns=300 force=0 vstart_frac=0
 .csparam vddc={vdd}
 vinp_src vinp_src 0 0.8
 vinn_src vinn_src 0 0.4
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
-vpd pd 0 pwl(0 {vdd} {trel} {vdd} {trel+1n} 0)
+vpd pd 0 pwl(0 {vdd} {trel_ns*1n} {vdd} {trel_ns*1n+1n} 0)
 * bench switches that hold the outputs at vstart until the release (only when force = 1)
-vfrc frc 0 pwl(0 {force} {trel} {force} {trel+0.1n} 0)
-vst vst 0 {vstart}
+vfrc frc 0 pwl(0 {force} {trel_ns*1n} {force} {trel_ns*1n+0.1n} 0)
+vst vst 0 {vstart_frac*vdd}
 sfp voutp vst frc 0 sforce
 sfn voutn vst frc 0 sforce
 .model sforce sw(vt=0.5 vh=0.01 ron=10 roff=1e12)
@@ -24,35 +24,23 @@ sfn voutn vst frc 0 sforce
 .save v(pd) v(clk) v(voutp) v(voutn) v(vcm) v(xch.vbn) v(xch.vbp) v(xch.vbc) v(xch.vbref) v(xch.p2) v(xch.p1d)
 .control
 set noaskquit
-foreach case ph0 ph20 ph40 ph60 ph80 out0 outvdd
-  if $case = ph0
-    alterparam trel=300n
-  end
-  if $case = ph20
-    alterparam trel=320n
-  end
-  if $case = ph40
-    alterparam trel=340n
-  end
-  if $case = ph60
-    alterparam trel=360n
-  end
-  if $case = ph80
-    alterparam trel=380n
-  end
-  if $case = out0
-    alterparam trel=330n
-    alterparam force=1
-    alterparam vstart=0
-  end
-  if $case = outvdd
-    alterparam trel=330n
-    alterparam force=1
-    alterparam vstart=$&vddc
-  end
+* pd released 0, 20, 40, 60, 80 ns after a clk rising edge (clk rises at 300 ns): wake_ph<ns>.raw
+foreach trel 300 320 340 360 380
+  alterparam trel_ns=$trel
+  alterparam force=0
   reset
   tran 1n 1.75u
-  write wake_$case.raw v(pd) v(clk) v(voutp) v(voutn) v(vcm) v(xch.vbn) v(xch.vbp) v(xch.vbc) v(xch.vbref) v(xch.p2) v(xch.p1d)
+  write wake_ph{$trel}.raw v(pd) v(clk) v(voutp) v(voutn) v(vcm) v(xch.vbn) v(xch.vbp) v(xch.vbc) v(xch.vbref) v(xch.p2) v(xch.p1d)
+  destroy all
+end
+* outputs forced to 0 V (wake_out0.raw) and to vdd (wake_out1.raw) until the release at 330 ns
+foreach vs 0 1
+  alterparam trel_ns=330
+  alterparam force=1
+  alterparam vstart_frac=$vs
+  reset
+  tran 1n 1.75u
+  write wake_out{$vs}.raw v(pd) v(clk) v(voutp) v(voutn) v(vcm) v(xch.vbn) v(xch.vbp) v(xch.vbc) v(xch.vbref) v(xch.p2) v(xch.p1d)
   destroy all
 end
 .endc

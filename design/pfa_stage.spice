@@ -9,18 +9,33 @@
 *   dividers (N, P, N); trim d0..d5 sits beside the first divider's bottom (triode) device, so a higher
 *   code gives a larger bottom beta, a smaller theta and a smaller k (as in the paper).
 * Kit fact that shapes it: sg13_lv NMOS gm/gds is only about 25..40 at L = 1..4 um and Vds = 0.4..0.6 V,
-*   so go1 + go2 is about gm1/15 here (the 30 of the plan is not reached) and the boost carries more.
-* Currents (tt, measured): tail1 150 + tail2 85 + replica 10 + CMFB branch 28 + 2 x (31 + 7.5 + 8)
-*   chains = 366 uA (over the 300 uA budget: divider 1 follows o1, 0.55..0.94 V over the corners).
+*   and M1's conductance moved with its Vds, which follows vdd (o1 = vdd - Vsg of the CS stage): with M1
+*   plain, go1 + go2 was about gm1/15 and fell about 20 % from 1.2 to 1.32 V, so the latching code moved by
+*   20 codes over supply and no one code held 70 dB at tt (docs/design-notes.md). M1 is therefore
+*   cascoded (its Vds held by a diode on its own source node), the first stage reaches about 45 dB
+*   unboosted, and the boost is kept small (M2 tail 7.5 uA): it adds 2..5 dB where the gain is lowest
+*   (85 C, 1.08 V) and cannot latch where it is strongest (-20 C, 1.32 V) at the chosen code.
+* Currents (tt): tail1 188 + cascode bias 10 (into s1) + tail2 7 + CMFB branch 30 + 2 x (31 + 7.5 + 8)
+*   chains = 328 uA (over the 300 uA budget: divider 1 follows o1, 0.55..0.94 V over the corners).
 .subckt pfa_stage xp xn o1p o1n ctl t0 t1 t2 t3 t4 t5 vbn vbp vbc pda pdab vdd vss
 
-*** input pair M1 and its tail (16 vbn units = 160 uA nominal, 150 uA at Vds = 0.26 V)
-* W = 80u in 2u fingers, L = 1u: weak inversion, gm1 = 1.37 mS (tt) / 1.49 mS (ss_cold) per side at
-* 75 uA; L = 1u per the gain rule (longer L buys little gm/gds here and costs input capacitance).
-XM1P o1n xp s1 vss sg13_lv_nmos w=80u l=1u ng=40   ; xp drains into o1n (docs/interfaces.md)
-XM1N o1p xn s1 vss sg13_lv_nmos w=80u l=1u ng=40   ; xn drains into o1p
+*** input pair M1 and its tail (20 vbn units = 200 uA nominal, 188 uA at Vds = 0.26 V; 10 uA of it is the
+*** cascode-bias diode's, so about 89 uA per side)
+* W = 80u in 2u fingers, L = 1u: weak inversion, gm1 about 1.5 mS per side; L = 1u per the gain rule
+* (longer L buys little gm/gds here and costs input capacitance).
+XM1P c1n xp s1 vss sg13_lv_nmos w=80u l=1u ng=40   ; xp drains (through its cascode) into o1n (docs/interfaces.md)
+XM1N c1p xn s1 vss sg13_lv_nmos w=80u l=1u ng=40   ; xn drains (through its cascode) into o1p
+* cascodes of M1: W = 40u L = 0.5u in 2u fingers, weak inversion; gate vk = s1 + Vgs(XKD), so M1's Vds
+* (vk - Vgs(cascode) - s1, about 0.15 V) follows neither vdd nor the input common mode. At 85 C, 1.08 V
+* o1 is 0.64 V, s1 0.29 V: 0.35 V for both devices. A 1u/2u diode left M1 0.23 V and the cascode
+* 0.12 V (-0.7 dB at 85 C, 1.08 V); a 2u/1u diode left M1 0.07 V (-10 dB); 1u/1.2u is between.
+XQ1N o1n vk c1n vss sg13_lv_nmos w=40u l=0.5u ng=20   ; cascode of XM1P
+XQ1P o1p vk c1p vss sg13_lv_nmos w=40u l=0.5u ng=20   ; cascode of XM1N
+XKS vk vbp vdd vdd sg13_lv_pmos w=8u l=1u             ; one PMOS unit (10 uA) into the diode; off in PD (vbp at vdd)
+XKD vk vk s1 vss sg13_lv_nmos w=1u l=1.2u             ; cascode-bias diode on M1's source node
+XKZ vk pda vss vss sg13_lv_nmos w=0.5u l=0.13u        ; PD: cascode gates to vss
 XTC1 s1 pdab nt1 vss sg13_lv_nmos w=20u l=0.13u ng=10   ; PD cut-off of tail1, minimum L; wide: < 10 mV drop
-XT101 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 1 of 16: separate instances, own mismatch draw
+XT101 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 1 of 20: separate instances, own mismatch draw
 XT102 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 2
 XT103 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 3
 XT104 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 4
@@ -36,36 +51,27 @@ XT113 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 13
 XT114 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 14
 XT115 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 15
 XT116 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 16
+XT117 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 17
+XT118 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 18
+XT119 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 19
+XT120 nt1 vbn vss vss sg13_lv_nmos w=2u l=1u   ; tail1 unit 20
 
-*** cross-coupled pair M2 (negative conductance) and its own tail (9 vbc units, constant gm, R2)
-* W = 72u L = 1.5u: weak inversion for gm2 per uA (0.80 mS at 42 uA, tt) and a low Vgs under the
-* k-network's DC level (M2 source 0.13 V at ss_cold); L = 1.5u trades M2's own gds (part of G0)
-* against gate capacitance on divider 3 (0.42 pF, which sets the M2-gate pole).
+*** cross-coupled pair M2 (negative conductance) and its own tail (3/4 of a vbc unit, constant gm, R2)
+* W = 72u L = 1.5u: deep weak inversion for gm2 per uA (gm2 = I/(n Ut), about 0.1 mS at 3.7 uA) ; at so little current its
+* Vgs is low and its own gds small beside the loads', so M2 needs no cascode; L = 1.5u keeps its gate
+* capacitance on divider 3 at 0.42 pF (the M2-gate pole).
 XM2P o1p ga s2 vss sg13_lv_nmos w=72u l=1.5u ng=36   ; into o1p, gate from the chain whose input is o1n
 XM2N o1n gb s2 vss sg13_lv_nmos w=72u l=1.5u ng=36   ; into o1n, gate from the chain whose input is o1p
 XTC2 s2 pdab nt2 vss sg13_lv_nmos w=10u l=0.13u ng=5   ; PD cut-off of tail2, minimum L
-XT201 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 1 of 9
-XT202 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 2
-XT203 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 3
-XT204 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 4
-XT205 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 5
-XT206 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 6
-XT207 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 7
-XT208 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 8
-XT209 nt2 vbc vss vss sg13_lv_nmos w=2u l=1u   ; tail2 unit 9
+XT201 nt2 vbc vss vss sg13_lv_nmos w=1.5u l=1u   ; tail2: 3/4 of a vbc unit (W = 1.5u of 2u, about 7.5 uA); a full unit
+*   latched at -20 C, 1.32 V for codes 6..54 (tt); half a unit gave 1.5..2 dB less at 85 C, 1.08 V
 
-*** PMOS current-source loads, about 120 uA per side = tail1/2 + tail2/2; PMOS unit W = 8u L = 1u
-* 1 fixed unit from vbp (10 uA) + 2 replica units carrying one vbc unit's current each (20 uA, tracks
-* tail2 over temperature) + 3 units from the CMFB diode (about 30 uA each). With ctl low the loads
-* (30 uA) are below M2's half tail (42 uA): o1 is pulled down and the CS stage turns on, so the state
-* with outputs and inputs near 0 V (R5) is not stable; with a larger vbp share the output CM collapsed
-* at preset release at ss_cold (docs/design-notes.md).
-XLP1 o1p vbp vdd vdd sg13_lv_pmos w=8u l=1u   ; fixed load o1p
-XLN1 o1n vbp vdd vdd sg13_lv_pmos w=8u l=1u   ; fixed load o1n
-XRP1 o1p pr vdd vdd sg13_lv_pmos w=8u l=1u    ; replica load o1p, unit 1 of 2
-XRP2 o1p pr vdd vdd sg13_lv_pmos w=8u l=1u    ; replica load o1p, unit 2
-XRN1 o1n pr vdd vdd sg13_lv_pmos w=8u l=1u    ; replica load o1n, unit 1 of 2
-XRN2 o1n pr vdd vdd sg13_lv_pmos w=8u l=1u    ; replica load o1n, unit 2
+*** PMOS current-source loads: 3 units per side from the CMFB diode (about 30 uA each at ctl = vbref),
+* 90 uA per side against tail1/2 + tail2/2 - 5 = 89 + 3.5 uA, so ctl sits a few mV above vbref (the
+* output CM error of the SC CMFB). The fixed vbp load and the replica loads of the first cut are gone:
+* with tail2 at 7.5 uA there is little to track. With ctl low the loads fall to zero, below the tails:
+* o1 is pulled down and the CS stage turns on, so the state with outputs and inputs near 0 V (R5) is
+* not stable.
 XCP1 o1p pc vdd vdd sg13_lv_pmos w=8u l=1u    ; CMFB load o1p, unit 1 of 3
 XCP2 o1p pc vdd vdd sg13_lv_pmos w=8u l=1u    ; CMFB load o1p, unit 2
 XCP3 o1p pc vdd vdd sg13_lv_pmos w=8u l=1u    ; CMFB load o1p, unit 3
@@ -73,16 +79,9 @@ XCN1 o1n pc vdd vdd sg13_lv_pmos w=8u l=1u    ; CMFB load o1n, unit 1 of 3
 XCN2 o1n pc vdd vdd sg13_lv_pmos w=8u l=1u    ; CMFB load o1n, unit 2
 XCN3 o1n pc vdd vdd sg13_lv_pmos w=8u l=1u    ; CMFB load o1n, unit 3
 
-*** replica branch: one vbc unit into a PMOS diode unit (10 uA), mirrored x2 into each side
-XRD pr pr vdd vdd sg13_lv_pmos w=8u l=1u        ; replica diode, one PMOS unit
-XRC pr pdab nr vss sg13_lv_nmos w=1u l=0.13u    ; PD cut-off, minimum L
-XRS nr vbc vss vss sg13_lv_nmos w=2u l=1u       ; one vbc unit: 10 uA that tracks tail2's units
-
 *** CMFB branch: ctl on three NMOS vbref units (30 uA at ctl = vbref) into one PMOS diode unit,
 * mirrored x3 into each side. The extra inversion makes the CM loop negative: ctl up -> loads source
-* more -> o1 up -> PMOS CS conducts less -> output CM down. gm_eff = 0.3 mS x 6 = 1.8 mS, so the
-* tails' 6 % shortfall (their Vds is 0.26 V against 0.42 V in the bias diodes) puts ctl only
-* 3..7 mV below vbref over the corners (= the output CM error of the SC CMFB).
+* more -> o1 up -> PMOS CS conducts less -> output CM down.
 XCD1 pc pc vdd vdd sg13_lv_pmos w=8u l=1u       ; CMFB diode, one PMOS unit (30 uA)
 XCC pc pdab nc vss sg13_lv_nmos w=2u l=0.13u    ; PD cut-off, minimum L
 XCS1 nc ctl vss vss sg13_lv_nmos w=2u l=1u      ; ctl unit 1 of 3 (vbref unit: 10 uA at ctl = vbref)
@@ -151,13 +150,12 @@ XKB3C kb3 pda vdd vdd sg13_lv_pmos w=2u l=0.13u          ; PD cut-off, divider 3
 XKB3T kb3 p2b gb vss sg13_lv_nmos w=10u l=1u             ; divider 3 B top
 XKB3B gb p2b vss vss sg13_lv_nmos w=0.2u l=2u            ; divider 3 B bottom
 
-*** power-down clamps (R13): o1 to vdd (PMOS CS off), M2 gates to vss, diode gates to vdd.
+*** power-down clamps (R13): o1 to vdd (PMOS CS off), M2 gates to vss, the diode gate to vdd.
 * In PD the divider-1 bank's gates sit at vdd (o1): its source cut-off and the n1 tie keep its channel
 * near vdd too, since gate tunnelling through the 60 um2 bank at 1.32 V, 85 C drew 0.5 uA per side.
 XQO1 o1p pdab vdd vdd sg13_lv_pmos w=1u l=0.13u   ; clamp o1p to vdd in PD
 XQO2 o1n pdab vdd vdd sg13_lv_pmos w=1u l=0.13u   ; clamp o1n to vdd in PD
 XQG1 ga pda vss vss sg13_lv_nmos w=0.5u l=0.13u   ; clamp M2 gate A to vss in PD
 XQG2 gb pda vss vss sg13_lv_nmos w=0.5u l=0.13u   ; clamp M2 gate B to vss in PD
-XQR pr pdab vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; replica diode gate to vdd in PD
 XQC pc pdab vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; CMFB diode gate to vdd in PD
 .ends pfa_stage

@@ -6,6 +6,10 @@
 * netlists, and a bench run by hand includes them before this file.
 .subckt pfb_amp xp xn voutp voutn vcm t0 t1 t2 t3 t4 t5 vbn vbp vbc vbref p1e p1eb p2 p2b pre preb pda pdab vdd vss
 XPFA xp xn o1p o1n ctl t0 t1 t2 t3 t4 t5 vbn vbp vbc pda pdab vdd vss pfa_stage
-XCS  o1p o1n voutp voutn vbn pda pdab vdd vss cs_stage
+* cs_stage is held off by pre (which covers power-down and the K wake cycles), not by pda: with the output
+* stage off, the preset ties hold both outputs at vcm while ctl sits at vbref, so the sense capacitors start
+* with vcm - vbref. Driven by pda, the running output stage overpowered the ties and the output common mode
+* sat at 1.1 V when pre fell (hold bench, tt; docs/design-notes.md).
+XCS  o1p o1n voutp voutn vbn pre preb vdd vss cs_stage
 XCM  voutp voutn ctl vcm vbref p1e p1eb p2 p2b pre preb pda pdab vdd vss sc_cmfb
 .ends pfb_amp

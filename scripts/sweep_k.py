@@ -12,9 +12,11 @@ What it simulates (pfb_amp open loop with its bias generator, benches/openloop.i
      point, since g_r is monotone in the code, and are not candidates);
   2. a fixed-seed mismatch run of the best candidate and its neighbours at 27 C, 1.2 V, 0 V output, which
      gives the spread of g_r in trim steps;
-  3. candidates in order of their least gain at 27 C: each with its neighbours at the other eight supply and
-     temperature points (-20/27/85 C x 1.08/1.2/1.32 V) at five output levels, until one passes the rule;
-     by the same monotonicity the first that passes has the most gain there too.
+  3. candidates in order of their least gain at 27 C, searched by bisection: a candidate is tried with its
+     neighbours at the other eight supply and temperature points (-20/27/85 C x 1.08/1.2/1.32 V) at three
+     output levels (-0.4, 0, +0.4 V). g_r falls as the boost grows, at every point, so if a code passes the
+     rule every code with less boost (lower gain at 27 C) passes too: the bisection finds the passing code
+     with the most gain in at most FAR_TRIES tries (the dc_gain bench then judges it at nine levels).
 
 How it chooses (R6 with the 3-sigma margin of case 2). With r = 1/A, which is proportional to g_r at a
 given point and output level, and the local step dr = |r(c) - r(c +- 1)|:
@@ -43,8 +45,8 @@ CODES = range(64)
 LEVELS = [round(-0.4 + 0.1 * i, 3) for i in range(9)]        # V, differential output
 NOMINAL = (27.0, 1.2)
 POINTS = [(t, v) for t in (-20.0, 27.0, 85.0) for v in (1.08, 1.2, 1.32)]
-LEVELS_FAR = [-0.4, -0.2, 0.0, 0.2, 0.4]                     # V, at the other eight points
-FAR_CANDIDATES = 2                                            # candidates tried at the other points, by count
+LEVELS_FAR = [-0.4, 0.0, 0.4]                                # V, at the other eight points
+FAR_TRIES = 8                                                 # bisection steps at the other points, by count
 WORKERS = 4                                                   # ngspice runs at once, one thread each
 WINDOW = 14                                                   # codes nearest to latching, whole range at 27 C
 MC_SEEDS = list(range(1, 13))                                 # fixed seeds
@@ -123,6 +125,7 @@ def choose(t27: dict, others: dict, sigma_steps: float) -> tuple[int, dict]:
 
 GAIN_RE = re.compile(r"^GAIN\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
 LEV_RE = re.compile(r"^OPLEV\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
+BAD_RE = re.compile(r"^BADOP\s+(\d+)\s+(-?[\d.]+)\s*$")
 
 
 def parse_gains(text: str, codes, levels) -> tuple[dict, dict]:
@@ -136,6 +139,14 @@ def parse_gains(text: str, codes, levels) -> tuple[dict, dict]:
                     dst[(int(m.group(1)), round(float(m.group(2)), 3))] = float(m.group(3))
                 except ValueError as exc:
                     raise SimError(f"garbled line: {line.strip()!r}") from exc
+    for line in text.splitlines():
+        m = BAD_RE.match(line.strip())
+        if m:
+            key = (int(m.group(1)), round(float(m.group(2)), 3))
+            ops[key] = "bad"
+    for key in [k for k, v in ops.items() if v == "bad"]:
+        if key in gains:
+            gains[key] = -1.0          # no operating point: counted as latching (it can only reject a code)
     missing = [(c, lev) for c in codes for lev in levels if (c, lev) not in gains]
     if missing:
         raise SimError(f"{len(missing)} gain lines missing, first {missing[0]}")
@@ -171,18 +182,27 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
     lines += hdr
     lines += [f".temp {temp}", f".param vdd={vdd}", f".include {netlist}",
               f".include {os.path.join(root, 'design', 'pfb_amp.spice')}",
+              f".include {os.path.join(root, 'benches', 'ibias.inc')}",
               f".include {os.path.join(root, 'benches', 'openloop.inc')}",
-              "* the servo's .op converges directly by source stepping; gmin stepping only loses time here",
-              ".options gminsteps=0 itl1=20",
+              "* options as in benches/openloop.inc (gear for the transient-op fallback)",
+              ".options gminsteps=0 itl1=100 method=gear",
               ".control", "set noaskquit"]
     for c in codes:
         for b, v in enumerate(trim_levels(c, vdd)):
             lines.append(f"alter vt{b} dc = {v}")
         for lev in levels:
-            lines += [f"alter vlev dc = {lev}",
+            # the operating point is checked first (servo within 1 mV, output CM within 0.1 V of vcm):
+            # ngspice's fallback transient op can land elsewhere; one retry with gmin stepping, and a point
+            # still off is printed as BADOP and counted as latching
+            check = [f"let bad = (abs(v(xp) - v(voutp) + {lev}/2) gt 1e-3) | (abs(v(xn) - v(voutn) - {lev}/2) gt 1e-3)"
+                     " | (abs(0.5*(v(voutp) + v(voutn)) - v(vcm)) gt 0.1)"]
+            lines += [f"alter vlev dc = {lev}", "op"] + check + [
+                      "if bad gt 0", "  option gminsteps=20 itl1=300", "  op"] + ["  " + x for x in check] + [
+                      "end",
+                      "if bad gt 0", f'  echo "BADOP {c} {lev}"', "end",
                       "ac lin 1 1 1",
-                      "let g = -real((v(voutp) - v(voutn)) / (v(xp) - v(xn)))",
-                      f'echo "GAIN {c} {lev} $&g"', "destroy all"]
+                      "let g = real(1/(v(xp) - v(xn)) - 1)",
+                      f'echo "GAIN {c} {lev} $&g"', "option gminsteps=0 itl1=100", "destroy all"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -201,7 +221,11 @@ def simulate(workdir: str, tag: str, text: str, codes, levels) -> dict:
         fh.write(log)
     if res.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
         raise SimError(f"{tag}: ngspice failed (exit {res.returncode}); see {tag}.log")
-    gains, _ = parse_gains(log, codes, levels)
+    gains, ops = parse_gains(log, codes, levels)
+    bad = sorted(k for k, v in ops.items() if v == "bad")
+    if bad:
+        print(f"{tag}: no operating point at {len(bad)} (code, level) points, counted as latching: "
+              + ", ".join(f"{c}/{lev:+.1f} V" for c, lev in bad))
     return gains
 
 
@@ -286,7 +310,13 @@ def main(argv=None) -> int:
     try:
         hdr = header_lines(hdr_path)
         # 1. every code at 0 V output, then the whole output range for the codes nearest to latching
-        t0 = simulate(workdir, "nominal_level0", deck(hdr, netlist, root, *NOMINAL, CODES, [0.0]), CODES, [0.0])
+        t0 = {}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            parts = [pool.submit(simulate, workdir, f"nominal_level0_{i}",
+                                 deck(hdr, netlist, root, *NOMINAL, list(CODES)[i::WORKERS], [0.0]),
+                                 list(CODES)[i::WORKERS], [0.0]) for i in range(WORKERS)]
+            for part in parts:
+                t0.update(part.result())
         lat0 = [c for c in CODES if latches(t0, c)]
         free = [c for c in CODES if c not in lat0]
         if lat0:
@@ -296,14 +326,22 @@ def main(argv=None) -> int:
         near = sorted(set(near) | {n for c in near for n in (c - 1, c + 1) if 0 <= n <= 63})
         rest = [lev for lev in LEVELS if lev != 0.0]
         t27 = {k: v for k, v in t0.items() if k[0] in near}
-        t27.update(simulate(workdir, "nominal_levels", deck(hdr, netlist, root, *NOMINAL, sorted(near), rest),
-                            sorted(near), rest))
+        chunks = [sorted(near)[i::WORKERS] for i in range(WORKERS)]
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            parts = [pool.submit(simulate, workdir, f"nominal_levels{i}",
+                                 deck(hdr, netlist, root, *NOMINAL, chunk, rest), chunk, rest)
+                     for i, chunk in enumerate(chunks) if chunk]
+            for part in parts:
+                t27.update(part.result())
         print(f"signed DC gain (dB) at 27 C, 1.2 V, {corner}; columns: output level {LEVELS[0]}..{LEVELS[-1]} V;"
               f" codes outside the {WINDOW} nearest to latching at 0 V only")
         print("\n".join(fmt_table({**t0, **t27}, CODES)))
         lat = sorted({c for c in CODES if latches({**t0, **t27}, c)})
         print(f"latching codes at 27 C, 1.2 V: {lat if lat else 'none'}")
-        cands = sorted(candidates(t27), key=lambda c: -least_gain_db(t27, c))
+        # every code at 0 V, the window at all nine levels; candidates in order of gain at 0 V, which is
+        # the order of the boost (g_r monotone in the code)
+        tall = {**t0, **t27}
+        cands = sorted(candidates(tall), key=lambda c: -t0[(c, 0.0)])
         print(f"candidates (neither latch nor border a latching code, not 0 or 63), by gain: {cands}")
         if not cands:
             raise NoCode("no candidate at 27 C, 1.2 V")
@@ -311,35 +349,36 @@ def main(argv=None) -> int:
         c0 = cands[0]
         trio = [c0 - 1, c0, c0 + 1]
         rs, drs = [], []
-        for seed in MC_SEEDS:
-            g = simulate(workdir, f"mc{seed}", deck(header_lines(hdr_path, seed), netlist, root, *NOMINAL,
-                                                   trio, [0.0]), trio, [0.0])
-            r = [1.0 / g[(c, 0.0)] for c in trio]
-            rs.append(r[1])
-            drs.append((abs(r[0] - r[1]) + abs(r[2] - r[1])) / 2)
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = [pool.submit(simulate, workdir, f"mc{seed}",
+                                deck(header_lines(hdr_path, seed), netlist, root, *NOMINAL, trio, [0.0]), trio, [0.0])
+                    for seed in MC_SEEDS]
+            for run in runs:
+                g = run.result()
+                r = [1.0 / g[(c, 0.0)] for c in trio]
+                rs.append(r[1])
+                drs.append((abs(r[0] - r[1]) + abs(r[2] - r[1])) / 2)
         sigma_steps = statistics.pstdev(rs) / statistics.mean(drs)
         print(f"mismatch, {len(MC_SEEDS)} fixed seeds at code {c0}: sigma of g_r = {sigma_steps:.3f} steps")
-        # 3. candidates in order of gain at 27 C, each with its neighbours at the other eight points;
-        #    g_r is monotone in the code at every point, so the first that passes has the most gain
+        # 3. candidates in order of gain at 27 C, by bisection at the other eight points (see the top)
         code = rep = None
         rejected = {}
         need = 1.0 + 3.0 * sigma_steps
-        tried = 0
         provisional = None
+        ok27 = []
         for c in cands:
-            trio = [c - 1, c, c + 1]
-            m27 = margin_steps(t27, c)
+            m27 = margin_steps(tall, c)
             if m27 < need:
                 rejected[c] = f"margin {m27:.2f} steps < {need:.2f} at 27 C, 1.2 V"
                 print(f"code {c} rejected: {rejected[c]}")
-                continue
-            if tried == FAR_CANDIDATES:
-                rejected[c] = f"not tried at the other points: the search stops after {FAR_CANDIDATES} codes"
-                continue
-            tried += 1
-            if provisional is None:
-                provisional = (c, m27)
-            far = [p for p in POINTS if p != NOMINAL]
+            else:
+                ok27.append(c)
+                if provisional is None:
+                    provisional = (c, m27)
+        far = [p for p in POINTS if p != NOMINAL]
+
+        def try_far(c):
+            trio = [c - 1, c, c + 1]
             jobs = {}
             with ThreadPoolExecutor(max_workers=WORKERS) as pool:
                 for temp, vdd in far:
@@ -349,18 +388,35 @@ def main(argv=None) -> int:
                                                     trio, LEVELS_FAR)
             others = {p: jobs[p].result() for p in far}
             print(f"code {c}: g_r in trim steps (least over the output range) at 27 C 1.2 V and the other points: "
-                  + " ".join(f"{margin_steps(t, c):.2f}" for t in [t27] + list(others.values())))
+                  + " ".join(f"{margin_steps(t, c):.2f}" for t in [tall] + list(others.values())))
             try:
-                code, rep = choose({k: v for k, v in t27.items() if k[0] in trio}, others, sigma_steps)
-                break
+                got = choose({k: v for k, v in tall.items() if k[0] in trio}, others, sigma_steps)
+                print(f"code {c} passes at every point")
+                return got
             except NoCode as exc:
                 rejected[c] = str(exc).split(": ", 1)[-1]
                 print(f"code {c} rejected: {rejected[c]}")
+                return None
+
+        # ok27 is in order of falling gain (rising g_r): find the first index that passes
+        lo, hi, tries, best = 0, len(ok27) - 1, 0, None
+        while lo <= hi and tries < FAR_TRIES:
+            mid = (lo + hi) // 2
+            tries += 1
+            got = try_far(ok27[mid])
+            if got is not None:
+                best, hi = got, mid - 1
+            else:
+                lo = mid + 1
+        if best is not None:
+            code, rep = best
+            if tries == FAR_TRIES and lo <= hi:
+                print(f"the bisection stopped after {FAR_TRIES} tries: a code with more gain may pass too")
         if code is None:
             if provisional is not None:
                 with open(os.path.join(workdir, "sweep_k.json"), "w") as fh:
                     json.dump({"process": process, "code": provisional[0], "sigma_steps": sigma_steps,
-                               "margin_steps": provisional[1], "least_gain_db": least_gain_db(t27, provisional[0]),
+                               "margin_steps": provisional[1], "least_gain_db": least_gain_db(tall, provisional[0]),
                                "provisional": "meets the margin at 27 C, 1.2 V only; fails the rule at the "
                                               "other supply and temperature points"}, fh, indent=1)
             raise NoCode("no code meets the rule: " + "; ".join(f"{c}: {w}" for c, w in rejected.items()))

@@ -93,11 +93,21 @@ def wake_case(plot, vdd_half=None):
     return info
 
 
+# the wake bench's cases: pd released 0..80 ns after a clk rising edge, and outputs forced to 0 V and vdd
+CASES = ("ph300", "ph320", "ph340", "ph360", "ph380", "out0", "out1")
+
+
 def main(argv=None) -> int:
     folder = (argv or sys.argv[1:] or [os.environ.get("SIGNOFF_DIR", ".")])[0]
     files = sorted(glob.glob(os.path.join(folder, "wake_*.raw")))
     if not files:
         print(f"wake.py: no wake_*.raw file in {folder}", file=sys.stderr)
+        return 2
+    found = {os.path.basename(f)[5:-4] for f in files}
+    missing = [c for c in CASES if c not in found]
+    if missing:
+        print(f"wake.py: the wake bench wrote no raw file for case(s) {', '.join(missing)} in {folder}",
+              file=sys.stderr)
         return 2
     worst = None
     try:

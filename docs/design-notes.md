@@ -8,10 +8,42 @@ were written from the block benches named in each heading; figures in them are f
 ### Open-loop benches: each .op took 5 to 20 s (benches/dc_gain.sp, tt, 27 C, 1.2 V, 2026-12-24)
 Cause: with the common-mode loop closed at DC through the 1 GH servo, Newton's first try and both gmin
 steppings fail on every operating point; only source stepping (or a transient op) converges.
-Fix: `.options gminsteps=0 itl1=20` in the trim-code search's decks (straight to source stepping, about 2 s
-an operating point), and no separate `op` before each `ac` (which computes its own). Still open: at
--20 C and 1.08 V source stepping fails too, the transient op lands on a railed state, and the gains read
-there are not the amplifier's (see the pending list).
+Fix: `.options gminsteps=0` in the open-loop decks (straight to source stepping, about 2 s an operating
+point), and no separate `op` before each `ac` in the trim-code search (the `ac` computes its own).
+
+### The dc_gain bench spent 50 minutes on one supply point (benches/dc_gain.sp, tt, 27 C, 1.08 V, 2026-12-24)
+Cause: with `itl1=20` source stepping failed at 1.08 V and every point fell back to ngspice's transient
+op, which crawls through the 1 GH servo. Fix: `itl1=100` (scratch deck, same point: 0.7 s, the same
+operating point as the default options). Still open: at -20 C some operating points are not found at all;
+the transient op then lands on a state whose inputs are not at the servo's value (amplifier inputs at
+0.09 V, outputs at 0.33 V). The dc_gain bench now checks each operating point (servo within 1 mV,
+output common mode within 0.1 V of vcm) and counts a failed one as latching, so it can only fail the row;
+the trim-code search has no such check yet (pending list).
+
+### The output common mode sat at 1.1 V through the wake preset (benches/hold.sp, tt, 2026-12-24)
+Seen: cm_err_mv 42.7 at the end of the stretched hold; a scratch run of the same deck printed the output
+common mode at 1.085 V at 300 ns with pre high, and a 30 % per-cycle decay after pre fell.
+Cause: cs_stage was powered up with pda, before pre fell; with ctl held at vbref the common-mode loop is
+open, o1 runs to its low rail and the output stage overpowers the preset ties (about 2 kOhm), so the sense
+capacitors were charged at 1.1 V - vbref instead of vcm - vbref, and only the switched refresh (a third
+of the error a cycle) brought it back. Fix: cs_stage's power-down ports are driven by pre/preb in
+pfb_amp, so the output stage is off while the ties hold the outputs. Same bench: cm_err_mv 0.69, hold
+error 0.00045 % (run 2026-12-24 23:0x, tt, code 32 of the first-cut amplifier).
+
+### No one trim code held 70 dB over supply at tt (benches/dc_gain.sp and scratch code sweeps, tt, 2026-12-24)
+Seen (first-cut pfa_stage, M1 plain, M2 tail 90 uA): the first latching code at 27 C moved from below 16
+(1.08 V) to 21 (1.2 V) and 41 (1.32 V); at 85 C, 1.08 V even code 16 gave only 67.8 dB. dc_gain at tt,
+code 32: 78.1 dB at 27 C, 1.2 V but 61.9 dB at 85 C, 1.08 V, and latching points at 1.32 V.
+Cause: go1 + go2 follows M1's Vds, which follows vdd (o1 = vdd - Vsg of the CS stage while M1's source
+sits at vcm - Vgs): unboosted gain 57.5 / 59.6 / 61.3 dB at 1.08 / 1.2 / 1.32 V, so the boost that cancels
+G0 at one supply latches at another (the plan's drift budget is +-0.05 G0; this was about +-0.25 G0).
+Fix (attempt 1 of the gain row): M1 cascoded, its cascode gate a diode on M1's own source node; M2's
+tail cut from 9 units to 3/4 of a unit so that the boost stays below G0 everywhere; loads rebalanced.
+Scratch sweeps, tt, 0 V output: unboosted (M2 gates tied) 73 to 77 dB at 27 C; with the boost no
+latching code over 6..62 at any of the nine points; the least gain, at 85 C and 1.08 V, 76.1 dB at code 0
+down to 71.4 dB at code 60. The M2 cascode first tried sat in triode at 85 C, 1.08 V (its source is at
+s2, 0.1 V above s1) and was dropped: at 7.5 uA M2's own gds is small beside the loads'.
+
 
 ### Hold bench took 9.7 minutes (benches/hold.sp, tt)
 Cause: `tran 50p` makes 50 ps the largest time step, so 45,000 points for 2.25 us.

@@ -56,5 +56,7 @@ into part of the first-stage loads, so that the common-mode loop through both st
 - `sc_cmfb`, while `pre` (which covers power-down): `ctl` to `vbref`, outputs to `vcm`, refresh
   capacitors across `vcm`/`vbref`.
 - `bias_gen`, while `pda`: the ibias pin's series cut-off open, every bias tied to its off rail.
-- `pfa_stage`, `cs_stage`, while `pda`: every static branch cut by a minimum-length device, `o1p o1n`
+- `cs_stage`, while `pre` (its `pda/pdab` ports are wired to `pre/preb` in `pfb_amp`): off through the
+  whole preset, so the preset ties hold the outputs at `vcm` while the sense capacitors charge.
+- `pfa_stage` while `pda` and `cs_stage` while `pre`: every static branch cut by a minimum-length device, `o1p o1n`
   clamped to vdd, the M2 gates to vss; a minimum-length cut-off between each output and vss.
