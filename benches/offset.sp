@@ -15,9 +15,15 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 .save v(voutp) v(voutn) v(xch.xamp.o1p) v(xch.xamp.o1n)
 .control
 set noaskquit
+* operating point: ngspice's transient op alone (1 us in 1 ns steps from the supplies at full value);
+* Newton, gmin and source stepping failed at ss_cold and then left the fallback unable to start
+* (signoff run 1, 2026-12-25; docs/design-notes.md)
+optran 0 0 0 1n 1u 0
 tran 0.5n 1u
-meas tran vos find v(voutp,voutn) at=995n
-meas tran vo1 find v(xch.xamp.o1p,xch.xamp.o1n) at=995n
+let vdiff = v(voutp) - v(voutn)
+let vo1diff = v(xch.xamp.o1p) - v(xch.xamp.o1n)
+meas tran vos find vdiff at=995n
+meas tran vo1 find vo1diff at=995n
 let vos_mv = vos*1e3
 let latched = (abs(vo1) gt 0.1) | (abs(vos) gt 0.2)
 echo "first stage output difference $&vo1 V; latched flag $&latched"

@@ -82,9 +82,13 @@ XMT8  vbc   pda  vss  vss sg13_lv_nmos w=0.5u l=0.13u ; PD tie of vbc to vss
 
 * --- loop start-up: one-shot kick, no static current after it ---
 * In PD MS4 precharges nst to vdd. When pda falls, MS3 closes and MS1 pulls vpc down, so the loop leaves its
-* zero-current state; once vbc rises MS2 discharges nst and MS1 turns off for good. MS4 is off while active,
-* so nst then sits at vss through MS2 with no current.
+* zero-current state; once vbc rises MS2 discharges nst and MS1 turns off. MS5, a weak always-on pull-up,
+* keeps the kick armed while active: without it a supply that comes up with pd already low never kicked
+* (nst started at 0 V), and the loop stayed at vbc = 0.16 V (open-loop benches at ss, 27 C, whose
+* operating point is a transient from 0 V; docs/design-notes.md). Active, MS5 and MS2 draw about 0.1 uA;
+* in PD MS3 cuts that path.
 XMS4  nst   pdab vdd  vdd sg13_lv_pmos w=0.5u l=0.13u ; precharge of the kick gate in PD
+XMS5  nst   vss  vdd  vdd sg13_lv_pmos w=0.15u l=10u  ; weak always-on pull-up of the kick gate (MS2 overrides it once vbc is up)
 XMS1  vpc   nst  nsc  vss sg13_lv_nmos w=1u   l=0.13u ; kick device: swings vpc (~0.5 pF of M5/M7 gate) in a few ns (W=0.5u L=2u took 40 ns at ss_cold); min L: off-leak 1.3 nA at ff_hot, 21 nA at L=0.5u
 XMS2  nst   vbc  nsc  vss sg13_lv_nmos w=1u   l=1u    ; sense: L=1u (long-channel Vth ~0.2 V) so it conducts at vbc ~0.4 V at every corner
 XMS3  nsc   pdab vss  vss sg13_lv_nmos w=1u   l=0.13u ; PD cut-off of the start-up branch

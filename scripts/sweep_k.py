@@ -186,7 +186,9 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
               f".include {os.path.join(root, 'benches', 'openloop.inc')}",
               "* options as in benches/openloop.inc (gear for the transient-op fallback)",
               ".options gminsteps=0 itl1=100 method=gear",
-              ".control", "set noaskquit"]
+              ".control", "set noaskquit",
+              "* operating points by ngspice's transient op alone (as in benches/openloop.inc's users)",
+              "optran 0 0 0 1n 1u 0"]
     for c in codes:
         for b, v in enumerate(trim_levels(c, vdd)):
             lines.append(f"alter vt{b} dc = {v}")

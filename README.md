@@ -3,19 +3,20 @@
 Croft-Hold is a fully differential flip-around sample-and-hold IP for the shared 12-bit column readout of an
 image sensor, on IHP SG13G2 `sg13_lv` devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It samples a 0.8 Vpp
 differential input at 10 MS/s onto 2 pF per side and holds it on a 2 pF load per side to 0.05 %, 45 ns into
-hold; it powers down between rows and is holding again within 1 us of wake-up. Its amplifier gets its DC gain
-from positive feedback: a cross-coupled pair, driven through a trimmed geometric-ratio MOS attenuator (the
-k-network), cancels the first stage's output conductance.
+hold; it powers down between rows and is holding again within 1 us of wake-up. Its amplifier is a two-stage
+Miller amplifier whose first stage (a cascoded NMOS pair) has its output conductance partly cancelled by
+positive feedback: a cross-coupled pair, driven through a trimmed geometric-ratio MOS attenuator (the
+k-network, six static trim pins), adds the last few dB of DC gain where the first stage is weakest.
 
 ```
  clk ──► phase_gen (kit cells) ── p1e p1d p2 (+bars), pre ─────────────┬──────────────┐
   pd ──►  pd sync to clk rise, 3-cycle wake count, clk gated in PD      │              │
                                                                          ▼              ▼
  vinp ─► ┌──────────── flip_array ──────────────┐ xp,xn ┌─ pfa_stage ───────┐ o1 ┌─ cs_stage ─┐ voutp
- vinn ─► │ Cs = 2 pF/side (cap_cmim), TG:       │──────►│ NMOS pair, PMOS   │───►│ PMOS CS,   │──┬─► 2 pF
-         │ vin→bp (p1d), vout→bp (p2),          │◄──────│ loads, M2 cross-  │    │ NMOS load, │ voutn
-         │ reset out→x (p1e); PD: ties to vcm   │ vout  │ coupled + k-net,  │    │ Miller RC  │──┤─► 2 pF
-         └──────────────────────────────────────┘       │ trim[5:0], pd     │◄── ctl ── sc_cmfb ◄─┘
+ vinn ─► │ Cs = 2 pF/side (cap_cmim), TG:       │──────►│ casc. NMOS pair,  │───►│ PMOS CS,   │──┬─► 2 pF
+         │ vin→bp (p1d), vout→bp (p2),          │◄──────│ PMOS loads, M2    │    │ NMOS load, │ voutn
+         │ reset out→x (p1e); PD: ties to vcm   │ vout  │ cross-coupled +   │    │ Miller RC  │──┤─► 2 pF
+         └──────────────────────────────────────┘       │ k-net, trim[5:0]  │◄── ctl ── sc_cmfb ◄─┘
  ibias ─► bias_gen (pin cut-off, PD ties, start-up, constant-gm leg) ─► vbn vbp vbc vbref
    vcm ─────────────────────────────────────────────────────────────────────► sc_cmfb, flip_array
 ```

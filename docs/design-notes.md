@@ -45,6 +45,30 @@ down to 71.4 dB at code 60. The M2 cascode first tried sat in triode at 85 C, 1.
 s2, 0.1 V above s1) and was dropped: at 7.5 uA M2's own gds is small beside the loads'.
 
 
+### Operating points failed at ss_cold and at -20 C (signoff run 1, 2026-12-25 00:50 UTC)
+Seen: hold, wake and the trim-code search at ss_cold, and dc_gain at tt, -20 C, 1.2 V, stopped on
+"Transient op failed, timestep too small"; a failed run gives no figure. Cause: Newton, gmin stepping
+and source stepping all fail on this circuit at the cold corner (the phase generator's flip-flops, the
+bias loop and the common-mode loop), and ngspice's transient fallback then starts from their wreck.
+Fix: `optran 0 0 0 1n 1u 0` in the decks that compute their operating point this way: the transient op
+alone, 1 us in 1 ns steps (a scratch copy of the ss_cold hold deck: outputs at 0.6000001 V in power-down
+after 1 us, 0.6056 V after 200 ns; the same dc_gain point then gave 88.96 dB, as at tt in run 1's other
+points). The loop and noise benches keep Newton: their 1 GH closures would freeze a transient op.
+
+### The open-loop servo through 1 GH could not be solved at -20 C (scratch decks, tt, 2026-12-25)
+Cause: ngspice's fallback transient op cannot move the nodes behind 1 GH inductors and a 1 F input
+capacitor, so where Newton failed the servo was never satisfied (inputs at 0.09 V). Fix:
+benches/openloop.inc drives each input from its output through a B-source and injects the AC in series
+(Middlebrook voltage injection into a gate, A = 1/v(xp, xn) - 1); ctl's servo goes through a switch that
+opens 10 ns into a transient. At -20 C, 1.2 V the same point then gave A = 1.96e4 with the servo met.
+
+### Benches printed nothing for their second case (benches/loop.sp, wake.sp, noise.sp, offset.sp, tt)
+Causes: `if $cfg = hold` compares against a vector named hold (none), so the track case of the loop
+bench and every case but the first of the wake bench were skipped; `wake_$case.raw` reads a variable
+named `case.raw`; the noise source had no AC value; `v(a,b)` is not a vector inside `meas`. Fixes:
+numeric loop indices, `{$var}` in file names, `ac 1` on the noise input, the differences made with `let`.
+The wake post step now fails if any of the seven cases wrote no raw file.
+
 ### Hold bench took 9.7 minutes (benches/hold.sp, tt)
 Cause: `tran 50p` makes 50 ps the largest time step, so 45,000 points for 2.25 us.
 Fix: `tran 0.25n`: 2.9 minutes, and the error 45 ns into hold moved from 0.00969 % to 0.00964 % of
@@ -78,5 +102,37 @@ Fix: that branch is fed from a branch that depends on vbn only; wake now 125 ns 
 ### bias_gen: the start-up kick took 40 ns, vbc settled at 181 ns at ss_cold (benches/blocks/bias_wake.sp)
 Cause: a weak kick device (W = 0.5 um, L = 2 um). Fix: W = 1 um, L = 0.13 um; vbc at 75 ns, and its off-state leak at ff_hot fell from 21 nA to 1.3 nA.
 
+### bias_gen: the constant-gm loop never started when the supply came up with pd low (sweep-k, ss_cold, 27 C, 2026-12-25)
+Seen: the trim code moved the gain by nothing at ss (78.4 dB at every code); the operating point had
+vbc = 0.16 V and M2's tail off. Cause: the start-up kick is a one-shot armed only in power-down (MS4
+precharges the kick gate); a circuit whose operating point is a transient from 0 V with pd already low
+(as an IP powered up with pd low would be) starts with the kick gate at 0 V and stays in the loop's
+zero-current state. Fix: MS5, a weak always-on PMOS (0.15u/10u) that keeps the kick gate armed while
+vbc is low; MS2 overrides it once the loop runs (same scratch deck: vbc = 0.45 V, M2's source at 0.35 V).
+
 ### Bench artefact: I(vdd) rang +-1.8 uA point to point at ff_hot with every node still (benches/blocks/bias_pd.sp)
 Cause: the trapezoidal method. Fix: method=gear, reltol=1e-4 in the benches; .op and transient totals agree.
+
+## Amplifier blocks, flip array and phase generator (first cut)
+
+The notes below were taken from the comments that the helpers who built these blocks left beside the
+devices, with the block benches they name (benches/blocks/); those benches were run on the first-cut
+blocks and were not run again after the first stage changed (cascoded M1, see above).
+
+### cs_stage: the track loop had 59 deg with Rz = 360 ohm, and 810 ohm left 0.052 % at 45 ns (benches/blocks/amp_loop.sp, amp_settle.sp, ss_cold)
+Cause: the nulling zero too low, then too high, against a crossover of 35 to 38 MHz. Fix: Rz = 550 ohm (rppd
+2u x 4u): track margin 61 to 76 deg, settling error at most 0.015 % over the corners in the block bench.
+
+### cs_stage: one wide PMOS finger carried less than its share (benches/blocks/amp_dc_gain.sp)
+Cause: a single 240 um finger. Fix: 60 fingers of 4 um. The power-down cut-off in series with both CS
+sources (L = 0.2 um) halves their leakage at ff_hot (31 nA stacked against 60 nA alone).
+
+### phase_gen: the drivers leaked in power-down (benches/blocks/phase_wake.sp, ff_hot)
+Cause: single-stack kit inverters leak 18.6 nA each at ff_hot with pd high. Fix: two-input gates with
+both inputs tied, so that their off devices are a series pair in power-down (nor2_2: 2.6 nA); only p2
+keeps an inv_4 on the clk-to-p2 path (2.2 ns at ss_cold against the 2.5 ns budget).
+
+### flip_array: a minimum-length NMOS switch needed 40 times the area at mid-rail (benches/blocks/flip_ron.sp, ss_cold)
+Cause: at 0.6 V and 1.08 V the NMOS sees 0.48 V of gate drive and the short device's threshold is high.
+Fix: NMOS L = 0.4 um, PMOS L = 0.2 um, widths at the least gate area that meets each Ron budget with
+about 8 % margin (917 / 917 / 458 ohm at ss_cold).
