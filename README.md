@@ -55,4 +55,5 @@ offset row's 30 fixed seeds).
   `wake.py`), the raw-file reader, the results table's generator.
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes.
 - `signoff/`: the configuration, the equal copy of the locked limits, the pending list.
-- `docs/`: block interfaces, the review table (`docs/review.md`), design notes.
+- `docs/`: block interfaces, the review table (`docs/review.md`), design notes; `doc/design_review.rst`:
+  the second review's cases that held for the plan.
