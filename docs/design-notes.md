@@ -28,7 +28,7 @@ open, o1 runs to its low rail and the output stage overpowers the preset ties (a
 capacitors were charged at 1.1 V - vbref instead of vcm - vbref, and only the switched refresh (a third
 of the error a cycle) brought it back. Fix: cs_stage's power-down ports are driven by pre/preb in
 pfb_amp, so the output stage is off while the ties hold the outputs. Same bench: cm_err_mv 0.69, hold
-error 0.00045 % (run 2026-12-24 23:0x, tt, code 32 of the first-cut amplifier).
+error 0.00045 % (signoff sim hold, tt, 2026-12-24 about 23:05 UTC, code 32 of the first-cut amplifier).
 
 ### No one trim code held 70 dB over supply at tt (benches/dc_gain.sp and scratch code sweeps, tt, 2026-12-24)
 Seen (first-cut pfa_stage, M1 plain, M2 tail 90 uA): the first latching code at 27 C moved from below 16
@@ -43,6 +43,9 @@ Scratch sweeps, tt, 0 V output: unboosted (M2 gates tied) 73 to 77 dB at 27 C; w
 latching code over 6..62 at any of the nine points; the least gain, at 85 C and 1.08 V, 76.1 dB at code 0
 down to 71.4 dB at code 60. The M2 cascode first tried sat in triode at 85 C, 1.08 V (its source is at
 s2, 0.1 V above s1) and was dropped: at 7.5 uA M2's own gds is small beside the loads'.
+Result (CI run on a clean clone, 2026-12-25 01:56 to 02:23 UTC): dc_gain least 71.49 dB at tt (code 18),
+73.41 dB at ss_cold (code 10), 68.64 dB at ff_hot (code 26, 85 C, 1.08 V). ff_hot stays on the pending
+list: a stronger boost there latches the fast die at -20 C and 1.32 V (attempt 1 of 3 on that row).
 
 
 ### Operating points failed at ss_cold and at -20 C (signoff run 1, 2026-12-25 00:50 UTC)
