@@ -12,10 +12,10 @@
 *   and M1's conductance moved with its Vds, which follows vdd (o1 = vdd - Vsg of the CS stage): with M1
 *   plain, go1 + go2 was about gm1/15 and fell about 20 % from 1.2 to 1.32 V, so the latching code moved by
 *   20 codes over supply and no one code held 70 dB at tt (docs/design-notes.md). M1 is therefore
-*   cascoded (its Vds held by a diode on its own source node), the first stage reaches about 45 dB
-*   unboosted, and the boost is kept small (M2 tail 7.5 uA): it adds 2..5 dB where the gain is lowest
+*   cascoded (its Vds held by a diode on its own source node), the first stage gives about 44 dB at 27 C,
+*   1.2 V (scratch run, code 32; 37 dB at 85 C, 1.08 V), and the boost is kept small (M2 tail 7.5 uA): it adds 2..5 dB where the gain is lowest
 *   (85 C, 1.08 V) and cannot latch where it is strongest (-20 C, 1.32 V) at the chosen code.
-* Currents (tt): tail1 188 + cascode bias 10 (into s1) + tail2 7 + CMFB branch 30 + 2 x (31 + 7.5 + 8)
+* Currents (tt, estimated from the unit currents, not measured per branch): tail1 188 + cascode bias 10 (into s1) + tail2 7 + CMFB branch 30 + 2 x (31 + 7.5 + 8)
 *   chains = 328 uA (over the 300 uA budget: divider 1 follows o1, 0.55..0.94 V over the corners).
 .subckt pfa_stage xp xn o1p o1n ctl t0 t1 t2 t3 t4 t5 vbn vbp vbc pda pdab vdd vss
 
