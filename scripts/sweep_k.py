@@ -124,36 +124,33 @@ def choose(t27: dict, others: dict, sigma_steps: float) -> tuple[int, dict]:
 # ---------------------------------------------------------------- simulation
 
 GAIN_RE = re.compile(r"^GAIN\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
-LEV_RE = re.compile(r"^OPLEV\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
 BAD_RE = re.compile(r"^BADOP\s+(\d+)\s+(-?[\d.]+)\s*$")
 
 
-def parse_gains(text: str, codes, levels) -> tuple[dict, dict]:
-    """Gain and op-level lines of one run; every (code, level) must be there and numeric."""
-    gains, ops = {}, {}
+def parse_gains(text: str, codes, levels) -> tuple[dict, list]:
+    """Gain lines of one run, and the (code, level) points whose operating point was not found (BADOP):
+    those count as latching. Every (code, level) must have a numeric gain line."""
+    gains, bad = {}, set()
     for line in text.splitlines():
-        for rx, dst in ((GAIN_RE, gains), (LEV_RE, ops)):
-            m = rx.match(line.strip())
-            if m:
-                try:
-                    dst[(int(m.group(1)), round(float(m.group(2)), 3))] = float(m.group(3))
-                except ValueError as exc:
-                    raise SimError(f"garbled line: {line.strip()!r}") from exc
-    for line in text.splitlines():
-        m = BAD_RE.match(line.strip())
+        line = line.strip()
+        m = GAIN_RE.match(line)
         if m:
-            key = (int(m.group(1)), round(float(m.group(2)), 3))
-            ops[key] = "bad"
-    for key in [k for k, v in ops.items() if v == "bad"]:
-        if key in gains:
-            gains[key] = -1.0          # no operating point: counted as latching (it can only reject a code)
+            try:
+                gains[(int(m.group(1)), round(float(m.group(2)), 3))] = float(m.group(3))
+            except ValueError as exc:
+                raise SimError(f"garbled line: {line!r}") from exc
+        m = BAD_RE.match(line)
+        if m:
+            bad.add((int(m.group(1)), round(float(m.group(2)), 3)))
+    for key in bad & gains.keys():
+        gains[key] = -1.0              # no operating point: counted as latching (it can only reject a code)
     missing = [(c, lev) for c in codes for lev in levels if (c, lev) not in gains]
     if missing:
         raise SimError(f"{len(missing)} gain lines missing, first {missing[0]}")
-    bad = [k for k, v in gains.items() if not math.isfinite(v)]
-    if bad:
-        raise SimError(f"non-finite gain at {bad[0]}")
-    return gains, ops
+    nonfinite = [k for k, v in gains.items() if not math.isfinite(v)]
+    if nonfinite:
+        raise SimError(f"non-finite gain at {nonfinite[0]}")
+    return gains, sorted(bad)
 
 
 def header_lines(path: str, mismatch_seed: int | None = None) -> list[str]:
@@ -184,8 +181,6 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
               f".include {os.path.join(root, 'design', 'pfb_amp.spice')}",
               f".include {os.path.join(root, 'benches', 'ibias.inc')}",
               f".include {os.path.join(root, 'benches', 'openloop.inc')}",
-              "* options as in benches/openloop.inc (gear for the transient-op fallback)",
-              ".options gminsteps=0 itl1=100 method=gear",
               ".control", "set noaskquit",
               "* operating points by ngspice's transient op alone (as in benches/openloop.inc's users)",
               "optran 0 0 0 1n 1u 0"]
@@ -223,8 +218,7 @@ def simulate(workdir: str, tag: str, text: str, codes, levels) -> dict:
         fh.write(log)
     if res.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
         raise SimError(f"{tag}: ngspice failed (exit {res.returncode}); see {tag}.log")
-    gains, ops = parse_gains(log, codes, levels)
-    bad = sorted(k for k, v in ops.items() if v == "bad")
+    gains, bad = parse_gains(log, codes, levels)
     if bad:
         print(f"{tag}: no operating point at {len(bad)} (code, level) points, counted as latching: "
               + ", ".join(f"{c}/{lev:+.1f} V" for c, lev in bad))
