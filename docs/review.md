@@ -2,7 +2,7 @@
 
 The faults found in the plan (Croft-Hold design review, R1 to R13) and the second review's cases, each
 with the bench or test that shows it, its figure at the typical corner and its status. Figures are from
-the CI run on a clean clone (`bash .ci/run`, whose `signoff run signoff/croft_hold.toml` ran 2026-12-25 01:56 to 02:23 UTC with trim codes tt 18, ss 10, ff 26) unless another run is named; "met" means the bench's figure meets the review's rule at tt, which is
+the CI run on a clean clone of 56d6315 (`bash .ci/run`, whose `signoff run signoff/croft_hold.toml` ran 2026-12-25 01:56 to 02:23 UTC with trim codes tt 18, ss 10, ff 26; a second CI run on f2822aa, 02:31 to 02:58 UTC, gave the same results table) unless another run is named; "met" means the bench's figure meets the review's rule at tt, which is
 not a sign-off (only SIGNOFF PASS is). The second review's cases that held are also entered, in the
 project's words, in "Second design review of the plan: cases that held" (doc).
 
