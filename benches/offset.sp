@@ -17,7 +17,7 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 set noaskquit
 * operating point: ngspice's transient op alone (1 us in 1 ns steps from the supplies at full value);
 * Newton, gmin and source stepping failed at ss_cold and then left the fallback unable to start
-* (signoff run 1, 2026-12-25; docs/design-notes.md)
+* (signoff run 1, 2026-12-25; Croft-Hold design notes)
 optran 0 0 0 1n 1u 0
 tran 0.5n 1u
 let vdiff = v(voutp) - v(voutn)

@@ -10,7 +10,7 @@
 *   takes over (the .op-against-transient print, R3).
 * The first cut closed both loops through 1 GH inductors and took the AC input through 1 F; at -20 C
 * ngspice's operating point then failed and its transient fallback could not move the nodes behind the
-* inductors (docs/design-notes.md).
+* inductors (Croft-Hold design notes, "Whole circuit and benches").
 * Sources vt0..vt5 (trim) and vlev are set by the calling deck, which also includes benches/ibias.inc
 * (the ibias pin's source) before this file.
 * straight to source stepping: gmin stepping fails on every operating point of this loop (design notes)

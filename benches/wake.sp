@@ -26,7 +26,7 @@ sfn voutn vst frc 0 sforce
 set noaskquit
 * operating point: ngspice's transient op alone (1 us in 1 ns steps from the supplies at full value);
 * Newton, gmin and source stepping failed at ss_cold and then left the fallback unable to start
-* (signoff run 1, 2026-12-25; docs/design-notes.md)
+* (signoff run 1, 2026-12-25; Croft-Hold design notes)
 optran 0 0 0 1n 1u 0
 * pd released 0, 20, 40, 60, 80 ns after a clk rising edge (clk rises at 300 ns): wake_ph<ns>.raw
 foreach trel 300 320 340 360 380
