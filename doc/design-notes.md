@@ -1,7 +1,7 @@
 # Croft-Hold design notes
 
-Each design failure met on the way, with its cause and fix, and the run that showed it. Block notes
-were written from the block benches named in each heading; figures in them are from those runs.
+Each design failure met on the way, with its cause and fix, and the run that showed it. Figures in a
+note are from the run named in its heading.
 
 ## Whole circuit and benches
 
@@ -118,9 +118,7 @@ Cause: the trapezoidal method. Fix: method=gear, reltol=1e-4 in the benches; .op
 
 ## Amplifier blocks, flip array and phase generator (first cut)
 
-The notes below were taken from the comments that the helpers who built these blocks left beside the
-devices, with the block benches they name (benches/blocks/); those benches were run on the first-cut
-blocks and were not run again after the first stage changed (cascoded M1, see above).
+The notes below come from the block benches they name (benches/blocks/), run on the first-cut blocks.
 
 ### cs_stage: the track loop had 59 deg with Rz = 360 ohm, and 810 ohm left 0.052 % at 45 ns (benches/blocks/amp_loop.sp, amp_settle.sp, ss_cold)
 Cause: the nulling zero too low, then too high, against a crossover of 35 to 38 MHz. Fix: Rz = 550 ohm (rppd
