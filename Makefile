@@ -35,3 +35,12 @@ pytest:
 # what CI runs
 test: pytest
 	signoff run $(CONFIG)
+
+# the drawn core (pfa_stage): the GDS under build/, then DRC, LVS, extraction and the extracted hold bench
+PYTHON_EXE ?= python3
+.PHONY: layout pex
+layout:
+	$(PYTHON_EXE) layout/pfa_stage.py build/gds/pfa_stage.gds
+
+pex: layout
+	signoff run signoff/pfa_core.toml

@@ -1,10 +1,12 @@
 """Writes the README's results table from a finished `signoff run` (generated text between the markers
 <!-- results:begin --> and <!-- results:end -->; the table's first line names this generator and the run).
 
-Reads build/signoff/croft_hold/spec/values.csv (every judged figure with where it was taken) and
-build/signoff/croft_hold/spec/table.md (each row's limit and status), and the pending list. For each row
-of the specification and the project's own rows it prints the limit, the worst figure at each corner, and
-the status that signoff gave (met, or pending with the pending list's reason).
+Reads, for each configuration (croft_hold, the whole circuit; pfa_core, the drawn core), its
+build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which netlist) and
+spec/table.md (each row's limit and status), and the pending list. For each row of the specification and
+the project's own rows it prints the limit, the worst figure at each corner, the netlist it came from
+(schematic or extracted core) and the status that signoff gave (met, or pending with the pending list's
+reason). A configuration whose run is missing stops it.
 Usage: python3 scripts/results_table.py RUN_LABEL [README.md]
 """
 from __future__ import annotations
@@ -14,19 +16,50 @@ import os
 import re
 import sys
 
-OUT = "build/signoff/croft_hold/spec"
+CONFIGS = ("croft_hold", "pfa_core")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def load_limits(path="signoff/croft_hold.limits.toml", own="signoff/croft_hold.toml"):
+def load_limits(name):
     import tomllib
     rows = []
-    for p in (path, own):
+    for p in (f"signoff/{name}.limits.toml", f"signoff/{name}.toml"):
         with open(p, "rb") as fh:
             data = tomllib.load(fh)
         for spec in data.get("spec", []):
             rows.append(spec)
     return rows
+
+
+def load_run(out):
+    """Figures {row: {corner: [values]}}, netlists {row: set}, statuses {about: status} of one run."""
+    values = os.path.join(out, "values.csv")
+    if not os.path.isfile(values):
+        raise FileNotFoundError(f"{values} is missing: run signoff first")
+    figures, netlists = {}, {}
+    with open(values) as fh:
+        for rec in csv.DictReader(fh):
+            corner = rec["where"].split(",")[0].split()[0]
+            try:
+                figures.setdefault(rec["row"], {}).setdefault(corner, []).append(float(rec["value"]))
+            except ValueError:
+                continue
+            netlists.setdefault(rec["row"], set()).add(rec.get("netlist", "") or "?")
+    status = {}
+    table_md = os.path.join(out, "table.md")
+    if os.path.isfile(table_md):
+        with open(table_md) as fh:
+            for line in fh:
+                cells = [c.strip() for c in line.strip().strip("|").split("|")]
+                if len(cells) >= 8 and cells[0] not in ("Row", "---"):
+                    status[cells[0]] = cells[-1]
+    verdict = "unknown (no report.json)"
+    report = os.path.join(os.path.dirname(out), "report.json")
+    if os.path.isfile(report):
+        import json
+        with open(report) as fh:
+            verdict = str(json.load(fh).get("verdict", "unknown"))
+    return figures, netlists, status, verdict
 
 
 def main(argv=None) -> int:
@@ -36,28 +69,6 @@ def main(argv=None) -> int:
         return 2
     label = argv[0]
     readme = argv[1] if len(argv) > 1 else "README.md"
-    values = os.path.join(OUT, "values.csv")
-    if not os.path.isfile(values):
-        print(f"results_table.py: {values} is missing: run signoff first", file=sys.stderr)
-        return 2
-    figures: dict[str, dict[str, list[float]]] = {}
-    units: dict[str, str] = {}
-    with open(values) as fh:
-        for rec in csv.DictReader(fh):
-            corner = rec["where"].split(",")[0].split()[0]
-            try:
-                figures.setdefault(rec["row"], {}).setdefault(corner, []).append(float(rec["value"]))
-            except ValueError:
-                continue
-            units[rec["row"]] = rec["unit"]
-    status = {}
-    table_md = os.path.join(OUT, "table.md")
-    if os.path.isfile(table_md):
-        with open(table_md) as fh:
-            for line in fh:
-                cells = [c.strip() for c in line.strip().strip("|").split("|")]
-                if len(cells) >= 8 and cells[0] not in ("Row", "---"):
-                    status[cells[0]] = cells[-1]
     pending = {}
     if os.path.isfile("signoff/pending"):
         with open("signoff/pending") as fh:
@@ -65,38 +76,41 @@ def main(argv=None) -> int:
                 if line.strip() and not line.startswith("#"):
                     key, _, why = line.strip().partition(" ")
                     pending[key] = why.strip()
-    verdict = "unknown (no report.json)"
-    report = os.path.join(os.path.dirname(OUT), "report.json")
-    if os.path.isfile(report):
-        import json
-        with open(report) as fh:
-            verdict = str(json.load(fh).get("verdict", "unknown"))
+    runs = {}
+    for name in CONFIGS:
+        try:
+            runs[name] = load_run(f"build/signoff/{name}/spec")
+        except FileNotFoundError as exc:
+            print(f"results_table.py: {exc}", file=sys.stderr)
+            return 2
     lines = [f"<!-- generated by scripts/results_table.py from {label} -->",
-             f"Run: {label}; its last line: SIGNOFF {verdict}"
-             + ("." if verdict == "PASS" else " (not signed off)."), "",
-             "| row | limit | tt | ss_cold | ff_hot | status |", "|---|---|---|---|---|---|"]
-    for spec in load_limits():
-        name = spec["name"]
-        limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if "max" in spec else "")
-        unit = spec.get("unit", units.get(name, ""))
-        hi = "max" in spec
-        cells = []
-        for c in CORNERS:
-            vals = figures.get(name, {}).get(c)
-            if not vals:
-                cells.append("–")
-            else:
-                worst = max(vals) if hi else min(vals)
-                cells.append(f"{worst:.4g}")
-        st = status.get(spec.get("about", ""), "")
-        keys = [k for k in pending if k.split(":")[-1].split("/")[0] == name or k.endswith(f":{name}")]
-        if keys:
-            st = "pending: " + pending[keys[0]]
-        elif not st:
-            st = "not measured" if name not in figures else "see run"
-        if spec.get("stretch"):
-            st = "stretch; " + st
-        lines.append(f"| {name} | {limit} {unit} | " + " | ".join(cells) + f" | {st} |")
+             f"Run: {label}; last lines: "
+             + ", ".join(f"{n} SIGNOFF {runs[n][3]}" for n in CONFIGS)
+             + ("." if all(runs[n][3] == "PASS" for n in CONFIGS) else " (not signed off)."), "",
+             "| row | limit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|"]
+    for cfg in CONFIGS:
+        figures, netlists, status, _ = runs[cfg]
+        for spec in load_limits(cfg):
+            name = spec["name"]
+            limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if "max" in spec else "")
+            unit = spec.get("unit", "")
+            hi = "max" in spec
+            cells = []
+            for c in CORNERS:
+                vals = figures.get(name, {}).get(c)
+                cells.append("–" if not vals else f"{(max(vals) if hi else min(vals)):.4g}")
+            nets = ", ".join(sorted(netlists.get(name, set()))) or "–"
+            st = status.get(spec.get("about", ""), "")
+            keys = [k for k in pending if k.startswith(cfg + ":") and
+                    (k.split(":")[-1].split("/")[0] == name or k.endswith(f":{name}"))]
+            if keys:
+                st = "pending: " + pending[keys[0]]
+            elif not st:
+                st = "not measured" if name not in figures else "see run"
+            if spec.get("stretch"):
+                st = "stretch; " + st
+            shown = name if cfg == "croft_hold" else f"{name} ({cfg})"
+            lines.append(f"| {shown} | {limit} {unit} | " + " | ".join(cells) + f" | {nets} | {st} |")
     block = "\n".join(lines)
     with open(readme) as fh:
         text = fh.read()

@@ -1,0 +1,12 @@
+hold_core: hold settling 45 ns into hold with the drawn pfa_stage extracted, 10 MS/s, 0.8 Vpp differential, 2 pF per side
+.include design/cs_stage.spice
+.include design/sc_cmfb.spice
+.include design/bias_gen.spice
+.include design/flip_array.spice
+.include design/phase_gen.spice
+.include design/pfb_amp.spice
+.include design/croft_hold.spice
+.include design/trim_codes.spice
+.include benches/ports.inc
+.include benches/hold.inc
+.end
