@@ -1,46 +1,56 @@
-# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | test
+# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | test
 # Runs outside signoff need the kit's environment; signoff sets up its own.
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
+PYTHON_EXE ?= /opt/eda/bin/python3
 
 CONFIG := signoff/croft_hold.toml
+CORE := signoff/pfa_core.toml
 CORNER ?= tt
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(if $(filter tt,$(1)),tt,$(error CORNER must be tt, ss or ff))))
 SWEEP_DIR = build/signoff/croft_hold.sim.sweepk/spec/sweepk/$(call corner_name,$(CORNER))
 
-.PHONY: sim sweep-k corners mc test pytest
+.PHONY: sim sweep-k corners mc layout rules extract pex test pytest
 
 # the whole circuit at typical: one transient, its hold figures
-sim:
+sim: extract
 	signoff sim $(CONFIG) hold --corner tt
 
 # trim-code search for one process corner; writes design/trim_codes.spice (generated)
 # (a search that finds no code exits non-zero; a code that passes the margin at 27 C only is then recorded
 # as provisional, and the record step fails where there is none)
-sweep-k:
-	-signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER))
+sweep-k: extract
+	-signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER)) -D sweepk_mode=search
 	python3 scripts/sweep_k.py --record $(SWEEP_DIR)/sweep_k.json --write design/trim_codes.spice
 
-# every row at every corner: the sign-off run
-corners:
+# every row at every corner: the sign-off run of the whole circuit
+corners: extract
 	signoff run $(CONFIG)
 
-# the mismatch row: 30 fixed seeds at typical
-mc:
-	signoff sim $(CONFIG) offset --corner tt --samples 30
+# mismatch at typical, 30 fixed seeds: the offset row and the hold bench
+mc: extract
+	signoff sim $(CONFIG) offset hold --corner tt --samples 30 --out build/mc
+
+# the drawn core (pfa_stage): its GDS under build/, and the project's own rule script on it
+layout:
+	$(PYTHON_EXE) layout/pfa_stage.py build/gds/pfa_stage.gds
+
+rules: layout
+	$(PYTHON_EXE) layout/rules.py build/gds/pfa_stage.gds
+
+# the core's extraction (capacitance only) with its parallel fingers merged: what the models run simulates
+extract: layout
+	signoff extract $(CORE) pfa_stage
+	python3 layout/merge_fingers.py build/extracted/pfa_stage.spice build/extracted/pfa_stage.merged.spice
+
+# DRC, LVS, extraction of the core and the hold bench on it at every corner
+pex: layout
+	signoff run $(CORE)
 
 pytest:
 	python3 -m pytest -q tests
 
 # what CI runs
-test: pytest
+test: pytest rules extract
 	signoff run $(CONFIG)
-
-# the drawn core (pfa_stage): the GDS under build/, then DRC, LVS, extraction and the extracted hold bench
-PYTHON_EXE ?= python3
-.PHONY: layout pex
-layout:
-	$(PYTHON_EXE) layout/pfa_stage.py build/gds/pfa_stage.gds
-
-pex: layout
-	signoff run signoff/pfa_core.toml
+	signoff run $(CORE)
