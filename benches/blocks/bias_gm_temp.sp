@@ -2,21 +2,16 @@ bias_gm_temp: gm of a W=2u L=1u NMOS unit at vbc (constant-gm loop) and at vbn (
 .include design/bias_gen.spice
 
 vdd  vdd  0 {vdd}
-* bench ibias source (architecture port table): PMOS mirror output from its own supply, plus 2 kOhm
-vddb vddb 0 {vdd}
-iref pb   0 10u
-XPB0 pb pb vddb vddb sg13_lv_pmos w=16u l=2u
-XPB1 pm pb vddb vddb sg13_lv_pmos w=16u l=2u
-rpin pm pr 2k
-vib  pr ibias 0
+.include benches/ibias.inc
 vpda  pda  0 0
 vpdab pdab 0 {vdd}
 
 XBG ibias vbn vbp vbc vbref pda pdab vdd 0 bias_gen
-cvbn  vbn  0 1p
-cvbp  vbp  0 0.5p
-cvbc  vbc  0 0.3p
-cvbref vbref 0 0.3p
+* gates and wire on each net elsewhere in croft_hold, vbref with the sc_cmfb refresh capacitors
+cvbn  vbn  0 1.36p
+cvbp  vbp  0 80f
+cvbc  vbc  0 20f
+cvbref vbref 0 250f
 
 * mirrored units into 0.6 V: gm read from the device (PSP operating-point value)
 XUC dc vbc 0 0 sg13_lv_nmos w=2u l=1u

@@ -3,24 +3,18 @@ bias_op: bias_gen operating point, unit currents into 0.6 V, total current; sett
 
 * block supply: I(vdd) is the block's own current
 vdd  vdd  0 {vdd}
-* bench ibias source (architecture port table): PMOS mirror output from its own supply, plus 2 kOhm
-vddb vddb 0 {vdd}
-iref pb   0 10u
-XPB0 pb pb vddb vddb sg13_lv_pmos w=16u l=2u
-XPB1 pm pb vddb vddb sg13_lv_pmos w=16u l=2u
-rpin pm pr 2k
-vib  pr ibias 0
+.include benches/ibias.inc
 * power-down controls: the .op takes the dc value (active); the transient starts in PD and releases at 100 ns
 vpda  pda  0 dc 0      pwl(0 {vdd} 100n {vdd} 101n 0)
 vpdab pdab 0 dc {vdd}  pwl(0 0 100n 0 101n {vdd})
 
 XBG ibias vbn vbp vbc vbref pda pdab vdd 0 bias_gen
 
-* gate loads of the rest of the design (brief)
-cvbn  vbn  0 1p
-cvbp  vbp  0 0.5p
-cvbc  vbc  0 0.3p
-cvbref vbref 0 0.3p
+* gates and wire on each net elsewhere in croft_hold, vbref with the sc_cmfb refresh capacitors
+cvbn  vbn  0 1.36p
+cvbp  vbp  0 80f
+cvbc  vbc  0 20f
+cvbref vbref 0 250f
 
 * unit copies into 0.6 V, each on its own source so I(vdd) stays the block's
 XUN dn vbn   0 0 sg13_lv_nmos w=2u l=1u

@@ -2,23 +2,18 @@ bias_pd: bias_gen power-down current, I(vdd) and I(ibias) apart, per branch, pin
 .include design/bias_gen.spice
 
 vdd  vdd  0 {vdd}
-* bench ibias source (architecture port table): PMOS mirror output from its own supply, plus 2 kOhm;
 * its reference keeps running in PD, so the pin is pulled towards vdd once the cut-off opens
-vddb vddb 0 {vdd}
-iref pb   0 10u
-XPB0 pb pb vddb vddb sg13_lv_pmos w=16u l=2u
-XPB1 pm pb vddb vddb sg13_lv_pmos w=16u l=2u
-rpin pm pr 2k
-vib  pr ibias 0
+.include benches/ibias.inc
 * power-down throughout
 vpda  pda  0 {vdd}
 vpdab pdab 0 0
 
 XBG ibias vbn vbp vbc vbref pda pdab vdd 0 bias_gen
-cvbn  vbn  0 1p
-cvbp  vbp  0 0.5p
-cvbc  vbc  0 0.3p
-cvbref vbref 0 0.3p
+* gates and wire on each net elsewhere in croft_hold, vbref with the sc_cmfb refresh capacitors
+cvbn  vbn  0 1.36p
+cvbp  vbp  0 80f
+cvbc  vbc  0 20f
+cvbref vbref 0 250f
 
 .options method=gear reltol=1e-4
 .save v(ibias) v(vbn) v(vbp) v(vbc) v(vbref) i(vdd) i(vib)

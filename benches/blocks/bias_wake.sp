@@ -2,22 +2,17 @@ bias_wake: bias_gen wake from a true power-down state; time for each bias to sta
 .include design/bias_gen.spice
 
 vdd  vdd  0 {vdd}
-* bench ibias source (architecture port table): PMOS mirror output from its own supply, plus 2 kOhm
-vddb vddb 0 {vdd}
-iref pb   0 10u
-XPB0 pb pb vddb vddb sg13_lv_pmos w=16u l=2u
-XPB1 pm pb vddb vddb sg13_lv_pmos w=16u l=2u
-rpin pm pr 2k
-vib  pr ibias 0
+.include benches/ibias.inc
 * PD from t = 0 (operating point taken in PD, no .ic), released at 500 ns with a 1 ns edge
 vpda  pda  0 pwl(0 {vdd} 500n {vdd} 501n 0)
 vpdab pdab 0 pwl(0 0 500n 0 501n {vdd})
 
 XBG ibias vbn vbp vbc vbref pda pdab vdd 0 bias_gen
-cvbn  vbn  0 1p
-cvbp  vbp  0 0.5p
-cvbc  vbc  0 0.3p
-cvbref vbref 0 0.3p
+* gates and wire on each net elsewhere in croft_hold, vbref with the sc_cmfb refresh capacitors
+cvbn  vbn  0 1.36p
+cvbp  vbp  0 80f
+cvbc  vbc  0 20f
+cvbref vbref 0 250f
 
 .options method=gear reltol=1e-4
 .save v(ibias) v(vbn) v(vbp) v(vbc) v(vbref) i(vdd) i(vib) v(xbg.nst) @n.xbg.xms1.nsg13_lv_nmos[ids]

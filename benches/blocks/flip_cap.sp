@@ -1,8 +1,8 @@
 flip_cap: flip_array sampling capacitance per side and the gate charge each control net asks of phase_gen
-* Cs: p1d closed, x held at vcm by a source; a 0.2 V step on vin moves Cs*0.2 V of charge into that source.
-* Control nets: each is switched 0 -> vdd -> 0 in turn (signals at vcm +- 0.2 V, the other switches in
-* their track states); the charge drawn on the rising edge over vdd is the capacitance phase_gen drives.
 .include design/flip_array.spice
+
+* SUPPLIES AND SIGNALS
+* Cs: p1d closed, x held at vcm by a source; a 0.2 V input step moves Cs * 0.2 V into that source
 vdd vdd 0 {vdd}
 vcm vcm 0 0.6
 vinp vinp 0 pwl(0 0.5 1n 0.5 1.1n 0.7)
@@ -11,7 +11,10 @@ vxp xp 0 0.6
 vxn xn 0 0.6
 vop voutp 0 0.65
 von voutn 0 0.55
-* track states first (p1d closed), then each net pulsed in its own 10 ns slot
+
+* CONTROL NETS
+* track states first (p1d closed), then each net pulsed 0 -> vdd -> 0 in its own 10 ns slot; the charge
+* drawn on the rising edge over vdd is the capacitance phase_gen drives
 vp1d  p1d  0 pwl(0 {vdd} 20n {vdd} 20.2n 0 30n 0 30.2n {vdd})
 vp1db p1db 0 pwl(0 0 40n 0 40.2n {vdd} 50n {vdd} 50.2n 0)
 vp1e  p1e  0 pwl(0 0 60n 0 60.2n {vdd} 70n {vdd} 70.2n 0)

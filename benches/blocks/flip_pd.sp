@@ -1,8 +1,8 @@
-flip_pd: flip_array in power-down (pda high, every phase low): top plates, bottom plates and outputs to vcm
-* The outputs start at 0 V and 1.0 V, the top plates at 0.2 V and 1.0 V (.ic); inputs at vcm +- 0.2 V stay
-* driven. Printed: each node's distance from vcm after 200 ns and the time to come within 1 mV of it.
-* Loads as in croft_hold: 2 pF per output, 0.3 pF of amplifier input on each top plate.
+flip_pd: flip_array in power-down, every phase low: outputs (from 0 and 1 V) and top plates (from 0.2 and 1 V) to vcm
 .include design/flip_array.spice
+
+* SUPPLIES, INPUTS AND LOADS
+* loads as in croft_hold: 2 pF per output, 0.3 pF of amplifier input on each top plate
 vdd  vdd 0 {vdd}
 vcm  vcms 0 0.6
 rcm  vcms vcm 1k
@@ -12,6 +12,8 @@ clp  voutp 0 2p
 cln  voutn 0 2p
 cxp  xp 0 0.3p
 cxn  xn 0 0.3p
+
+* POWER-DOWN: PDA HIGH, EVERY PHASE LOW
 vp1e  p1e  0 0
 vp1eb p1eb 0 {vdd}
 vp1d  p1d  0 0

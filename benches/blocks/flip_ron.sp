@@ -1,9 +1,9 @@
-flip_ron: flip_array switch on-resistance over 0.4..0.8 V, all phase switches closed, 1-2 mV across each
-* Budget (architecture, flip_array row; R12), at ss_cold: input (p1d) <= 1 kOhm, flip (p2) <= 1 kOhm,
-* reset (p1e) <= 500 Ohm. Method: with p1d, p2 and p1e closed at once, vin -> bottom plate -> vout is one
-* DC path (input and flip switches in series, split by the bottom-plate voltage read inside the block) and
-* x -> vout the other (reset switch). Every switch sits within 2 mV of the swept level vlev.
+flip_ron: flip_array switch on-resistance over 0.4..0.8 V, every phase switch closed, 1 to 2 mV across each
 .include design/flip_array.spice
+
+* SUPPLIES AND THE SWEPT LEVEL
+* vin -> bottom plate -> vout is one DC path (input and flip switch in series, split at the bottom plate)
+* and x -> vout the other (reset switch)
 vdd vdd 0 {vdd}
 vlev lev 0 0.6
 vinp vinp lev 2m
@@ -13,7 +13,8 @@ von  voutn lev 0
 vxp  xp lev 1m
 vxn  xn lev 1m
 vcm  vcm 0 0.6
-* control levels: every phase switch closed, power-down ties open
+
+* CONTROLS: EVERY PHASE SWITCH CLOSED, POWER-DOWN TIES OPEN
 vp1e  p1e  0 {vdd}
 vp1eb p1eb 0 0
 vp1d  p1d  0 {vdd}
@@ -24,6 +25,7 @@ vpda  pda  0 0
 vpdab pdab 0 {vdd}
 XF vinp vinn xp xn voutp voutn vcm p1e p1eb p1d p1db p2 p2b pda pdab vdd 0 flip_array
 .control
+* budget at ss_cold (R12): input and flip 1 kOhm, reset 500 Ohm
 dc vlev 0.4 0.8 0.005
 let rin_p  = (v(vinp) - v(xf.bpp)) / abs(i(vinp))
 let rfl_p  = (v(xf.bpp) - v(voutp)) / abs(i(vinp))

@@ -1,17 +1,15 @@
 phase_tran: phase_gen with flip_array load at 10 MHz: non-overlap times, clk pin to p2 delay, supply current
-* Sources as the architecture's port table: clk 0..vdd, 200 ps edges, 500 Ohm; pd 1 ns edges. pd is
-* released at 30 ns and the run starts after the K = 3 wake count; measured from 1.0 us on (10 cycles).
-* Load: flip_array (signals at vcm +- 0.2 V) plus an allowance for the other blocks on the same nets:
-* 50 fF on p1e p1eb p2 p2b (sc_cmfb switches), 50 fF on pre preb, 100 fF on pda pdab (PD cut-offs).
-* Thresholds: crossings at vdd/2; "gap" figures are the stricter ones: the NMOS gate leaving 10 % vdd
-* against the other NMOS gate reaching it (and 90 % for the PMOS gates).
 .include design/phase_gen.spice
 .include design/flip_array.spice
+
+* SOURCES AS THE TOP-LEVEL PORTS; PD RELEASED AT 30 NS
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 5n 200p 200p 49.8n 100n)
 rclk clks clk 500
 vpd  pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+
+* LOADS: FLIP_ARRAY, THE OTHER BLOCKS' GATES, CROFT_HOLD'S WIRE
 vcm  vcm 0 0.6
 vinp vinp 0 0.7
 vinn vinn 0 0.5
@@ -21,6 +19,7 @@ cxp  xp 0 0.3p
 cxn  xn 0 0.3p
 XPG clk pd p1e p1eb p1d p1db p2 p2b pre preb pda pdab vddl 0 phase_gen
 XF  vinp vinn xp xn voutp voutn vcm p1e p1eb p1d p1db p2 p2b pda pdab vdd 0 flip_array
+* sc_cmfb's switches 50 fF on p1e p1eb p2 p2b pre preb, the PD cut-offs 100 fF on pda pdab
 ca1 p1e 0 50f
 ca2 p1eb 0 50f
 ca3 p2 0 50f
@@ -29,6 +28,17 @@ ca5 pre 0 50f
 ca6 preb 0 50f
 ca7 pda 0 100f
 ca8 pdab 0 100f
+* the phase lines' wire in croft_hold (XW5..XW14)
+XW5 p1e 0 cparasitic c=32f
+XW6 p1eb 0 cparasitic c=32f
+XW7 p2 0 cparasitic c=32f
+XW8 p2b 0 cparasitic c=32f
+XW9 p1d 0 cparasitic c=12f
+XW10 p1db 0 cparasitic c=12f
+XW11 pre 0 cparasitic c=27f
+XW12 preb 0 cparasitic c=27f
+XW13 pda 0 cparasitic c=38f
+XW14 pdab 0 cparasitic c=38f
 .csparam vv={vdd}
 .save v(clk) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(pre) v(pda) i(vddl)
 .control
@@ -39,7 +49,8 @@ tran 0.1n 2.05u
 let vh = 0.5*vv
 let v10 = 0.1*vv
 let v90 = 0.9*vv
-* falling clk edge at 1.0552 us (sampling), rising edge at 1.1052 us
+* falling clk edge at 1.0552 us (sampling), rising edge at 1.1052 us; crossings at vdd/2, and the stricter
+* gaps: an NMOS gate leaving 10 % of vdd against the other reaching it (90 % for the PMOS gates)
 meas tran tclkf when v(clk)=$&vh fall=1 td=1.0u
 meas tran t1ef  when v(p1e)=$&vh fall=1 td=1.0u
 meas tran t1dff when v(p1d)=$&vh fall=1 td=1.0u

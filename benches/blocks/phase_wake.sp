@@ -1,22 +1,18 @@
-phase_wake: phase_gen wake from a true power-down operating point, pd released at 5 phases of clk; PD current
-* clk runs from t = 0 (10 MHz, rising edges at 5 ns + n*100 ns, 200 ps edges, 500 Ohm); pd starts high (the
-* .op is the PD state, no .ic) and falls (1 ns edge) at trel = tpd + off, off = 6, 26, 46, 66, 86 ns, i.e.
-* about 1, 21, 41, 61, 81 ns after a rising clk edge (printed as measured). Case 1 stays in PD for 1.3 us
-* and gives the PD current: mean of I(vdd) of phase_gen over 1 us before the release, clk running.
-* Printed per case, relative to the pd pin release: pda fall, pre fall, the first falling clk edge with pre
-* low (budget ~550 ns); the first track, hold and track widths after wake (no runt phase); the time p2 and
-* p1d (or p2b and p1db) are both conducting (NMOS gates above 25 % vdd, PMOS gates below 75 %) over the
-* whole run. pd rises again 720 ns after the release (so at 5 clk phases, in track and in hold): printed
-* are pd -> pda and pd -> pre delays and the highest p1e/p1d/p2 level from 2 ns after pd (PD entry is
-* asynchronous and immediate).
+phase_wake: phase_gen from a true power-down operating point, pd released at five clk phases and set again 720 ns later; PD current
 .include design/phase_gen.spice
 .include design/flip_array.spice
 .param tpd=1300n off=6n
+
+* SOURCES
+* clk rises at 5 ns + n 100 ns; pd high from t = 0 (no .ic), released at tpd + off, about 1, 21, 41, 61 and
+* 81 ns after a rising clk edge for off = 6, 26, 46, 66, 86 ns, and set again 720 ns later (in track or hold)
 vdd  vdd  0 {vdd}
 vddl vddl 0 {vdd}
 vclk clks 0 pulse(0 {vdd} 5n 200p 200p 49.8n 100n)
 rclk clks clk 500
 vpd  pd 0 pwl(0 {vdd} {tpd+off} {vdd} {tpd+off+1n} 0 {tpd+off+720n} 0 {tpd+off+721n} {vdd})
+
+* LOADS: FLIP_ARRAY, THE OTHER BLOCKS' GATES, CROFT_HOLD'S WIRE
 vcm  vcm 0 0.6
 vinp vinp 0 0.7
 vinn vinn 0 0.5
@@ -34,6 +30,16 @@ ca5 pre 0 50f
 ca6 preb 0 50f
 ca7 pda 0 100f
 ca8 pdab 0 100f
+XW5 p1e 0 cparasitic c=32f
+XW6 p1eb 0 cparasitic c=32f
+XW7 p2 0 cparasitic c=32f
+XW8 p2b 0 cparasitic c=32f
+XW9 p1d 0 cparasitic c=12f
+XW10 p1db 0 cparasitic c=12f
+XW11 pre 0 cparasitic c=27f
+XW12 preb 0 cparasitic c=27f
+XW13 pda 0 cparasitic c=38f
+XW14 pdab 0 cparasitic c=38f
 .csparam vv={vdd}
 .save v(pd) v(clk) v(p1e) v(p1eb) v(p1d) v(p1db) v(p2) v(p2b) v(pre) v(pda) i(vddl) i(vdd)
 .control
@@ -75,6 +81,7 @@ foreach tp 1300n 200n 200n 200n 200n
   meas tran tp1dn when v(p1d)=$&vh fall=1 td=$&tp1d
   meas tran tp1d2 when v(p1d)=$&vh rise=1 td=$&tp2f
   meas tran tp1dn2 when v(p1d)=$&vh fall=1 td=$&tp1d2
+* both conducting: NMOS gates above 25 % of vdd, PMOS gates below 75 %
   let ovn = (v(p2) gt vn) * (v(p1d) gt vn)
   let ovp = (v(p2b) lt vp) * (v(p1db) lt vp)
   meas tran ovn_t integ ovn from=0 to=$&ts
