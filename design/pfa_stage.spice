@@ -151,7 +151,10 @@ XX7 vss vss vss vss sg13_lv_nmos w=2u l=1u
 XX8 vss vss vss vss sg13_lv_nmos w=2u l=1u
 XX9 vss vss vss vss sg13_lv_nmos w=2u l=1u          ; tail row
 XX10 vss vss vss vss sg13_lv_nmos w=2u l=1u
-XX11 vss vss vss vss sg13_lv_nmos w=2u l=1.5u       ; M2 row
+XX11 vss vss vss vss sg13_lv_nmos w=2u l=1.5u       ; M2 rows
 XX12 vss vss vss vss sg13_lv_nmos w=2u l=1.5u
+XX14 vss vss vss vss sg13_lv_nmos w=2u l=1.5u
+XX15 vss vss vss vss sg13_lv_nmos w=2u l=1.5u
 XX13 vdd vdd vdd vdd sg13_lv_pmos w=8u l=1u         ; load row
+XX16 vdd vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; twin of XQC across the axis
 .ends pfa_stage

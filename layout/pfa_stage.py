@@ -47,8 +47,15 @@ SIZES = {
 }
 # a dummy ("x:KEY") is one finger of the unit beside it, all terminals on one rail
 
+# PAIRS: each net of side A (left of the axis) and its twin on side B; every other net is shared.
+PAIRS = dict(p.split(":") for p in ("xp:xn o1n:o1p c1n:c1p ga:gb n1a:n1b p2a:p2b sba:sbb ka1:kb1 ka2:kb2 ka3:kb3 "
+                                     "da0:db0 da1:db1 da2:db2 da3:db3 da4:db4 da5:db5").split())
+TWIN = dict(PAIRS, **{b: a for a, b in PAIRS.items()})
+
 # ROWS, bottom to top: (name, size, top net, gate, bottom net); "tap" is a p+ substrate strip.
-# Left of the axis is side A (xp, o1n, chain A), right is side B; the right half is drawn mirrored.
+# Every row reads the same from both ends with A and B exchanged: the right half is the left one mirrored.
+# Only shared devices may differ in the middle (k-network row), where they are centred as one block.
+# The quads (M1, cascodes, M2) are common-centroid as AB over BA in two rows.
 # (gap, row): stacked trim rows step their gap by 1.2 um so that their gate contacts do not line up;
 # ("m1", row): each cascode unit centred over its M1 unit.
 A5, B5 = ("n1a", "o1n", "da5"), ("n1b", "o1p", "db5")
@@ -71,30 +78,36 @@ ROWS = [
     [("XDA2", "d2", "n1a", "o1n", "da2"), ("XDB1", "d1", "n1b", "o1p", "db1"), ("XDA0", "d0", "n1a", "o1n", "da0"),
      ("XDB0", "d0", "n1b", "o1p", "db0"), ("XDA1", "d1", "n1a", "o1n", "da1"), ("XDB2", "d2", "n1b", "o1p", "db2")],
     "tap",
-    (2.5, [("XKA3T", "k3t", "ka3", "p2a", "ga"), ("XKA3B", "k3b", "ga", "p2a", "vss"), ("XQG1", "pd", "ga", "pda", "vss"),
-     ("XQPA", "pd", "p2a", "pda", "vss"), ("XKA2C", "k2c", "ka2", "pdab", "vss"), ("XKA1T", "k1t", "ka1", "o1n", "n1a"),
-     ("XKASC", "ksc", "sba", "pdab", "vss"), ("XKZ", "pd", "vk", "pda", "vss"), ("XCS1", "cs", "nc", "ctl", "vss"),
-     ("XCC", "cc", "nc", "pdab", "pc"), ("XCS2", "cs", "nc", "ctl", "vss"), ("XCS3", "cs", "nc", "ctl", "vss"),
-     ("XKD", "kd", "vk", "vk", "s1"),
-     ("XKBSC", "ksc", "sbb", "pdab", "vss"), ("XKB1T", "k1t", "kb1", "o1p", "n1b"), ("XKB2C", "k2c", "kb2", "pdab", "vss"),
-     ("XQPB", "pd", "p2b", "pda", "vss"), ("XQG2", "pd", "gb", "pda", "vss"), ("XKB3B", "k3b", "gb", "p2b", "vss"),
-     ("XKB3T", "k3t", "kb3", "p2b", "gb")]),
+    (2.5, [("XKA3T", "k3t", "ka3", "p2a", "ga"), ("XKA3B", "k3b", "ga", "p2a", "vss"),
+           ("XQG1", "pd", "ga", "pda", "vss"), ("XQPA", "pd", "p2a", "pda", "vss"),
+           ("XKA2C", "k2c", "ka2", "pdab", "vss"), ("XKA1T", "k1t", "ka1", "o1n", "n1a"),
+           ("XKASC", "ksc", "sba", "pdab", "vss"), ("XKZ", "pd", "vk", "pda", "vss"),
+           ("XCS1", "cs", "nc", "ctl", "vss"), ("XCC", "cc", "nc", "pdab", "pc"), ("XCS2", "cs", "nc", "ctl", "vss"),
+           ("XCS3", "cs", "nc", "ctl", "vss"), ("XKD", "kd", "vk", "vk", "s1"),
+           ("XKBSC", "ksc", "sbb", "pdab", "vss"), ("XKB1T", "k1t", "kb1", "o1p", "n1b"),
+           ("XKB2C", "k2c", "kb2", "pdab", "vss"), ("XQPB", "pd", "p2b", "pda", "vss"),
+           ("XQG2", "pd", "gb", "pda", "vss"), ("XKB3B", "k3b", "gb", "p2b", "vss"),
+           ("XKB3T", "k3t", "kb3", "p2b", "gb")]),
     "tap",
-    [("XX11", "x:m2", "vss", "vss", "vss"), ("XM2A1", "m2", "o1p", "ga", "s2"), ("XM2B1", "m2", "o1n", "gb", "s2"),
-     ("XTC2", "tc2", "s2", "pdab", "nt2"), ("XT201", "t2", "nt2", "vbc", "vss"),
-     ("XM2B2", "m2", "o1n", "gb", "s2"), ("XM2A2", "m2", "o1p", "ga", "s2"), ("XX12", "x:m2", "vss", "vss", "vss")],
+    [("XX11", "x:m2", "vss", "vss", "vss"), ("XM2A1", "m2", "o1p", "ga", "s2"), ("XT201", "t2", "nt2", "vbc", "vss"),
+     ("XM2B1", "m2", "o1n", "gb", "s2"), ("XX12", "x:m2", "vss", "vss", "vss")],
+    [("XX14", "x:m2", "vss", "vss", "vss"), ("XM2B2", "m2", "o1n", "gb", "s2"), ("XTC2", "tc2", "s2", "pdab", "nt2"),
+     ("XM2A2", "m2", "o1p", "ga", "s2"), ("XX15", "x:m2", "vss", "vss", "vss")],
+    "tap",
     [("XX9", "x:t1", "vss", "vss", "vss")] + [("XT1%02d" % i, "t1", "nt1", "vbn", "vss") for i in range(1, 11)]
     + [("XTC1", "tc1", "s1", "pdab", "nt1")]
     + [("XT1%02d" % i, "t1", "nt1", "vbn", "vss") for i in range(11, 21)] + [("XX10", "x:t1", "vss", "vss", "vss")],
     "tap",
-    ("m1", [("XX3", "x:q1", "vss", "vss", "vss"), ("XQ1B3", "q1", "c1p", "vk", "o1p"), ("XQ1A3", "q1", "c1n", "vk", "o1n"),
-     ("XQ1A4", "q1", "c1n", "vk", "o1n"), ("XQ1B4", "q1", "c1p", "vk", "o1p"), ("XX4", "x:q1", "vss", "vss", "vss")]),
-    [("XX7", "x:m1", "vss", "vss", "vss"), ("XM1B3", "m1", "s1", "xn", "c1p"), ("XM1A3", "m1", "s1", "xp", "c1n"),
+    ("m1", [("XX3", "x:q1", "vss", "vss", "vss"), ("XQ1A3", "q1", "c1n", "vk", "o1n"),
+            ("XQ1B3", "q1", "c1p", "vk", "o1p"), ("XQ1A4", "q1", "c1n", "vk", "o1n"),
+            ("XQ1B4", "q1", "c1p", "vk", "o1p"), ("XX4", "x:q1", "vss", "vss", "vss")]),
+    [("XX7", "x:m1", "vss", "vss", "vss"), ("XM1A3", "m1", "s1", "xp", "c1n"), ("XM1B3", "m1", "s1", "xn", "c1p"),
      ("XM1A4", "m1", "s1", "xp", "c1n"), ("XM1B4", "m1", "s1", "xn", "c1p"), ("XX8", "x:m1", "vss", "vss", "vss")],
-    [("XX5", "x:m1", "vss", "vss", "vss"), ("XM1A1", "m1", "c1n", "xp", "s1"), ("XM1B1", "m1", "c1p", "xn", "s1"),
+    [("XX5", "x:m1", "vss", "vss", "vss"), ("XM1B1", "m1", "c1p", "xn", "s1"), ("XM1A1", "m1", "c1n", "xp", "s1"),
      ("XM1B2", "m1", "c1p", "xn", "s1"), ("XM1A2", "m1", "c1n", "xp", "s1"), ("XX6", "x:m1", "vss", "vss", "vss")],
-    ("m1", [("XX1", "x:q1", "vss", "vss", "vss"), ("XQ1A1", "q1", "o1n", "vk", "c1n"), ("XQ1B1", "q1", "o1p", "vk", "c1p"),
-     ("XQ1B2", "q1", "o1p", "vk", "c1p"), ("XQ1A2", "q1", "o1n", "vk", "c1n"), ("XX2", "x:q1", "vss", "vss", "vss")]),
+    ("m1", [("XX1", "x:q1", "vss", "vss", "vss"), ("XQ1B1", "q1", "o1p", "vk", "c1p"),
+            ("XQ1A1", "q1", "o1n", "vk", "c1n"), ("XQ1B2", "q1", "o1p", "vk", "c1p"),
+            ("XQ1A2", "q1", "o1n", "vk", "c1n"), ("XX2", "x:q1", "vss", "vss", "vss")]),
     "tap",
     [("XKA2T", "k2t", "ka2", "n1a", "p2a"), ("XQO2", "qo", "o1n", "pdab", "vdd"), ("XQNA", "qn", "n1a", "pdab", "vdd"),
      ("XKA1C", "kc", "ka1", "pda", "vdd"), ("XKA2B", "k2b", "p2a", "n1a", "vdd"), ("XKA3C", "kc", "ka3", "pda", "vdd"),
@@ -102,21 +115,24 @@ ROWS = [
      ("XCN1", "ld", "o1n", "pc", "vdd"), ("XCP1", "ld", "o1p", "pc", "vdd"), ("XCN2", "ld", "o1n", "pc", "vdd"),
      ("XCD1", "ld", "pc", "pc", "vdd"),
      ("XCP2", "ld", "o1p", "pc", "vdd"), ("XCN3", "ld", "o1n", "pc", "vdd"), ("XCP3", "ld", "o1p", "pc", "vdd"),
-     ("XX13", "x:ld", "vdd", "vdd", "vdd"), ("XKB3C", "kc", "kb3", "pda", "vdd"), ("XKB2B", "k2b", "p2b", "n1b", "vdd"),
-     ("XKB1C", "kc", "kb1", "pda", "vdd"), ("XQNB", "qn", "n1b", "pdab", "vdd"), ("XQO1", "qo", "o1p", "pdab", "vdd"),
-     ("XKB2T", "k2t", "kb2", "n1b", "p2b")],
+     ("XX13", "x:ld", "vdd", "vdd", "vdd"), ("XX16", "x:qc", "vdd", "vdd", "vdd"), ("XKB3C", "kc", "kb3", "pda", "vdd"),
+     ("XKB2B", "k2b", "p2b", "n1b", "vdd"), ("XKB1C", "kc", "kb1", "pda", "vdd"), ("XQNB", "qn", "n1b", "pdab", "vdd"),
+     ("XQO1", "qo", "o1p", "pdab", "vdd"), ("XKB2T", "k2t", "kb2", "n1b", "p2b")],
 ]
 # own n-wells: body = source (no body effect in divider 2's top device)
 OWN_WELL = {"XKA2T": "p2a", "XKB2T": "p2b"}
-# ports: inputs left, outputs and ctl right, bias and trim along the bottom (x wanted), rails top and bottom
+# ports: inputs left, outputs and ctl right, bias and trim along the bottom, rails top and bottom. A bottom
+# port's run from the edge has a twin at -x (x wanted; the port is on the one at x), unless on the axis.
 LEFT, RIGHT = ["xp", "xn"], ["o1p", "o1n", "ctl"]
-BOTTOM = {"t5": -9, "t4": -6, "t3": -3, "t2": -1, "t1": 1, "t0": 3, "pda": -30, "pdab": 30,
-          "vbn": -20, "vbc": 20, "vbp": -40}
+BOTTOM = {"t5": -8.5, "t4": -7, "t3": -5.5, "t2": -4, "t1": 0, "t0": 2.5, "pda": -30, "pdab": 31.5,
+          "vbn": -20, "vbc": 21.5, "vbp": -50}
 
 GAP = 0.6       # between neighbours' gate contacts in a row
 ROWGAP = 0.45   # bar to bar between rows
 TAPH = 1.0      # substrate strip height
 W2 = 0.3        # Metal2/Metal3 wire width
+XO = 0.52       # half width of the Metal4 bridge where twin trunks change lanes
+LONG = 20       # a run side by side with another net longer than this keeps one free track from it
 P2 = 0.56       # least centre distance of two wires on one layer: 0.26 apart, above M2.e and M3.e
 BAR = 0.3       # Metal1 bar height
 
@@ -125,7 +141,8 @@ ly = db.Layout()
 ly.dbu = 0.001
 top = ly.create_cell("pfa_stage")
 for name, ld in [("activ", (1, 0)), ("poly", (5, 0)), ("cont", (6, 0)), ("m1", (8, 0)), ("v1", (19, 0)),
-                 ("m2", (10, 0)), ("v2", (29, 0)), ("m3", (30, 0)), ("nwell", (31, 0)),
+                 ("m2", (10, 0)), ("v2", (29, 0)), ("m3", (30, 0)), ("v3", (49, 0)), ("m4", (50, 0)),
+                 ("nwell", (31, 0)),
                  ("m1pin", (8, 2)), ("m1txt", (8, 25)), ("m2pin", (10, 2)), ("m2txt", (10, 25)),
                  ("m3pin", (30, 2)), ("m3txt", (30, 25))]:
     L[name] = ly.layer(*ld)
@@ -147,6 +164,11 @@ def pcell(kind, params):
     if key not in PCELLS:
         PCELLS[key] = ly.create_cell(kind, "SG13_dev", params)
     return PCELLS[key]
+
+
+def twins(a, b):
+    """Twin nets, where either of the two devices has a paired net."""
+    return not any(n in TWIN for n in a.nets + b.nets) or tuple(TWIN.get(n, n) for n in a.nets) == b.nets
 
 
 def shapes_of(cell, layer):
@@ -207,7 +229,7 @@ class Dev:
         self.poly = (px[0], py0, px[1], py1)
 
 
-devs, rows, taps = {}, [], []
+devs, rows, taps, odd = {}, [], [], []   # odd: devices and pins with no mirror image
 y = 2.0
 for row in ROWS:
     if row == "tap":
@@ -222,11 +244,22 @@ for row in ROWS:
     y += -min(d.ybot for d in ds)
     widths = [2 * (0.97 - d.g0) + d.wx for d in ds]
     gaps = [3.5 if a.name in OWN_WELL or b.name in OWN_WELL else rgap for a, b in zip(ds, ds[1:])]
-    x = -(sum(widths) + sum(gaps)) / 2
-    for d, w, g in zip(ds, widths, gaps + [0]):
-        x = round(x, 2)
+    # mirrored pairs from the ends inwards (one PCell); what is left is a block of shared devices, centred
+    n, k = len(ds), 0
+    while k < len(ds) // 2 and ds[k].cell is ds[n - 1 - k].cell:
+        k += 1
+    odd += [d.name for i, d in enumerate(ds) if not twins(d, ds[n - 1 - i]) or k <= i < n - k and
+            any(m in TWIN for m in d.nets)]
+    xs = [0.0] * n
+    x = round(-(sum(widths[k:n - k]) + sum(gaps[k:n - k - 1])) / 2, 2)
+    for i in range(k, n - k):
+        xs[i], x = x, round(x + widths[i] + (gaps + [0])[i], 2)
+    lo = xs[k] if k < n - k else gaps[k - 1] / 2
+    for i in range(k - 1, -1, -1):
+        xs[i] = lo = round(lo - gaps[i] - widths[i], 2)
+        xs[n - 1 - i] = round(-lo - widths[i], 3)
+    for d, x, w in zip(ds, xs, widths):
         d.place(x, y, x + w / 2 > 0.01)
-        x += w + g
         devs[d.name] = d
     rows.append(ds)
     y += max(d.ytop for d in ds) + ROWGAP
@@ -235,21 +268,19 @@ ytop_dev = y
 # neighbours on one net share their bars and gate poly: one pin a run
 pins = []   # (net, [Metal1 rectangles a via may land on, any one of them])
 for ds in rows:
-    for part, k in (("top", 0), ("bot", 2)):
+    for part, k in (("top", 0), ("bot", 2), ("gate", 1)):
         run = [ds[0]]
         for a, b in zip(ds, ds[1:] + [None]):
-            ba = a.bars[part]
-            if b and a.nets[k] == b.nets[k] and abs(ba[1] - b.bars[part][1]) < 1e-6:
-                box("m1", ba[2] - 0.1, ba[1], b.bars[part][0] + 0.1, ba[3])
+            ra, rb = (a.poly, b and b.poly) if part == "gate" else (a.bars[part], b and b.bars[part])
+            if b and a.nets[k] == b.nets[k] and abs(ra[1] - rb[1]) < 1e-6:
+                box("poly" if part == "gate" else "m1", ra[2] - 0.1, ra[1], rb[0] + 0.1, ra[3])
                 run.append(b)
                 continue
-            pins.append((a.nets[k], [(run[0].bars[part][0], ba[1], ba[2], ba[3])]))
+            if part == "gate":
+                pins.append((a.nets[1], [p for d in run for p in d.pads]))
+            else:
+                pins.append((a.nets[k], [(run[0].bars[part][0], ra[1], ra[2], ra[3])]))
             run = [b]
-    for a, b in zip([None] + ds, ds):
-        if a and a.nets[1] == b.nets[1] and abs(a.poly[1] - b.poly[1]) < 1e-6:
-            box("poly", a.poly[2] - 0.1, a.poly[1], b.poly[0] + 0.1, a.poly[3])
-        else:
-            pins.append((b.nets[1], b.pads))
 
 # wells: one vdd well over the PMOS row, an own well for each body-tied device
 prow = rows[-1]
@@ -264,7 +295,6 @@ nt = pcell("ntap1", {"w": (wx1 - wx0 - 1.0) * 1e-6, "l": 1e-6})
 top.insert(db.DCellInstArray(nt.cell_index(), db.DTrans(wx0 + 0.5, ntap_y)))
 vdd_rail = (wx0 + 0.6, ntap_y + 0.2, wx1 - 0.6, ntap_y + 0.8)
 box("m1", *vdd_rail)
-pins.append(("vdd", [vdd_rail]))
 for name, net in OWN_WELL.items():
     d = devs[name]
     nx = d.ax - 2.6 if not d.mirror else d.ax + d.wx + 1.6
@@ -282,14 +312,17 @@ for ty in taps:
     c = pcell("ptap1", {"w": (xr - xl - 2.6) * 1e-6, "l": TAPH * 1e-6})
     top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(xl + 1.3, ty)))
     box("m1", xl, ty + 0.08, xr, ty + TAPH - 0.08)
-    pins.append(("vss", [(xl + 1.4, ty + 0.08, xr - 1.4, ty + TAPH - 0.08)]))
 for sx in (xl, xr - 0.8):
     c = pcell("ptap1", {"w": 0.8e-6, "l": (ring_top - taps[0]) * 1e-6})
     top.insert(db.DCellInstArray(c.cell_index(), db.DTrans(sx, taps[0])))
     box("m1", sx + 0.07, taps[0], sx + 0.73, ring_top)
 ybottom = taps[0] - 2.0
 
-# WIRING: Metal2 runs vertical, Metal3 horizontal; one Metal3 trunk a net, vss and vdd on their strips
+# WIRING: Metal2 runs vertical, Metal3 horizontal on lanes P2 apart, vss and vdd to their strips; one
+# trunk a net in each region between strips, stubs from the pins, links from region to region. Each wire
+# of one side is drawn with its mirror image on the twin net; shared nets have their trunks centred on
+# the axis and their stubs and links on it or in mirrored pairs. The order of the searches below is fixed,
+# so the same tables give the same layout.
 m2segs = []   # (net, x, y0, y1)
 m3segs = []   # (net, y, x0, x1)
 
@@ -303,8 +336,10 @@ def m2_free(net, x, y0, y1):
 
 
 def m3_free(net, yy, x0, x1):
+    """Trunks of two nets side by side over more than LONG keep one free lane between them."""
     for n, sy, a, b in m3segs:
-        near = abs(sy - yy) < P2 and a < x1 + 0.5 and b > x0 - 0.5
+        near = abs(sy - yy) < (2 * P2 if min(b, x1) - max(a, x0) > LONG and n != net else P2) - 0.01 \
+            and a < x1 + 0.5 and b > x0 - 0.5
         if near and (n != net or abs(sy - yy) > 0.001):
             return False
     return True
@@ -333,130 +368,311 @@ def stub(net, x, ya, yb, va, vb):
     via(vb, x, yb)
 
 
-nets = {}
-for p in pins:
-    nets.setdefault(p[0], []).append(p)
+def norm(p):
+    return p[0], tuple(sorted(tuple(int(round(v * 1000)) for v in r) for r in p[1]))
 
-strips = {"vss": [(ty + TAPH / 2, xl + 1.4, xr - 1.4) for ty in taps],
-          "vdd": [((vdd_rail[1] + vdd_rail[3]) / 2, vdd_rail[0], vdd_rail[2])]}
+
+def mirror(p):
+    return TWIN.get(p[0], p[0]), [(-r[2], r[1], -r[0], r[3]) for r in p[1]]
 
 
 def region(yy):
     return sum(1 for t in taps if t < yy)
 
 
-# one Metal3 trunk a net in each region between substrate strips, on the free track nearest its pins
-trunk, span = {}, {}
-for n in sorted((n for n in nets if n not in strips), key=lambda n: -len(nets[n])):
-    ps = nets[n]
-    x0 = min(r[0] for p in ps for r in p[1]) - 0.5
-    x1 = max(r[2] for p in ps for r in p[1]) + 0.5
-    regs = sorted({region(p[1][0][1]) for p in ps})
-    port = max(regs, key=lambda g: sum(1 for p in ps if region(p[1][0][1]) == g))
-    for g in regs:
-        ys = sorted(r[1] for p in ps for r in p[1] if region(p[1][0][1]) == g)
-        ymid = ys[len(ys) // 2]
-        a, b = x0, x1
-        if n in LEFT and g == port:
-            a = xl - 2.0
-        if n in RIGHT and g == port:
-            b = xr + 2.0
-        if n in BOTTOM and g == regs[0]:
-            a, b = min(a, BOTTOM[n] - 1.5), max(b, BOTTOM[n] + 1.5)
-        for k in range(600):
-            yy = round(ymid + (k // 2 + 1) * P2 * (1 if k % 2 else -1) - P2 / 2, 2)
-            if ybottom + 1 < yy < wy1 and m3_free(n, yy, a, b):
-                break
-        else:
-            raise SystemExit("no Metal3 track for " + n)
-        trunk[(n, g)] = yy
-        span[(n, g)] = (a, b)
-        m3segs.append((n, yy, a, b))
+def reg(p):
+    return region(p[1][0][1])
 
 
-def target(n, yp):
+# each pin is drawn with its mirror image ("twin"), on the axis ("self"), or alone in a centred block
+known = {norm(p) for p in pins}
+reps = []
+for p in pins:
+    m = norm(mirror(p))
+    if m == norm(p):
+        reps.append((p, "self"))
+    elif m in known:
+        if sum(r[0] + r[2] for r in p[1]) < 0:
+            reps.append((p, "twin"))
+    else:
+        odd += ["pin of " + p[0]] if p[0] in TWIN else []
+        reps.append((p, "lone"))
+nets = {}
+for p in pins:
+    nets.setdefault(p[0], []).append(p)
+lone = {norm(p) for p, kind in reps if kind == "lone"}
+untwinned = {norm(p) for p, kind in reps if kind != "twin"}
+strips = {"vss": [(ty + TAPH / 2, xl + 1.4, xr - 1.4) for ty in taps],
+          "vdd": [((vdd_rail[1] + vdd_rail[3]) / 2, vdd_rail[0], vdd_rail[2])]}
+
+# trunk spans: one a net in each region between substrate strips; centred for twins that cross the axis
+# anywhere and for shared nets, unless all their pins in the region lie in a centred block
+cross = {n for n in TWIN if min(r[0] for p in nets[n] for r in p[1]) < 0
+         < max(r[2] for p in nets[n] for r in p[1])}
+sym = {(n, reg(p)) for n in nets for p in nets[n] if n in cross or n not in TWIN and norm(p) not in lone}
+span, ymid = {}, {}
+for n, ps in nets.items():
     if n in strips:
-        return min(strips[n], key=lambda s: abs(s[0] - yp))[0], "v1"
-    return trunk[(n, region(yp))], "v2"
+        continue
+    regs = sorted({reg(p) for p in ps})
+    port = max(regs, key=lambda g: sum(1 for p in ps if reg(p) == g))
+    for g in regs:
+        rs = [r for p in ps if reg(p) == g for r in p[1]]
+        a, b = min(r[0] for r in rs) - 0.5, max(r[2] for r in rs) + 0.5
+        if (n, g) in sym:
+            a, b = min(a, -b), max(b, -a)
+        if n in LEFT + RIGHT and g == port:
+            a, b = xl - 2.0 if n in LEFT or n not in TWIN else a, xr + 2.0 if n in RIGHT or n not in TWIN else b
+        span[(n, g)] = (a, b)
+        ys = sorted(r[1] for r in rs)
+        ymid[(n, g)] = ys[len(ys) // 2]
 
 
-# pins with the fewest places first, then the shortest runs
-todo = sorted(pins, key=lambda p: (len(cands(p)) > 2, abs(p[1][0][1] - target(p[0], p[1][0][1])[0])))
-ext = {k: [] for k in trunk}
-failed = []
-for p in todo:
-    n = p[0]
-    for x, yp in cands(p):
-        ty, vt = target(n, yp)
-        if n in strips and not any(abs(s[0] - ty) < 1e-6 and s[1] + 0.2 < x < s[2] - 0.2 for s in strips[n]):
+# columns first, before any lane, as they set how long the trunks are: links between one net's trunks,
+# near its pins, in mirrored pairs (a shared net's also on the axis); the bottom ports' runs near the x wanted.
+cols, links, legs = [], [], {}
+
+
+def col_free(net, x, c):
+    """c: (y0, y1) of the regions the column passes, (e0, e1) of its lanes, about. Columns of two nets
+    that may share a height keep P2 apart, and one free track between where they run side by side over
+    more than LONG."""
+    return all(abs(cx - x) >= (2 * P2 if min(e1, c[3]) - max(e0, c[2]) > LONG else P2) or a >= c[1] or b <= c[0]
+               or (m == net and abs(cx - x) < 0.001) for m, cx, a, b, e0, e1 in cols)
+
+
+def bounds(g):
+    return ([ybottom] + taps)[g], (taps + [wy1])[g]
+
+
+def spoils(net, x, g0, g1):
+    """Whether a column of net at x through regions g0..g1 would cross a device on the axis (a pin with no
+    twin), or leave a pin of another net fewer than two free places for its stub (none, where it has one)."""
+    for p in pins:
+        if p[0] == net or not g0 <= reg(p) <= g1 or not any(r[0] - P2 < x < r[2] + P2 for r in p[1]):
             continue
-        if m2_free(n, x, yp, ty):
-            stub(n, x, yp, ty, "v1", vt)
-            if n not in strips:
-                ext[(n, region(yp))].append(x)
-            break
-    else:
-        failed.append("%s at %s" % (n, p[1]))
+        if len(p[1]) <= 2 and norm(p) in untwinned:
+            return True
+        yp, cs = p[1][0][1], [c[0] for c in cands(p)]
+        free = [c for c in cs if abs(c - x) >= P2 and all(abs(c - cx) >= P2 or m == p[0] or not a < yp < b
+                                                           for m, cx, a, b, e0, e1 in cols)]
+        if len(free) < min(2, len(cs)):
+            return True
+    return False
 
-# links between one net's trunks, near its pins
-for n in nets:
-    regs = sorted(g for (m, g) in trunk if m == n)
-    for ga_, gb_ in zip(regs, regs[1:]):
-        ya, yb = trunk[(n, ga_)], trunk[(n, gb_)]
-        sa, sb = span[(n, ga_)], span[(n, gb_)]
-        xs = ext[(n, ga_)] + ext[(n, gb_)]
-        xc = round(sum(xs) / len(xs) if xs else (sa[0] + sa[1]) / 2, 2)
+
+for n in sorted(nets):
+    if n in strips or n in TWIN and n not in PAIRS:
+        continue
+    t = TWIN.get(n, n)
+    regs = sorted({reg(p) for p in nets[n]})
+    for g0, g1 in zip(regs, regs[1:]):
+        c = (bounds(g0)[0], bounds(g1)[1], ymid[(n, g0)], ymid[(n, g1)])
+        xs = [(r[0] + r[2]) / 2 for p in nets[n] if reg(p) in (g0, g1) for r in p[1]]
+        xc = 0.0 if t == n else round(sum(xs) / len(xs), 2)
         for k in range(1200):
-            x = xc + (k // 2) * 0.2 * (1 if k % 2 else -1)
-            if not (xl < x < xr) or not m2_free(n, x, ya, yb):
-                continue
-            grow = []
-            for g, yy, sp in ((ga_, ya, sa), (gb_, yb, sb)):
-                if not (sp[0] + 0.3 <= x <= sp[1] - 0.3):
-                    nsp = (min(sp[0], x - 0.5), max(sp[1], x + 0.5))
-                    if not m3_free(n, yy, *nsp):
-                        break
-                    grow.append((g, yy, nsp))
-            else:
-                for g, yy, nsp in grow:
-                    span[(n, g)] = nsp
-                    m3segs.append((n, yy) + nsp)
-                stub(n, x, ya, yb, "v2", "v2")
-                ext[(n, ga_)].append(x)
-                ext[(n, gb_)].append(x)
+            x = round(xc + (k // 2) * 0.2 * (1 if k % 2 else -1), 2)
+            ends = [(n, x)] if t == n and x == 0 else [(n, x), (t, -x)]
+            near = XO + 0.3 if n in cross else P2 / 2
+            if xl < x < xr and (len(ends) == 1 or abs(x) >= near) and (n in cross or t == n or x * xc > 0) \
+                    and all(col_free(m, mx, c) and not spoils(m, mx, g0, g1) for m, mx in ends):
                 break
         else:
-            failed.append("%s: link %d-%d" % (n, ga_, gb_))
-
-# bottom ports: a Metal2 run from the lowest trunk to the edge
+            sys.exit("no Metal2 column for %s, regions %d-%d" % (n, g0, g1))
+        links.append((ends, g0, g1))
+        for m, mx in ends:
+            cols.append((m, mx) + c)
+            for g in (g0, g1):
+                a, b = span[(m, g)]
+                w = abs(mx) + 0.5 if (m, g) in sym else None
+                span[(m, g)] = (-w, w) if w and w > b else (min(a, mx - 0.5), max(b, mx + 0.5))
 for n, xw in BOTTOM.items():
-    g = min(g for (m, g) in trunk if m == n)
-    ty = trunk[(n, g)]
-    for k in range(200):
-        x = xw + (k // 2) * 0.2 * (1 if k % 2 else -1)
-        if m2_free(n, x, ybottom, ty):
+    g = min(reg(p) for p in nets[n])
+    c = (ybottom, bounds(g)[1], ybottom, ymid[(n, g)])
+    x = next(x for x in (round(xw + (k // 2) * 0.2 * (1 if k % 2 else -1), 2) for k in range(200))
+             if all(col_free(n, v, c) and not spoils(n, v, 0, g) for v in (x, -x)))
+    legs[(n, g)] = [x] if x == 0 else [x, -x]
+    for v in legs[(n, g)]:
+        cols.append((n, v) + c)
+        a, b = span[(n, g)]
+        span[(n, g)] = (min(a, v - 0.5), max(b, v + 0.5))
+
+
+def lanes(yw):
+    """Lanes on the P2 grid from the lowest strip, the nearest to yw first."""
+    j = round((yw - taps[0]) / P2)
+    for k in range(600):
+        yy = round(taps[0] + (j + (k + 1) // 2 * (1 if k % 2 else -1)) * P2, 3)
+        if ybottom + 1 < yy < wy1 - 2 * P2:
+            yield yy
+
+
+# lanes: the nets with the most pins first. A twin on one side takes the mirror image of its twin's lane;
+# twins that cross the axis take two lanes with one between them (free at the axis: less coupling between
+# the twins) and change lanes at the axis (Metal3 jog for side A, Metal4 bridge for side B), so that each
+# lane holds one net left of the axis and its twin right of it.
+trunk = {}   # (net, region): (lane left of the axis, lane right of it)
+for n, g in sorted(span, key=lambda k: (-sum(1 for p in nets[k[0]] if reg(p) == k[1]), k[0], k[1])):
+    n = TWIN[n] if n in TWIN and n not in PAIRS else n
+    if (n, g) in trunk:
+        continue
+    t = TWIN.get(n)
+    a, b = span[(n, g)]
+    if n in cross:
+        a, b = min(a, span[(t, g)][0]), max(b, span[(t, g)][1])
+    yy = next((yy for yy in lanes(ymid[(n, g)]) if m3_free(n, yy, a, b) and (
+        (n in cross and m3_free(n, yy + 2 * P2, a, b) and m3_free(n, yy + P2, -XO - 0.5, XO + 0.5))
+        or (not t) or (n not in cross and m3_free(t, yy, -b, -a)))), None)
+    if yy is None:
+        sys.exit("no Metal3 lane for " + n)
+    if n in cross:
+        trunk[(n, g)], trunk[(t, g)] = (yy, yy + 2 * P2), (yy + 2 * P2, yy)
+        m3segs.extend([(n, yy, a, b), (n, yy + 2 * P2, a, b), (n, yy + P2, -XO - 0.5, XO + 0.5)])
+    else:
+        trunk[(n, g)] = (yy, yy)
+        m3segs.append((n, yy, a, b))
+        if t:
+            trunk[(t, g)], span[(t, g)] = (yy, yy), (-b, -a)
+            m3segs.append((t, yy, -b, -a))
+
+
+def lane(n, g, x):
+    return trunk[(n, g)][x > 0]
+
+
+ext = {k: [] for k in trunk}
+
+
+def link_ok(m, x, g0, g1):
+    return all(span[(m, g)][0] + 0.3 <= x <= span[(m, g)][1] - 0.3 for g in (g0, g1)) and \
+        m2_free(m, x, lane(m, g0, x), lane(m, g1, x))
+
+
+# links as planned; where lanes came out beside another column, a link moves along its trunks, with its twin
+failed = []
+for ends, g0, g1 in links:
+    x = ends[0][1]
+    near = (XO + 0.3 if ends[0][0] in cross else P2 / 2) if len(ends) > 1 else 0
+    for k in range(1200):
+        v = round(x + (k // 2) * 0.2 * (1 if k % 2 else -1), 2)
+        at = [(m, v if i == 0 else -v) for i, (m, mx) in enumerate(ends)]
+        if abs(v) >= near and all(link_ok(m, u, g0, g1) for m, u in at):
             break
     else:
-        raise SystemExit("no bottom port place for " + n)
-    box("m2", x - W2 / 2, ybottom, x + W2 / 2, ty + 0.15)
-    m2segs.append((n, x, ybottom, ty + 0.15))
-    via("v2", x, ty)
-    ext[(n, g)].append(x)
-    box("m2pin", x - W2 / 2, ybottom, x + W2 / 2, ybottom + 0.6)
-    top.shapes(L["m2txt"]).insert(db.DText(n, db.DTrans(x, ybottom + 0.3)))
+        failed.append("%s: link %d-%d" % (ends[0][0], g0, g1))
+        continue
+    for m, u in at:
+        stub(m, u, lane(m, g0, u), lane(m, g1, u), "v2", "v2")
+        ext[(m, g0)].append(u)
+        ext[(m, g1)].append(u)
+for (n, g), xs in legs.items():
+    ty = trunk[(n, g)][0]
+    for x in xs:
+        if not m2_free(n, x, ybottom, ty):
+            failed.append("%s: bottom port at %.2f" % (n, x))
+        box("m2", x - W2 / 2, ybottom, x + W2 / 2, ty + 0.15)
+        m2segs.append((n, x, ybottom, ty + 0.15))
+        via("v2", x, ty)
+        ext[(n, g)].append(x)
+    box("m2pin", xs[0] - W2 / 2, ybottom, xs[0] + W2 / 2, ybottom + 0.6)
+    top.shapes(L["m2txt"]).insert(db.DText(n, db.DTrans(xs[0], ybottom + 0.3)))
 
-for (n, g), yy in trunk.items():
-    xs = ext[(n, g)]
-    x0, x1 = min(xs) - 0.15, max(max(xs) + 0.15, min(xs) + 0.45)
-    if n in LEFT and span[(n, g)][0] < xl:
-        x0 = xl - 2.0
-        box("m3pin", x0, yy - W2 / 2, x0 + 0.6, yy + W2 / 2)
-        top.shapes(L["m3txt"]).insert(db.DText(n, db.DTrans(x0 + 0.3, yy)))
-    if n in RIGHT and span[(n, g)][1] > xr:
-        x1 = xr + 2.0
-        box("m3pin", x1 - 0.6, yy - W2 / 2, x1, yy + W2 / 2)
-        top.shapes(L["m3txt"]).insert(db.DText(n, db.DTrans(x1 - 0.3, yy)))
-    box("m3", x0, yy - W2 / 2, x1, yy + W2 / 2)
+
+def fits(n, x, yp):
+    """A free stub from (x, yp) to n's trunk, or to the nearer free one of the strips around (vss, vdd)."""
+    if n not in strips:
+        ty = lane(n, region(yp), x)
+        return (n, x, yp, ty, "v2") if m2_free(n, x, yp, ty) and (n not in cross or abs(x) >= XO) else None
+    for ty, x0, x1 in sorted(strips[n], key=lambda s: abs(s[0] - yp))[:2]:
+        if x0 + 0.2 < x < x1 - 0.2 and m2_free(n, x, yp, ty):
+            return n, x, yp, ty, "v1"
+    return None
+
+
+def along(p):
+    """Places on a pin: where a column of its own net passes over it, then the gate contacts nearest the
+    middle of the net's trunk (the axis for centred ones), which keeps trunks short."""
+    xs = [(sx, (r[1] + r[3]) / 2) for n, sx, a, b in m2segs for r in p[1]
+          if n == p[0] and r[0] + 0.15 <= sx <= r[2] - 0.15 and a - 0.5 < r[1] < b + 0.5]
+    if p[0] in strips or len(p[1]) == 1:
+        return xs + cands(p)
+    k = (p[0], reg(p))
+    xm = 0.0 if k in sym else sum(span[k]) / 2
+    return xs + sorted(cands(p), key=lambda c: abs(c[0] - xm))
+
+
+# stubs: pins with the fewest places first, then the shortest runs; a shared pin on the axis takes a
+# stub on the axis or a mirrored pair, and a single one only where neither is free
+def gap(p):
+    yp = p[1][0][1]
+    return min(abs(s[0] - yp) for s in strips[p[0]]) if p[0] in strips else abs(trunk[(p[0], reg(p))][0] - yp)
+
+
+for p, kind in sorted(reps, key=lambda r: (len(cands(r[0])) > 2, gap(r[0]))):
+    for single in (False, True):
+        for x, yp in along(p):
+            one = fits(p[0], x, yp)
+            if single or kind == "lone" or (kind == "self" and abs(x) < 0.005):
+                todo = [one]
+            else:
+                todo = [one, abs(x) >= P2 / 2 and fits(TWIN.get(p[0], p[0]), -x, yp)]
+            if all(todo):
+                for n, sx, ya, ty, vt in todo:
+                    stub(n, sx, ya, ty, "v1", vt)
+                    if n not in strips:
+                        ext[(n, region(ya))].append(sx)
+                break
+        else:
+            if kind == "self" and not single:
+                continue
+            failed.append("%s at %s" % (p[0], p[1]))
+        break
+
+
+# trunks: between their outermost stubs, shared ones centred, ports to the edge
+def label(n, x, yy):
+    box("m3pin", x - 0.3, yy - W2 / 2, x + 0.3, yy + W2 / 2)
+    top.shapes(L["m3txt"]).insert(db.DText(n, db.DTrans(x, yy)))
+
+
+for (n, g), (yl, yr) in trunk.items():
+    xs = sorted(ext[(n, g)])
+    if not xs:
+        continue
+    halves = []
+    if n in cross:
+        pool = xs + (ext[(TWIN[n], g)] if n in LEFT + RIGHT else [])   # twins with ports: as long as each other
+        left, right = [x for x in pool if x < 0], [x for x in pool if x > 0]
+        e = 0.0 if n in PAIRS else XO
+        if left:
+            halves.append([min(left) - 0.15, -e + 0.15 if right else max(left) + 0.15, yl])
+        if right:
+            halves.append([e - 0.15 if left else min(right) - 0.15, max(right) + 0.15, yr])
+        if left and right and n in PAIRS:
+            box("m3", -W2 / 2, yl - W2 / 2, W2 / 2, yr + W2 / 2)
+        elif left and right:
+            via("v3", -XO, yl)
+            via("v3", XO, yr)
+            box("m4", -XO - W2 / 2, yl - W2 / 2, XO + W2 / 2, yl + W2 / 2)
+            box("m4", XO - W2 / 2, min(yl, yr) - W2 / 2, XO + W2 / 2, max(yl, yr) + W2 / 2)
+    elif (n, g) not in sym:
+        halves.append([xs[0] - 0.15, xs[-1] + 0.15, yl])
+    else:
+        m = max(-xs[0], xs[-1]) + 0.15
+        halves.append([-m, m, yl])
+    for h in halves:
+        if h[1] - h[0] < 0.6:
+            h[0], h[1] = (h[0] + h[1]) / 2 - 0.3, (h[0] + h[1]) / 2 + 0.3
+    if span[(n, g)][0] < xl:   # a shared net's port has a twin run to the other edge
+        halves[0][0] = xl - 2.0
+        if n in LEFT:
+            label(n, xl - 1.7, halves[0][2])
+    if span[(n, g)][1] > xr:
+        halves[-1][1] = xr + 2.0
+        if n in RIGHT:
+            label(n, xr + 1.7, halves[-1][2])
+    for x0, x1, yy in halves:
+        box("m3", x0, yy - W2 / 2, x1, yy + W2 / 2)
 
 # rails: vss along the bottom strip, vdd along the top one
 t0 = taps[0]
@@ -470,6 +686,12 @@ if failed:
 bb = top.dbbox()
 print("pfa_stage: %d devices, %.1f x %.1f um = %.0f um2" % (len(devs), bb.width(), bb.height(),
                                                            bb.width() * bb.height()))
+for name in ("m2", "m3", "m4"):
+    r = db.Region(top.begin_shapes_rec(L[name])).merged()
+    print("%s: %.1f of %.1f um2 not mirrored about the axis" % (
+        name, (r ^ r.transformed(db.Trans.M90)).area() * ly.dbu ** 2 / 2, r.area() * ly.dbu ** 2))
+if odd:
+    print("not mirrored, drawn anyway (LVS says whether the nets are right): " + ", ".join(odd))
 out = sys.argv[1] if len(sys.argv) > 1 else "build/gds/pfa_stage.gds"
 os.makedirs(os.path.dirname(out), exist_ok=True)
 ly.write(out)
