@@ -16,8 +16,8 @@ XL2 nln vbn vss vss sg13_lv_nmos w=60u l=1u ng=30
 XB1 nb1 vbn nb1s vss sg13_lv_nmos w=2u l=1u
 XB1C nb1s pdab vss vss sg13_lv_nmos w=1u l=0.13u
 XB2 nb1 nb1 vdd vdd sg13_lv_pmos w=8u l=1u
-XB3 vcas nb1 vdd vdd sg13_lv_pmos w=8u l=1u
-XB4 vcas vcas nb4s vss sg13_lv_nmos w=0.3u l=0.13u      ; minimum L tracks the cascodes' Vth; narrow: 0.14 V left on the load units
+XB3 vcas nb1 vdd vdd sg13_lv_pmos w=16u l=1u     ; two units: at 10 uA the load units sat 61 mV into triode (ff, 85 C, 1.08 V)
+XB4 vcas vcas nb4s vss sg13_lv_nmos w=0.3u l=0.13u      ; minimum L tracks the cascodes' Vth
 XB4C nb4s pdab vss vss sg13_lv_nmos w=1u l=0.13u
 
 * POWER-DOWN

@@ -120,11 +120,11 @@ Cause: the trapezoidal method. Fix: method=gear, reltol=1e-4 in the benches; .op
 
 The notes below come from the block benches they name (benches/blocks/), run on the first-cut blocks.
 
-### cs_stage: the track loop had 59 deg with Rz = 360 ohm, and 810 ohm left 0.052 % at 45 ns (benches/blocks/amp_loop.sp, amp_settle.sp, ss_cold)
+### cs_stage: the track loop had 59 deg with Rz = 360 ohm, and 810 ohm left 0.052 % at 45 ns (first-cut block benches amp_loop and amp_settle, since deleted; ss_cold)
 Cause: the nulling zero too low, then too high, against a crossover of 35 to 38 MHz. Fix: Rz = 550 ohm (rppd
 2u x 4u): track margin 61 to 76 deg, settling error at most 0.015 % over the corners in the block bench.
 
-### cs_stage: one wide PMOS finger carried less than its share (benches/blocks/amp_dc_gain.sp)
+### cs_stage: one wide PMOS finger carried less than its share (first-cut block bench amp_dc_gain, since deleted)
 Cause: a single 240 um finger. Fix: 60 fingers of 4 um. The power-down cut-off in series with both CS
 sources (L = 0.2 um) halves their leakage at ff_hot (31 nA stacked against 60 nA alone).
 
@@ -137,3 +137,60 @@ keeps an inv_4 on the clk-to-p2 path (2.2 ns at ss_cold against the 2.5 ns budge
 Cause: at 0.6 V and 1.08 V the NMOS sees 0.48 V of gate drive and the short device's threshold is high.
 Fix: NMOS L = 0.4 um, PMOS L = 0.2 um, widths at the least gate area that meets each Ron budget with
 about 8 % margin (917 / 917 / 458 ohm at ss_cold).
+
+## Wire loads, drawn core and corners (this round)
+
+### The hold common-mode loop had 51.5 deg at ff_hot (signoff sim loop, ff_hot, extracted core, 2026-12-25 05:08 UTC)
+The loop bench now breaks the common-mode loop at ctl in hold. Its gain at 1 kHz is about -19 (25 dB):
+in hold the output common mode also comes back through the flip capacitors to the input pair, an inner
+loop that is regenerative, so the open loop has a right-half-plane pole and the margin is read from
+-180 deg (the bench prints the low-frequency gain margin, 21 to 23 dB). The crossover of 24.6 MHz left
+51.5 deg at ff_hot (56.1 tt, 61.4 ss_cold). Fix: 0.2 pF (cap_cmim) from ctl to vss in sc_cmfb, which
+lowers the loop's gain without moving its switched steady state (ctl is still for the refresh). Same
+bench after the fix (2026-12-25 05:41 UTC): 57.8 / 61.5 / 65.6 deg at ff_hot / tt / ss_cold, crossover
+17.7 to 18.3 MHz; hold margins 71.1 / 76.9 / 78.7 deg, track 58.7 / 65.6 / 71.6 deg.
+
+### The extracted core made every transient three times slower (signoff sim hold --corner tt, 2026-12-25 05:16 UTC)
+Magic writes each finger of the core as its own transistor: 564 instances against the schematic's 130,
+and the hold bench took 4 min 10 s against 1 min 26 s on the schematic. A dc_gain point (27 operating
+points by transient op) went from about 1.5 min to over 10 min. Fix: the models run simulates the
+extraction with its parallel fingers merged into their devices (layout/merge_fingers.py, `make
+extract`): widths, junction areas and perimeters summed, ng the number of fingers, every capacitor kept.
+The hold bench then took 2 min 17 s on the same loaded machine and gave the same settling error to
+0.3 uV (3.7e-5 against 2.5e-5 % of 0.8 V). The drawn core's own configuration judges the unmerged
+extraction.
+
+### Layout: shorts at the axis, off-grid vias, a dummy on s1 (signoff run signoff/pfa_core.toml --only drc,lvs, 2026-12-25 04:45 to 04:50 UTC)
+LVS found vbn, vbc and pdab shorted, and o1p to o1n: the gate contacts of mirrored neighbours overlapped at
+the axis. Each device now keeps contact room on both sides. DRC found vias and wires off the 5 nm grid,
+and wide Metal2 shapes where two wires of one net ran too close: positions are snapped and wires of a
+net spaced 0.56 um apart. A dummy in the lower M1 row had its drain on s1: it is tied to vss like the
+others.
+
+### Planted fault: the first divider's PD cut-off on pdab is not caught (signoff sim pd --corner ff_hot on a patched copy, 2026-12-25 05:05 UTC)
+With XKA1C and XKB1C driven by pdab the power-down current stayed at 0.363 uA, as without the fault.
+Cause: the divider has a second cut-off, at the source of its triode bank, and n1 is tied to vdd in
+power-down, so the top device carries nothing whatever its cut-off does. The design keeps both; the
+fault stays in as a listed miss, and a second fault puts the bank's cut-off on the wrong phase, which
+the pd bench catches (300.7 uA at ff_hot).
+
+### Wake: the bias nets left their 1 % band late because of switching kicks (signoff sim wake, tt, ss_cold, ff_hot, 2026-12-25 04:58 to 05:35 UTC)
+The last exits of vbref (1320 to 1400 ns after release at tt) are p2 edges coupling through sc_cmfb's
+switches onto vbref: 11 to 13 mV for about 0.5 ns at every clk edge; with vbref of sc_cmfb tied to an
+ideal source they vanish. Those of vbn (458 to 537 ns) come when pre falls and cs_stage turns on: vbn
+drops 33 mV (40 mV at ff_hot) and is back within 33 to 41 ns, before the first sampling edge. bias_gen
+alone settles from power-down in 58 to 119 ns at every corner (benches/blocks/bias_wake.sp). The wake
+post step now reads each bias 1 ns before each clk edge, where the switches are quiet: vbn, vbp and vbc
+are within 1 % 98 ns after pda falls at every corner, vbref 148 ns at tt, 198 ns at ss_cold and 398 ns
+at ff_hot, where it is still 1.1 % off 48 ns after pre falls (the ideal-vbref run leaves that unchanged:
+it comes through the bias chain from cs_stage's turn-on). The wake row is met (595 / 695 / 595 ns).
+
+### Layout: p/n pairs of the core differed by up to 9 % in wiring capacitance (layout/pair_caps.py on signoff's extraction, 2026-12-25 05:04 UTC)
+The devices were mirrored about the axis but each net's trunk took the first free place on its own, so
+the pairs saw different neighbours: ga/gb 5.5 %, sba/sbb 7.3 %, the trim nets up to 9.3 %. An ABBA quad
+mirrored about the axis maps A onto A, so xp and xn could never be twins either. Fix: M1, its cascodes and
+M2 as AB over BA in two rows (still common centroid), every row reading the same from both ends with A and
+B exchanged, and every wire drawn together with its mirror image on the twin net; twins that cross the axis
+swap lanes there, with a free lane between them. Twin trunks on neighbouring lanes had raised o1n-o1p to
+96.6 fF; the free lane brought it to 33 fF. Same print on the final layout (05:38 UTC): worst pair 0.61 %
+(ka1/kb1), o1n/o1p 0.04 %, xp/xn 0.17 %; signoff run signoff/pfa_core.toml PASS (05:39 to 05:45 UTC).
