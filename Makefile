@@ -54,3 +54,15 @@ pytest:
 test: pytest rules extract
 	signoff run $(CONFIG)
 	signoff run $(CORE)
+
+# corner crossings, once and outside CI (benches/crossings.toml): each block's short bench at the four
+# crossing corners, and the hold and loop benches at the two supply crossings
+CROSSINGS := ss_cold_hv ff_hot_lv ff_rc_wcs ss_rc_bcs
+.PHONY: crossings
+crossings: extract
+	for c in $(CROSSINGS); do for b in bias_wake bias_gm_temp flip_ron phase_tran amp_knet; do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --schematic --out build/crossings/$$b.$$c || exit 1; \
+	done; done
+	for c in ss_cold_hv ff_hot_lv; do for b in hold loop; do \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c || exit 1; \
+	done; done

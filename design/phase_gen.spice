@@ -20,17 +20,21 @@ Xm1    m1   p2b trk aw pdn    vdd vss sg13g2_nand4_1   ; p1 request: waits for p
 Xp1e   p1e  m1 m1             vdd vss sg13g2_nor2_2    ; tied two-input drivers: a series pair off in PD (2.6 nA
 Xm1b   m1b  m1 m1             vdd vss sg13g2_nor2_1    ;   against 18.6 nA for inv_4 at ff_hot, R12)
 Xp1eb  p1eb m1b m1b           vdd vss sg13g2_nand2_2
-Xd1    d1   p1eb              vdd vss sg13g2_dlygate4sd2_1 ; p1e -> p1d skew, 0.27..0.61 ns
+Xp1ex  p1ex m1b m1b           vdd vss sg13g2_nand2_1   ; light copy of p1eb: the skew chain skips the reset
+*                                                        switches' slow edge (0.35 ns at ss_cold, 0.14 at ff_hot)
+Xd1    d1   p1ex              vdd vss sg13g2_dlygate4sd3_1 ; p1e -> p1d skew 0.33..0.55 ns; long devices spread
+*                                                        less over corners than loaded edges
 Xp1d   p1d  d1 d1             vdd vss sg13g2_nor2_2
 Xd1b   d1b  d1 d1             vdd vss sg13g2_nor2_1
 Xp1db  p1db d1b d1b           vdd vss sg13g2_nand2_2
-Xd2    f1a  p1db              vdd vss sg13g2_dlygate4sd3_1 ; p1d -> p2 non-overlap >= 0.58 ns at every corner; long
-Xd3    f1   f1a               vdd vss sg13g2_dlygate4sd2_1 ;   devices spread less over corners than inverters
+Xd2    f1a  p1db              vdd vss sg13g2_dlygate4sd3_1 ; p1d -> p2 non-overlap >= 0.5 ns (10 %/90 %), 0.52 ns
+Xd3    f1   f1a               vdd vss sg13g2_dlygate4sd2_1 ;   at ff_hot
 Xg     g    ck runb pd        vdd vss sg13g2_nor3_1    ; hold allowed; pd direct, no runt hold on PD entry
 Xm2    m2   f1 g              vdd vss sg13g2_nand2_2   ; f1, the last to arrive, on the top NMOS
-Xp2    p2   m2                vdd vss sg13g2_inv_4     ; plain inverter on the clk -> p2 path: 2.2 ns at ss_cold (budget
-*                                                        2.5 ns), for 19 nA of PD leakage at ff_hot
-Xp2b   p2b  f1 g              vdd vss sg13g2_nand2_2
+Xp2    p2   m2                vdd vss sg13g2_inv_4     ; plain inverter on the clk -> p2 path: 2.44 ns at ss_cold
+*                                                        (budget 2.5 ns), for 19 nA of PD leakage at ff_hot
+Xq2    q2   m2 m2             vdd vss sg13g2_nor2_1    ; p2b closes a gate after p2 rises: p1db -> p2b 0.68 ns at
+Xp2b   p2b  q2 q2             vdd vss sg13g2_nand2_2   ;   ff_hot (0.49 from f1 and g directly)
 
 * ANALOG POWER-DOWN AND PRESET
 Xpda   pda  aw aw       vdd vss sg13g2_nand2_2
@@ -55,4 +59,6 @@ XW13 trk vss cparasitic c=3f     ; 10 um, 1 via stack
 XW14 f1 vss cparasitic c=3f      ; 10 um, 1 via stack
 XW15 cg vss cparasitic c=3f      ; 10 um, 1 via stack
 XW16 ck vss cparasitic c=5f      ; 30 um to the five flip-flops, 1 via stack
+XW17 p1ex vss cparasitic c=3f    ; 10 um, 1 via stack
+XW18 q2 vss cparasitic c=3f      ; 10 um, 1 via stack
 .ends phase_gen

@@ -79,11 +79,14 @@ let kl = k0 - 3
 let f3db = 1e99
 meas ac f3db when kdb=kl fall=1 > /dev/null
 meas ac kmax max kdb > /dev/null
+meas ac k20m find kdb at=20e6 > /dev/null
 let k0l = 10^(k0/20)
 let k1l = mag(k1[0])
 let k2l = mag(k2[0])
 let k3l = mag(k3[0])
 echo "k at 1 kHz = $&k0l (k1 $&k1l, k2 $&k2l, k3 $&k3l); peak $&kmax dB against $&k0 dB"
+let k20rel = k20m - k0
+echo "k at 20 MHz against its 1 kHz value: $&k20rel dB (R11: within 3 dB at ss_cold)"
 if f3db lt 1e99
   echo "k falls 3 dB below its 1 kHz value at $&f3db Hz"
 else

@@ -131,7 +131,7 @@ sources (L = 0.2 um) halves their leakage at ff_hot (31 nA stacked against 60 nA
 ### phase_gen: the drivers leaked in power-down (benches/blocks/phase_wake.sp, ff_hot)
 Cause: single-stack kit inverters leak 18.6 nA each at ff_hot with pd high. Fix: two-input gates with
 both inputs tied, so that their off devices are a series pair in power-down (nor2_2: 2.6 nA); only p2
-keeps an inv_4 on the clk-to-p2 path (2.2 ns at ss_cold against the 2.5 ns budget).
+keeps an inv_4 on the clk-to-p2 path (2.2 ns at ss_cold against the 2.5 ns budget, before the wire loads).
 
 ### flip_array: a minimum-length NMOS switch needed 40 times the area at mid-rail (benches/blocks/flip_ron.sp, ss_cold)
 Cause: at 0.6 V and 1.08 V the NMOS sees 0.48 V of gate drive and the short device's threshold is high.
@@ -194,3 +194,22 @@ B exchanged, and every wire drawn together with its mirror image on the twin net
 swap lanes there, with a free lane between them. Twin trunks on neighbouring lanes had raised o1n-o1p to
 96.6 fF; the free lane brought it to 33 fF. Same print on the final layout (05:38 UTC): worst pair 0.61 %
 (ka1/kb1), o1n/o1p 0.04 %, xp/xn 0.17 %; signoff run signoff/pfa_core.toml PASS (05:39 to 05:45 UTC).
+
+### phase_gen: clk to p2 2.57 ns at ss_cold and p1db to p2b 0.49 ns at ff_hot with the wire loads (benches/blocks/phase_tran.sp, 2026-12-25 05:30 to 05:43 UTC)
+Cause: the p1e-to-p1d skew chain started at p1eb itself, whose slow edge under the reset switches' gates
+spreads 2.4 times from ss_cold to ff_hot, and p2b fell a gate before p2 rose. Fix: the skew chain starts
+at a lightly loaded copy of p1eb through a dlygate4sd3, and p2b comes from m2 through one more gate.
+Same bench (05:59 to 06:11 UTC): clk to p2 1.69 / 2.44 / 1.32 ns at tt / ss_cold / ff_hot, falling-edge
+gaps at least 0.52 ns (p1d to p2) and 0.68 ns (p1db to p2b), power-down current 189.5 nA at ff_hot
+(phase_wake). p2b now closes 0.3 ns later (3.15 ns after clk at ss_cold); the hold row, read 45 ns after
+clk, is unmoved (0.000298 % at ss_cold, wake 594.6 ns; signoff sim hold and wake, 06:06 to 06:14 UTC).
+
+### Crossing corners: the output common mode 15.8 mV off vcm at ff, 85 C, 1.08 V (signoff sim benches/crossings.toml hold --corner ff_hot_lv, 2026-12-25 06:20 UTC)
+The block benches at the four crossings (ss -20 C 1.32 V; ff 85 C 1.08 V; ff with wcs passives; ss with
+bcs passives) stayed within their budgets (Ron at most 917 / 458 ohm, bias within 1 % in at most 119 ns,
+first divider V_EB at least 0.264 V, clk to p2 at most 2.39 ns). The hold bench at ff_hot_lv settles
+(0.00083 %) and its margins hold (71.6 / 59.6 / 59.5 deg), but cm_err is 15.8 mV against the own row's
+10 mV: ctl sits 12 mV above vbref in every period, and a switched-capacitor CMFB of this kind passes
+that difference straight to the output common mode. vbref's diode does not run at the drain voltage of
+the ctl units, whose current the loads need at low supply. Not mended in this round: listed in the
+pending list with its figure.

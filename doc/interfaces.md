@@ -74,8 +74,8 @@ Each bias is the gate voltage of one reference unit in `bias_gen`; a block mirro
 |---|---|
 | pda / pdab | analog power-down: every static branch cut, ties applied |
 | p1e / p1eb | early track: the unity-gain reset switches closed; opens first at the falling clk edge |
-| p1d / p1db | delayed track: the input switches closed; opens 0.27 to 0.61 ns after p1e |
-| p2 / p2b | hold: the flip switches closed; closes at least 0.58 ns after p1d opens |
+| p1d / p1db | delayed track: the input switches closed; opens 0.33 to 0.55 ns after p1e |
+| p2 / p2b | hold: the flip switches closed; closes at least 0.5 ns after p1d opens |
 | pre / preb | common-mode preset: high through power-down and the three wake cycles after it |
 
 The order of the phases comes from a NAND latch whose two halves each wait for the other's driven
