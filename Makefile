@@ -20,7 +20,7 @@ sim: extract
 # (a search that finds no code exits non-zero; a code that passes the margin at 27 C only is then recorded
 # as provisional, and the record step fails where there is none)
 sweep-k: extract
-	-signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER)) -D sweepk_mode=search
+	-signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER)) -D sweepk_mode=
 	python3 scripts/sweep_k.py --record $(SWEEP_DIR)/sweep_k.json --write design/trim_codes.spice
 
 # every row at every corner: the sign-off run of the whole circuit

@@ -55,13 +55,13 @@ XTC2 s2 pdab nt2 vss sg13_lv_nmos w=10u l=0.13u ng=5
 XT201 nt2 vbc vss vss sg13_lv_nmos w=1.5u l=1u      ; 3/4 of a vbc unit: a full one latched at -20 C, 1.32 V
 
 * LOADS AND CMFB MIRROR (3 + 3 units from one diode unit)
-XCP1 o1p pc vdd vdd sg13_lv_pmos w=8u l=1u
-XCP2 o1p pc vdd vdd sg13_lv_pmos w=8u l=1u
-XCP3 o1p pc vdd vdd sg13_lv_pmos w=8u l=1u
-XCN1 o1n pc vdd vdd sg13_lv_pmos w=8u l=1u
-XCN2 o1n pc vdd vdd sg13_lv_pmos w=8u l=1u
-XCN3 o1n pc vdd vdd sg13_lv_pmos w=8u l=1u
-XCD1 pc pc vdd vdd sg13_lv_pmos w=8u l=1u
+XCP1 o1p pc vdd vdd sg13_lv_pmos w=16u l=1u        ; 16u: 150 mV above Vdsat at 85 C, 1.08 V (8u: 80 mV, gds 1.6x)
+XCP2 o1p pc vdd vdd sg13_lv_pmos w=16u l=1u
+XCP3 o1p pc vdd vdd sg13_lv_pmos w=16u l=1u
+XCN1 o1n pc vdd vdd sg13_lv_pmos w=16u l=1u
+XCN2 o1n pc vdd vdd sg13_lv_pmos w=16u l=1u
+XCN3 o1n pc vdd vdd sg13_lv_pmos w=16u l=1u
+XCD1 pc pc vdd vdd sg13_lv_pmos w=16u l=1u
 XCC pc pdab nc vss sg13_lv_nmos w=2u l=0.13u
 XCS1 nc ctl vss vss sg13_lv_nmos w=2u l=1u          ; three vbref units: the extra inversion makes the CM loop negative
 XCS2 nc ctl vss vss sg13_lv_nmos w=2u l=1u
@@ -155,6 +155,6 @@ XX11 vss vss vss vss sg13_lv_nmos w=2u l=1.5u       ; M2 rows
 XX12 vss vss vss vss sg13_lv_nmos w=2u l=1.5u
 XX14 vss vss vss vss sg13_lv_nmos w=2u l=1.5u
 XX15 vss vss vss vss sg13_lv_nmos w=2u l=1.5u
-XX13 vdd vdd vdd vdd sg13_lv_pmos w=8u l=1u         ; load row
+XX13 vdd vdd vdd vdd sg13_lv_pmos w=16u l=1u         ; load row
 XX16 vdd vdd vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; twin of XQC across the axis
 .ends pfa_stage

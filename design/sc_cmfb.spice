@@ -3,7 +3,7 @@
 * SENSE CAPACITORS
 XCSP voutp ctl cap_cmim w=11.5u l=11.5u   ; 0.2 pF: small beside 2 pF, large beside ctl's 30 fF
 XCSN voutn ctl cap_cmim w=11.5u l=11.5u
-XCT ctl vss cap_cmim w=11.5u l=11.5u       ; 0.2 pF: the hold CM loop had 51.5 deg at ff_hot without it
+XCT ctl vss cap_cmim w=16.3u l=16.3u       ; 0.4 pF: the hold CM loop had 51.5 deg at ff_hot without it
 
 * REFRESH CAPACITORS
 XCRP rpa rpb cap_cmim w=8.2u l=8.2u       ; 0.1 pF = Csense/2: a third of a CM error removed a cycle

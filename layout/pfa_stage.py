@@ -19,7 +19,7 @@ SIZES = {
     "m2":  ("nmos", 36.0, 1.5, 18),    # cross-coupled unit, 2 + 2
     "tc2": ("nmos", 10.0, 0.13, 5),
     "t2":  ("nmos", 1.5, 1.0, 1),
-    "ld":  ("pmos", 8.0, 1.0, 1),      # loads and CMFB diode
+    "ld":  ("pmos", 16.0, 1.0, 1),      # loads and CMFB diode
     "cc":  ("nmos", 2.0, 0.13, 1),
     "cs":  ("nmos", 2.0, 1.0, 1),
     "kc":  ("pmos", 2.0, 0.13, 1),     # divider 1 and 3 cut-offs

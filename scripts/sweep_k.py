@@ -1,22 +1,27 @@
-"""Trim-code search for the k-network (Croft-Hold architecture, "Trim codes"; design review R6;
-second review, case 2).
+"""Trim-code search for the k-network (Croft-Hold architecture, "Trim codes"; design review R6 and D4;
+second review, case 2), and its check of the committed code.
 
 Run as a command bench of the sign-off configuration (it reads $SIGNOFF_HEADER, $SIGNOFF_NETLIST and
 works in $SIGNOFF_DIR), or through `make sweep-k CORNER=<process>`, which also writes the chosen code
-into design/trim_codes.spice.
+into design/trim_codes.spice. With --check it searches nothing (see the end of this text).
 
-What it simulates (pfb_amp open loop with its bias generator, benches/openloop.inc):
+What the search simulates (pfb_amp open loop with its bias generator, benches/openloop.inc):
   1. at 27 C and 1.2 V, the signed DC gain A (positive = amplifying, negative = the first stage latches,
      g_r < 0) of every code 0..63 at 0 V output, and of the 14 codes nearest to latching at nine
      differential output levels over -0.4..+0.4 V (codes further from latching have less gain at every
-     point, since g_r is monotone in the code, and are not candidates);
+     point, since g_r is monotone in the code, and are not candidates); and once more with M2's tail off
+     (vbc tied to vss), which gives the unboosted g_r, G0, in the same units;
   2. a fixed-seed mismatch run of the best candidate and its neighbours at 27 C, 1.2 V, 0 V output, which
      gives the spread of g_r in trim steps;
   3. candidates in order of their least gain at 27 C, searched by bisection: a candidate is tried with its
      neighbours at the other eight supply and temperature points (-20/27/85 C x 1.08/1.2/1.32 V) at three
      output levels (-0.4, 0, +0.4 V). g_r falls as the boost grows, at every point, so if a code passes the
      rule every code with less boost (lower gain at 27 C) passes too: the bisection finds the passing code
-     with the most gain in at most FAR_TRIES tries (the dc_gain bench then judges it at nine levels).
+     with the most gain in at most FAR_TRIES tries (the dc_gain bench then judges it at nine levels);
+  4. the mismatch run again at the code found, and the rule again with that code's own sigma; where it
+     fails, the next code towards less boost, and so on (at most FAR_TRIES codes). The step shrinks about
+     4x from code 0 to 63 while sigma of g_r does not, so sigma in steps at the best candidate of step 2
+     understates it at the chosen code.
 
 How it chooses (R6 with the 3-sigma margin of case 2). With r = 1/A, which is proportional to g_r at a
 given point and output level, and the local step dr = |r(c) - r(c +- 1)|:
@@ -25,9 +30,19 @@ given point and output level, and the local step dr = |r(c) - r(c +- 1)|:
   - keep those whose margin min(r/dr) over the nine points and the output range is at least
     1 + 3 * sigma_steps (one step plus three sigma of mismatch, in steps);
   - of those, the one whose least gain over the other eight points and the output range is highest.
-It prints `code`, `latching_codes`, `margin_excess_steps` (the chosen code's margin less 1 + 3 sigma) and
-`sigma_steps` as figures, and the tables as plain text. No code left: a message and exit status 3.
-A simulation that fails, or an expected gain line that is missing or garbled: exit status 2.
+It prints `code`, `latching_codes`, `margin_excess_steps` (the chosen code's margin less 1 + 3 sigma),
+`sigma_steps` and `step_max_g0` as figures, and the tables as plain text. No code left: a message and exit
+status 3. A simulation that fails, or an expected gain line that is missing or garbled: exit status 2.
+
+The step figure (D4): the largest |g_r(c+1) - g_r(c)| between adjacent codes at 27 C, 1.2 V and 0 V output,
+in units of G0: |1/A(c+1) - 1/A(c)| * A_unboosted, since A = gm1 * A2 / g_r with gm1 and A2 the same in
+both runs. A code whose operating point was not found is left out of it, and named.
+
+--check (for CI): no search. The committed code c of this process (design/trim_codes.spice) and its
+neighbours at the nine points (nine output levels at 27 C, 1.2 V, three at the other eight), the mismatch
+sigma from the same fixed seeds at c, and the step figure. It prints `neighbours_latching` (how many of c-1
+and c+1 latch anywhere), `sigma_steps`, `margin_excess_steps` and `step_max_g0`; the rule's verdict is in
+those figures, so it exits 0 whenever every simulation ran (2 when one failed or no code is committed).
 """
 from __future__ import annotations
 
@@ -121,6 +136,50 @@ def choose(t27: dict, others: dict, sigma_steps: float) -> tuple[int, dict]:
     return best[0], report
 
 
+def step_max_g0(t0: dict, a_off: float, level: float = 0.0, skip=()) -> tuple[float, int]:
+    """Largest |g_r(c+1) - g_r(c)| over adjacent codes at one output level, in units of G0.
+    `t0` {(code, level): A} at one point, `a_off` the gain there with M2's tail off (A = gm1 A2 / G0).
+    Pairs with a code in `skip` (no operating point) are left out. Returns (step, lower code of the pair)."""
+    if not a_off > 0:
+        raise SimError(f"unboosted gain {a_off} is not positive: no G0 to scale the step by")
+    codes = sorted(c for (c, lev) in t0 if lev == level and c not in set(skip))
+    best = None
+    for c in codes:
+        if c + 1 in codes:
+            step = abs(1.0 / t0[(c + 1, level)] - 1.0 / t0[(c, level)]) * a_off
+            if best is None or step > best[0]:
+                best = (step, c)
+    if best is None:
+        raise SimError("no two adjacent codes with a gain: no step figure")
+    return best
+
+
+def judge(tables: list, code: int, sigma_steps: float) -> dict:
+    """The rule applied to one given code over `tables` (27 C, 1.2 V first, then the other points), each
+    {(code, level): A} holding c-1, c and c+1: how many neighbours latch anywhere, and the least margin
+    in steps against the one step plus three sigma that the rule needs."""
+    need = 1.0 + 3.0 * sigma_steps
+    lat = [n for n in (code - 1, code + 1) if any(latches(t, n) for t in tables)]
+    margin = min(margin_steps(t, code) for t in tables)
+    return {"code": code, "neighbours_latching": len(lat), "latching_neighbours": lat,
+            "code_latches": any(latches(t, code) for t in tables), "margin_steps": margin,
+            "need_steps": need, "margin_excess_steps": margin - need}
+
+
+def settle_code(order: list, start: int, sigma_at, judge_at, tries: int):
+    """The rule's sigma is the chosen code's own. From order[start] (the bisection's code, found with the
+    sigma of the best candidate) towards less boost: measure sigma at the code, judge the code with it, and
+    stop at the first that passes, within `tries` codes. `sigma_at(c)` gives sigma in steps at c, and
+    `judge_at(c, sigma)` the code's report or None. Returns (code, report, sigma)."""
+    for i in range(start, min(len(order), start + tries)):
+        c = order[i]
+        sigma = sigma_at(c)
+        rep = judge_at(c, sigma)
+        if rep is not None:
+            return c, rep, sigma
+    raise NoCode(f"no code from {order[start]} on meets the rule with its own sigma within {tries} codes")
+
+
 # ---------------------------------------------------------------- simulation
 
 GAIN_RE = re.compile(r"^GAIN\s+(\d+)\s+(-?[\d.]+)\s+(\S+)\s*$")
@@ -174,14 +233,19 @@ def trim_levels(code: int, vdd: float) -> list[float]:
     return [vdd * ((code >> b) & 1) for b in range(BITS)]
 
 
-def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes, levels) -> str:
-    lines = [f"sweep_k: open-loop gain against code and output level at {temp} C, {vdd} V"]
+def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes, levels,
+         boost_off: bool = False) -> str:
+    lines = [f"sweep_k: open-loop gain against code and output level at {temp} C, {vdd} V"
+             + (", M2's tail off" if boost_off else "")]
     lines += hdr
     lines += [f".temp {temp}", f".param vdd={vdd}", f".include {netlist}",
               f".include {os.path.join(root, 'design', 'pfb_amp.spice')}",
               f".include {os.path.join(root, 'benches', 'ibias.inc')}",
-              f".include {os.path.join(root, 'benches', 'openloop.inc')}",
-              ".control", "set noaskquit",
+              f".include {os.path.join(root, 'benches', 'openloop.inc')}"]
+    if boost_off:
+        lines += ["* M2's tail off: vbc held at vss, so the first stage has go1 + go2 alone (G0)",
+                  "vbcoff vbc 0 dc 0"]
+    lines += [".control", "set noaskquit",
               "* operating points by ngspice's transient op alone (as in benches/openloop.inc's users)",
               "optran 0 0 0 1n 1u 0"]
     for c in codes:
@@ -204,7 +268,7 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir: str, tag: str, text: str, codes, levels) -> dict:
+def simulate(workdir: str, tag: str, text: str, codes, levels, bad_out: set | None = None) -> dict:
     path = os.path.join(workdir, f"{tag}.sp")
     with open(path, "w") as fh:
         fh.write(text)
@@ -219,6 +283,8 @@ def simulate(workdir: str, tag: str, text: str, codes, levels) -> dict:
     if res.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
         raise SimError(f"{tag}: ngspice failed (exit {res.returncode}); see {tag}.log")
     gains, bad = parse_gains(log, codes, levels)
+    if bad_out is not None:
+        bad_out.update(bad)
     if bad:
         print(f"{tag}: no operating point at {len(bad)} (code, level) points, counted as latching: "
               + ", ".join(f"{c}/{lev:+.1f} V" for c, lev in bad))
@@ -269,11 +335,127 @@ def committed_code(path: str, process: str) -> int | None:
     return None
 
 
+class Runner:
+    """The simulations of one corner, WORKERS ngspice runs at a time (each one thread)."""
+
+    def __init__(self, workdir: str, hdr_path: str, netlist: str, root: str):
+        self.workdir, self.hdr_path, self.netlist, self.root = workdir, hdr_path, netlist, root
+        self.hdr = header_lines(hdr_path)
+        self.bad = set()                     # (code, level) at 27 C, 1.2 V with no operating point
+
+    def nominal(self, tag: str, codes, levels) -> dict:
+        """Codes at levels at 27 C, 1.2 V, split over the workers."""
+        codes = sorted(codes)
+        chunks = [codes[i::WORKERS] for i in range(WORKERS)]
+        out = {}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            parts = [pool.submit(simulate, self.workdir, f"{tag}{i}",
+                                 deck(self.hdr, self.netlist, self.root, *NOMINAL, chunk, levels),
+                                 chunk, levels, self.bad)
+                     for i, chunk in enumerate(chunks) if chunk]
+            for part in parts:
+                out.update(part.result())
+        return out
+
+    def unboosted(self) -> float:
+        """The gain at 27 C, 1.2 V, 0 V output with M2's tail off (any code: the chain then drives nothing)."""
+        bad = set()
+        g = simulate(self.workdir, "nominal_unboosted",
+                     deck(self.hdr, self.netlist, self.root, *NOMINAL, [0], [0.0], boost_off=True), [0], [0.0], bad)
+        if bad:
+            raise SimError("no operating point with M2's tail off: no G0 for the step figure")
+        return g[(0, 0.0)]
+
+    def mismatch(self, code: int) -> float:
+        """Spread of r at `code`, 27 C, 1.2 V, 0 V output, over the fixed seeds, in local trim steps."""
+        trio = [code - 1, code, code + 1]
+        rs, drs = [], []
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            runs = [pool.submit(simulate, self.workdir, f"mc{code}_{seed}",
+                                deck(header_lines(self.hdr_path, seed), self.netlist, self.root, *NOMINAL, trio,
+                                     [0.0]), trio, [0.0])
+                    for seed in MC_SEEDS]
+            for run in runs:
+                g = run.result()
+                r = [1.0 / g[(c, 0.0)] for c in trio]
+                rs.append(r[1])
+                drs.append((abs(r[0] - r[1]) + abs(r[2] - r[1])) / 2)
+        sigma = statistics.pstdev(rs) / statistics.mean(drs)
+        print(f"mismatch, {len(MC_SEEDS)} fixed seeds at code {code}: sigma of g_r = {sigma:.3f} steps")
+        return sigma
+
+    def far(self, code: int) -> dict:
+        """c-1, c, c+1 at the other eight supply and temperature points, at LEVELS_FAR."""
+        trio = [code - 1, code, code + 1]
+        jobs = {}
+        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+            for temp, vdd in POINTS:
+                if (temp, vdd) == NOMINAL:
+                    continue
+                tag = f"c{code}_t{int(temp)}_v{vdd}".replace("-", "m")
+                jobs[(temp, vdd)] = pool.submit(simulate, self.workdir, tag,
+                                                deck(self.hdr, self.netlist, self.root, temp, vdd, trio, LEVELS_FAR),
+                                                trio, LEVELS_FAR)
+            return {p: job.result() for p, job in jobs.items()}
+
+
+def print_step(t0: dict, a_off: float, bad) -> float:
+    skip = sorted({c for (c, lev) in bad if lev == 0.0})
+    step, c = step_max_g0(t0, a_off, skip=skip)
+    print(f"unboosted gain (M2's tail off) at 27 C, 1.2 V, 0 V: {a_off:.1f} ({20 * math.log10(a_off):.2f} dB); "
+          f"largest g_r step between adjacent codes: {step:.4f} G0, codes {c} and {c + 1}"
+          + (f"; left out (no operating point): {skip}" if skip else ""))
+    return step
+
+
+def check(run: Runner, process: str, corner: str) -> int:
+    """--check: the committed code and its neighbours at the nine points, sigma and the step figure."""
+    path = os.path.join(run.root, "design", "trim_codes.spice")
+    code = committed_code(path, process)
+    if code is None:
+        print(f"sweep_k.py: no committed code for {process} in {path}", file=sys.stderr)
+        return 2
+    if not 0 < code < 63:
+        print(f"sweep_k.py: committed code {code} for {process} has no neighbour on one side", file=sys.stderr)
+        return 2
+    trio = [code - 1, code, code + 1]
+    print(f"check of the committed code for {process} ({corner}): {code}")
+    t0 = run.nominal("nominal_level0_", list(CODES), [0.0])
+    t27 = {k: v for k, v in t0.items() if k[0] in trio}
+    t27.update(run.nominal("nominal_levels", trio, [lev for lev in LEVELS if lev != 0.0]))
+    a_off = run.unboosted()
+    step = print_step(t0, a_off, run.bad)
+    sigma = run.mismatch(code)
+    others = run.far(code)
+    print(f"signed DC gain (dB) of codes {trio} at 27 C, 1.2 V, {corner}; columns: output level "
+          f"{LEVELS[0]}..{LEVELS[-1]} V")
+    print("\n".join(fmt_table(t27, trio)))
+    for (temp, vdd), t in others.items():
+        cells = "  ".join(f"{c}: " + " ".join(f"{20 * math.log10(t[(c, lev)]):.1f}" if t[(c, lev)] > 0 else "latch"
+                                              for lev in LEVELS_FAR) for c in trio)
+        print(f"{temp:5.0f} C {vdd:.2f} V, levels {LEVELS_FAR} V (dB): {cells}")
+    rep = judge([t27] + list(others.values()), code, sigma)
+    print(f"code {code}: g_r in trim steps (least over the output range) at 27 C 1.2 V and the other points: "
+          + " ".join(f"{margin_steps(t, code):.2f}" for t in [t27] + list(others.values())))
+    print(f"code {code}: least gain {min(least_gain_db(t, code) for t in [t27] + list(others.values())):.2f} dB, "
+          f"margin {rep['margin_steps']:.2f} steps (needs {rep['need_steps']:.2f})"
+          + (", the code itself latches" if rep["code_latches"] else "")
+          + (f"; latching neighbours: {rep['latching_neighbours']}" if rep["latching_neighbours"] else
+             "; neighbours latch nowhere"))
+    print(f"neighbours_latching = {rep['neighbours_latching']}")
+    print(f"sigma_steps = {sigma:.4g}")
+    print(f"margin_excess_steps = {rep['margin_excess_steps']:.4g}")
+    print(f"step_max_g0 = {step:.4g}")
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="k-network trim-code search")
     ap.add_argument("--write", help="update this trim-code file (design/trim_codes.spice) with the chosen code")
     ap.add_argument("--record", metavar="JSON",
                     help="no simulation: write the code of a finished run (its sweep_k.json) into --write")
+    ap.add_argument("--check", action="store_true",
+                    help="no search: judge the committed code of this process (for CI)")
     args = ap.parse_args(argv)
     root = os.getcwd()
     if args.record:
@@ -304,15 +486,11 @@ def main(argv=None) -> int:
         return 2
     corner = os.environ.get("SIGNOFF_CORNER", process)
     try:
-        hdr = header_lines(hdr_path)
+        run = Runner(workdir, hdr_path, netlist, root)
+        if args.check:
+            return check(run, process, corner)
         # 1. every code at 0 V output, then the whole output range for the codes nearest to latching
-        t0 = {}
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            parts = [pool.submit(simulate, workdir, f"nominal_level0_{i}",
-                                 deck(hdr, netlist, root, *NOMINAL, list(CODES)[i::WORKERS], [0.0]),
-                                 list(CODES)[i::WORKERS], [0.0]) for i in range(WORKERS)]
-            for part in parts:
-                t0.update(part.result())
+        t0 = run.nominal("nominal_level0_", list(CODES), [0.0])
         lat0 = [c for c in CODES if latches(t0, c)]
         free = [c for c in CODES if c not in lat0]
         if lat0:
@@ -320,20 +498,14 @@ def main(argv=None) -> int:
         else:
             near = sorted(free, key=lambda c: -t0[(c, 0.0)])[:WINDOW]
         near = sorted(set(near) | {n for c in near for n in (c - 1, c + 1) if 0 <= n <= 63})
-        rest = [lev for lev in LEVELS if lev != 0.0]
         t27 = {k: v for k, v in t0.items() if k[0] in near}
-        chunks = [sorted(near)[i::WORKERS] for i in range(WORKERS)]
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            parts = [pool.submit(simulate, workdir, f"nominal_levels{i}",
-                                 deck(hdr, netlist, root, *NOMINAL, chunk, rest), chunk, rest)
-                     for i, chunk in enumerate(chunks) if chunk]
-            for part in parts:
-                t27.update(part.result())
+        t27.update(run.nominal("nominal_levels", near, [lev for lev in LEVELS if lev != 0.0]))
         print(f"signed DC gain (dB) at 27 C, 1.2 V, {corner}; columns: output level {LEVELS[0]}..{LEVELS[-1]} V;"
               f" codes outside the {WINDOW} nearest to latching at 0 V only")
         print("\n".join(fmt_table({**t0, **t27}, CODES)))
         lat = sorted({c for c in CODES if latches({**t0, **t27}, c)})
         print(f"latching codes at 27 C, 1.2 V: {lat if lat else 'none'}")
+        step = print_step(t0, run.unboosted(), run.bad)
         # every code at 0 V, the window at all nine levels; candidates in order of gain at 0 V, which is
         # the order of the boost (g_r monotone in the code)
         tall = {**t0, **t27}
@@ -342,20 +514,7 @@ def main(argv=None) -> int:
         if not cands:
             raise NoCode("no candidate at 27 C, 1.2 V")
         # 2. mismatch: the spread of r at the best candidate, in local steps, 0 V output
-        c0 = cands[0]
-        trio = [c0 - 1, c0, c0 + 1]
-        rs, drs = [], []
-        with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            runs = [pool.submit(simulate, workdir, f"mc{seed}",
-                                deck(header_lines(hdr_path, seed), netlist, root, *NOMINAL, trio, [0.0]), trio, [0.0])
-                    for seed in MC_SEEDS]
-            for run in runs:
-                g = run.result()
-                r = [1.0 / g[(c, 0.0)] for c in trio]
-                rs.append(r[1])
-                drs.append((abs(r[0] - r[1]) + abs(r[2] - r[1])) / 2)
-        sigma_steps = statistics.pstdev(rs) / statistics.mean(drs)
-        print(f"mismatch, {len(MC_SEEDS)} fixed seeds at code {c0}: sigma of g_r = {sigma_steps:.3f} steps")
+        sigma_steps = run.mismatch(cands[0])
         # 3. candidates in order of gain at 27 C, by bisection at the other eight points (see the top)
         code = rep = None
         rejected = {}
@@ -371,26 +530,21 @@ def main(argv=None) -> int:
                 ok27.append(c)
                 if provisional is None:
                     provisional = (c, m27)
-        far = [p for p in POINTS if p != NOMINAL]
 
-        def try_far(c):
+        far_seen = {}
+
+        def try_far(c, sigma):
             trio = [c - 1, c, c + 1]
-            jobs = {}
-            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-                for temp, vdd in far:
-                    tag = f"c{c}_t{int(temp)}_v{vdd}".replace("-", "m")
-                    jobs[(temp, vdd)] = pool.submit(simulate, workdir, tag,
-                                                    deck(hdr, netlist, root, temp, vdd, trio, LEVELS_FAR),
-                                                    trio, LEVELS_FAR)
-            others = {p: jobs[p].result() for p in far}
-            print(f"code {c}: g_r in trim steps (least over the output range) at 27 C 1.2 V and the other points: "
-                  + " ".join(f"{margin_steps(t, c):.2f}" for t in [tall] + list(others.values())))
+            if c not in far_seen:
+                far_seen[c] = run.far(c)
+                print(f"code {c}: g_r in trim steps (least over the output range) at 27 C 1.2 V and the other "
+                      "points: " + " ".join(f"{margin_steps(t, c):.2f}" for t in [tall] + list(far_seen[c].values())))
             try:
-                got = choose({k: v for k, v in tall.items() if k[0] in trio}, others, sigma_steps)
-                print(f"code {c} passes at every point")
+                got = choose({k: v for k, v in tall.items() if k[0] in trio}, far_seen[c], sigma)
+                print(f"code {c} passes at every point with sigma {sigma:.3f} steps")
                 return got
             except NoCode as exc:
-                rejected[c] = str(exc).split(": ", 1)[-1]
+                rejected[c] = str(exc).split(": ", 1)[-1] + f" (sigma {sigma:.3f} steps)"
                 print(f"code {c} rejected: {rejected[c]}")
                 return None
 
@@ -399,15 +553,22 @@ def main(argv=None) -> int:
         while lo <= hi and tries < FAR_TRIES:
             mid = (lo + hi) // 2
             tries += 1
-            got = try_far(ok27[mid])
+            got = try_far(ok27[mid], sigma_steps)
             if got is not None:
                 best, hi = got, mid - 1
             else:
                 lo = mid + 1
         if best is not None:
-            code, rep = best
             if tries == FAR_TRIES and lo <= hi:
                 print(f"the bisection stopped after {FAR_TRIES} tries: a code with more gain may pass too")
+            # 4. sigma at the chosen code itself: the step shrinks about 4x from code 0 to 63 while sigma of
+            #    g_r does not, so sigma in steps at the best candidate (near latching) understates it there
+            try:
+                code, rep, sigma_steps = settle_code(ok27, ok27.index(best[0]), run.mismatch,
+                                                     lambda c, s: (try_far(c, s) or (None, None))[1], FAR_TRIES)
+            except NoCode as exc:
+                print(f"code {best[0]} and those after it: {exc}")
+                code = rep = None
         if code is None:
             if provisional is not None:
                 with open(os.path.join(workdir, "sweep_k.json"), "w") as fh:
@@ -415,6 +576,7 @@ def main(argv=None) -> int:
                                "margin_steps": provisional[1], "least_gain_db": least_gain_db(tall, provisional[0]),
                                "provisional": "meets the margin at 27 C, 1.2 V only; fails the rule at the "
                                               "other supply and temperature points"}, fh, indent=1)
+            print(f"step_max_g0 = {step:.4g}")
             raise NoCode("no code meets the rule: " + "; ".join(f"{c}: {w}" for c, w in rejected.items()))
         rep["rejected"] = rejected
     except SimError as exc:
@@ -429,7 +591,7 @@ def main(argv=None) -> int:
     print(f"chosen code {code}: least gain {rep['least_gain_db']:.1f} dB over the other eight points, "
           f"margin {rep['margin_steps']:.2f} steps (needs {rep['need_steps']:.2f})")
     with open(os.path.join(workdir, "sweep_k.json"), "w") as fh:
-        json.dump({"process": process, "code": code, "sigma_steps": sigma_steps,
+        json.dump({"process": process, "code": code, "sigma_steps": sigma_steps, "step_max_g0": step,
                    "latching_27C": lat, **{k: v for k, v in rep.items() if k != "rejected"}}, fh, indent=1)
     mine = committed_code(os.path.join(root, "design", "trim_codes.spice"), process)
     print(f"committed code for {process}: {mine if mine is not None else 'none'}")
@@ -441,6 +603,7 @@ def main(argv=None) -> int:
     print(f"latching_codes = {len(lat)}")
     print(f"sigma_steps = {sigma_steps:.4g}")
     print(f"margin_excess_steps = {rep['margin_steps'] - rep['need_steps']:.4g}")
+    print(f"step_max_g0 = {step:.4g}")
     print(f"code_differs = {0 if mine == code else 1}")
     return 0
 

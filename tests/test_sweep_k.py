@@ -1,6 +1,10 @@
-"""Tests of the trim-code rule (scripts/sweep_k.py) on a gain curve with a known peak (tests/cases/)."""
+"""Tests of the trim-code rule (scripts/sweep_k.py) on a gain curve with a known peak (tests/cases/) and of
+the whole search and check on a simulator stand-in with a known answer."""
 import json
+import math
 import os
+import re
+import statistics
 import sys
 
 import pytest
@@ -72,3 +76,190 @@ def test_trim_code_file_round_trip(tmp_path):
     assert ".param code_tt=37 code_ss=41 code_ff=37" in text
     assert sweep_k.committed_code(str(path), "tt") == 37
     assert sweep_k.committed_code(str(path), "ff") is None
+
+
+def test_step_figure_of_the_known_curve(curve):
+    # g_r = 0.01 (40.5 - code) G0 at 0 V and A = 2000 / g_r, so the unboosted gain is 2000 and every
+    # adjacent step is 0.01 G0, latching codes included
+    _, table = curve
+    t0 = {k: v for k, v in table.items() if k[1] == 0.0}
+    step, c = sweep_k.step_max_g0(t0, 2000.0)
+    assert step == pytest.approx(0.01, rel=1e-9)
+
+
+def test_step_figure_finds_the_carry_step(curve):
+    # code 32 0.02 G0 above the line: 0.01 G0 from code 31 below it, 0.03 G0 to code 33 above it
+    _, table = curve
+    t0 = {k: v for k, v in table.items() if k[1] == 0.0}
+    t0[(32, 0.0)] = 2000.0 / (0.01 * (40.5 - 32) + 0.02)
+    step, c = sweep_k.step_max_g0(t0, 2000.0)
+    assert step == pytest.approx(0.03, rel=1e-9)
+    assert c == 32
+
+
+def test_step_figure_leaves_out_codes_with_no_operating_point(curve):
+    _, table = curve
+    t0 = {k: v for k, v in table.items() if k[1] == 0.0}
+    t0[(32, 0.0)] = -1.0                       # a BADOP point, as parse_gains records it
+    step, c = sweep_k.step_max_g0(t0, 2000.0, skip=[32])
+    assert step == pytest.approx(0.01, rel=1e-9)
+    assert c not in (31, 32)
+
+
+def test_step_figure_needs_a_positive_unboosted_gain(curve):
+    _, table = curve
+    t0 = {k: v for k, v in table.items() if k[1] == 0.0}
+    with pytest.raises(sweep_k.SimError):
+        sweep_k.step_max_g0(t0, -500.0)
+
+
+def test_check_of_a_given_code(curve):
+    _, table = curve
+    # code 38: 2.5 steps of g_r at 0 V (least over the levels is at 0 V), neighbours free
+    rep = sweep_k.judge([table], 38, sigma_steps=0.0)
+    assert rep["neighbours_latching"] == 0
+    assert rep["margin_steps"] == pytest.approx(2.5, rel=1e-6)
+    assert rep["margin_excess_steps"] == pytest.approx(1.5, rel=1e-6)
+    # code 40 borders the first latching code, 41
+    rep = sweep_k.judge([table], 40, sigma_steps=0.0)
+    assert rep["neighbours_latching"] == 1
+    assert rep["latching_neighbours"] == [41]
+    # a point where code 38's upper neighbour latches counts, and sigma takes its three sigma off
+    hot = {k: (-v if k[0] == 39 else v) for k, v in table.items()}
+    rep = sweep_k.judge([table, hot], 38, sigma_steps=0.5)
+    assert rep["neighbours_latching"] == 1
+    assert rep["need_steps"] == pytest.approx(2.5)
+
+
+def test_unboosted_deck_ties_the_m2_tail_off():
+    text = sweep_k.deck(["* header"], "netlist.spice", "/root", 27.0, 1.2, [0], [0.0], boost_off=True)
+    assert "vbcoff vbc 0 dc 0" in text.splitlines()
+    plain = sweep_k.deck(["* header"], "netlist.spice", "/root", 27.0, 1.2, [0], [0.0])
+    assert "vbcoff" not in plain
+
+
+def test_check_without_a_committed_code_fails(tmp_path):
+    run = sweep_k.Runner.__new__(sweep_k.Runner)
+    run.root = str(tmp_path)
+    assert sweep_k.check(run, "ff", "ff_hot") == 2
+    (tmp_path / "design").mkdir()
+    sweep_k.write_codes(str(tmp_path / "design" / "trim_codes.spice"), "tt", 18, "test")
+    assert sweep_k.check(run, "ff", "ff_hot") == 2       # ff not searched: no committed code
+
+
+def test_sigma_is_taken_at_the_chosen_code(curve):
+    # the bisection found code 38 with 0.4 steps of sigma (need 2.2, margin 2.5); at 38 itself sigma is
+    # 0.6 steps (need 2.8): 38 fails and 37 (3.5 steps) passes with its own sigma
+    _, table = curve
+    order = [39, 38, 37, 36, 35]
+    seen = []
+
+    def sigma_at(c):
+        seen.append(c)
+        return 0.6
+
+    def judge_at(c, sigma):
+        try:
+            return sweep_k.choose({k: v for k, v in table.items() if k[0] in (c - 1, c, c + 1)}, {}, sigma)[1]
+        except sweep_k.NoCode:
+            return None
+
+    code, rep, sigma = sweep_k.settle_code(order, 1, sigma_at, judge_at, tries=8)
+    assert (code, sigma) == (37, 0.6)
+    assert seen == [38, 37]
+    assert rep["need_steps"] == pytest.approx(2.8)
+    with pytest.raises(sweep_k.NoCode):
+        sweep_k.settle_code(order, 1, lambda c: 5.0, judge_at, tries=3)
+
+
+# ---- the whole search and the check on a simulator stand-in with a known answer ----
+# g_r(c) = -0.05 + 0.1 ln(1 + c/8) G0 (+0.002 (lev/0.4)^2), so codes 0..5 latch at 27 C, 1.2 V and the
+# step shrinks from 0.0065 G0 near latching to 0.0026 G0 at code 30; -20 C, 1.32 V has 0.03 G0 less g_r
+# (the binding point); seeds move g_r by SEED_DG, whose spread is 0.004 G0 at every code, so sigma in
+# steps grows with the code and the rule's code is the first whose own sigma it meets.
+SEED_DG = [0.004 * x for x in (1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1)]
+
+
+def _g_r(c, lev, temp, vdd, seed):
+    g = -0.05 + 0.1 * math.log(1 + c / 8) + 0.002 * (lev / 0.4) ** 2
+    if (temp, vdd) == (-20.0, 1.32):
+        g -= 0.03
+    if seed is not None:
+        g += SEED_DG[seed - 1]
+    return g
+
+
+def _fake_simulate(workdir, tag, text, codes, levels, bad_out=None):
+    temp = float(re.search(r"^\.temp (\S+)", text, re.M).group(1))
+    vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M).group(1))
+    seed = re.search(r"^\.option seed=(\d+)", text, re.M)
+    seed = int(seed.group(1)) if seed else None
+    if "vbcoff vbc 0 dc 0" in text.splitlines():
+        return {(c, lev): 2000.0 for c in codes for lev in levels}
+    return {(c, lev): 2000.0 / _g_r(c, lev, temp, vdd, seed) for c in codes for lev in levels}
+
+
+def _expected_code():
+    """The rule by brute force: the first code (least g_r, most boost) whose neighbours latch nowhere and
+    whose least margin over the points and levels is one step plus three of its own sigma."""
+    def margin(c, temp, vdd, lev):
+        r = _g_r(c, lev, temp, vdd, None)
+        dr = (abs(r - _g_r(c - 1, lev, temp, vdd, None)) + abs(_g_r(c + 1, lev, temp, vdd, None) - r)) / 2
+        return r / dr
+
+    for c in range(1, 63):
+        dr0 = (abs(_g_r(c, 0.0, 27.0, 1.2, None) - _g_r(c - 1, 0.0, 27.0, 1.2, None))
+               + abs(_g_r(c + 1, 0.0, 27.0, 1.2, None) - _g_r(c, 0.0, 27.0, 1.2, None))) / 2
+        sigma = statistics.pstdev(SEED_DG) / dr0
+        lat = any(_g_r(n, lev, t, v, None) <= 0 for n in (c - 2, c - 1, c, c + 1) for (t, v) in sweep_k.POINTS
+                  for lev in sweep_k.LEVELS)
+        if lat:
+            continue
+        m = min([margin(c, 27.0, 1.2, lev) for lev in sweep_k.LEVELS]
+                + [margin(c, t, v, lev) for (t, v) in sweep_k.POINTS for lev in sweep_k.LEVELS_FAR])
+        if m >= 1 + 3 * sigma:
+            return c, sigma, m - 1 - 3 * sigma
+    raise AssertionError("no code in the stand-in")
+
+
+@pytest.fixture
+def standin(tmp_path, monkeypatch):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    monkeypatch.setattr(sweep_k, "simulate", _fake_simulate)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_PROCESS", "tt")
+    monkeypatch.chdir(tmp_path)
+    return tmp_path
+
+
+def _figures(text):
+    return {m.group(1): float(m.group(2)) for m in re.finditer(r"^(\w+) = (\S+)$", text, re.M)}
+
+
+def test_search_finds_the_rule_code_with_its_own_sigma(standin, capsys):
+    code, sigma, excess = _expected_code()
+    assert sweep_k.main([]) == 0
+    fig = _figures(capsys.readouterr().out)
+    assert fig["code"] == code
+    assert fig["sigma_steps"] == pytest.approx(sigma, rel=1e-3)
+    assert fig["margin_excess_steps"] == pytest.approx(excess, abs=1e-3)
+    assert fig["latching_codes"] == 6
+    assert fig["step_max_g0"] == pytest.approx(0.1 * math.log(9 / 8), rel=1e-3)   # codes 0 and 1
+
+
+def test_check_of_the_committed_code(standin, capsys):
+    code, sigma, excess = _expected_code()
+    (standin / "design").mkdir()
+    sweep_k.write_codes(str(standin / "design" / "trim_codes.spice"), "tt", code, "test")
+    assert sweep_k.main(["--check"]) == 0
+    fig = _figures(capsys.readouterr().out)
+    assert fig["neighbours_latching"] == 0
+    assert fig["sigma_steps"] == pytest.approx(sigma, rel=1e-3)
+    assert fig["margin_excess_steps"] == pytest.approx(excess, abs=1e-3)
+    # one code more boost: the rule's margin is missed, and the check says so in its figure
+    sweep_k.write_codes(str(standin / "design" / "trim_codes.spice"), "tt", code - 1, "test")
+    assert sweep_k.main(["--check"]) == 0
+    assert _figures(capsys.readouterr().out)["margin_excess_steps"] < 0

@@ -213,3 +213,28 @@ first divider V_EB at least 0.264 V, clk to p2 at most 2.39 ns). The hold bench 
 that difference straight to the output common mode. vbref's diode does not run at the drain voltage of
 the ctl units, whose current the loads need at low supply. Not mended in this round: listed in the
 pending list with its figure.
+
+### dc_gain at 85 C, 1.08 V: cs_stage's load units in triode (signoff sim dc_gain, nine points of tt, ss_cold and ff_hot, 2026-12-25 04:58 to 05:21 UTC; attempt 2 of 3 on the gain row)
+Seen (benches/gain_split.sp, ff, 85 C, 1.08 V, code 26): the first stage's gain is flat over the swing
+(37.4 dB), while cs_stage gave 33.2 dB at 0 V and 31.2 dB at +-0.4 V, below its 34 dB budget at every
+process. The boost removed only 23 % of G0 there (g_r/G0 = 0.77), against 88 % at ff, -20 C, 1.32 V.
+Cause: the load units sat 61 mV into triode, because 10 uA in the minimum-length vcas diode leaves too
+little of its Vgs above the wider cascode's; the cascoded load (43.5 uS a side) conducted more than the
+CS PMOS (37.6 uS). Fix: two PMOS units (20 uA) into the vcas diode. The load units are 12 mV above Vdsat
+there, the load falls to 15.4 uS and cs_stage gives 36.2 dB at 0 V and 33.7 dB at +-0.4 V. Least gain
+over the nine points with the codes 18 / 10 / 26: 73.86 / 75.35 / 71.52 dB (tt / ss_cold / ff_hot, all at
+85 C, 1.08 V), no neighbour latching. Active power 1.161 mW at tt (signoff sim power, 05:55 UTC).
+
+### dc_gain at 85 C: pfa_stage's PMOS loads at the edge of saturation (signoff sim dc_gain and make sweep-k on a copy with the change, 2026-12-25 05:00 to 07:xx UTC; attempt 3 of 3 on the gain row)
+Seen (benches/gain_split.sp, ff, 0 V output): G0 rose from 16.5 uS at -20 C to 24.4 uS at 85 C (1.08 V),
+11.4 to 19.6 uS of it in the three PMOS loads of a side at the same current; at 85 C, 1.08 V they were
+only 82 mV above Vdsat, so the code that cannot latch at -20 C, 1.32 V could not cancel enough of G0 at
+85 C. Fix: loads and CMFB diode W = 16u (L = 1u, the mirror ratio kept): 157 mV above Vdsat, 12.5 uS, G0
+18.4 uS at 85 C, 1.08 V. The doubled gate area on pc cost the common-mode loop 6 deg at ff_hot (53.1),
+so ctl's capacitor to vss went from 0.2 to 0.4 pF: 57.5 deg (signoff sim loop --corner ff_hot, 06:25 UTC).
+The search now measures the mismatch sigma at the code it picks: the step shrinks from 0.022 G0 at code
+0 to 0.005 G0 at code 62, so sigma in steps at the candidate nearest latching had understated it at the
+chosen code, and the committed ff code 26 failed the margin with its own sigma (-1.19 steps).
+Codes searched again (make sweep-k): ff 29 (sigma 3.02 steps, margin 10.72 against 10.05, 06:17 to 06:35
+UTC); dc_gain at ff_hot's nine points with code 29: least 75.04 dB (85 C, 1.08 V), no neighbour latching
+(06:35 to 06:41 UTC).
