@@ -32,11 +32,14 @@ mc: extract
 	signoff sim $(CONFIG) offset hold --corner tt --samples 30 --out build/mc
 
 # the drawn core (pfa_stage): its GDS under build/, and the project's own rule script on it
+# TMPDIR of its own: the kit's PCell library writes and deletes a fixed file name in the temporary folder,
+# so two layout runs at once (the planted faults' copies) removed each other's file
 layout:
-	$(PYTHON_EXE) layout/pfa_stage.py build/gds/pfa_stage.gds
+	mkdir -p build/tmp
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/pfa_stage.py build/gds/pfa_stage.gds
 
 rules: layout
-	$(PYTHON_EXE) layout/rules.py build/gds/pfa_stage.gds
+	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/rules.py build/gds/pfa_stage.gds
 
 # the core's extraction (capacitance only) with its parallel fingers merged: what the models run simulates
 extract: layout
