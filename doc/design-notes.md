@@ -211,8 +211,11 @@ first divider V_EB at least 0.264 V, clk to p2 at most 2.39 ns). The hold bench 
 (0.00083 %) and its margins hold (71.6 / 59.6 / 59.5 deg), but cm_err is 15.8 mV against the own row's
 10 mV: ctl sits 12 mV above vbref in every period, and a switched-capacitor CMFB of this kind passes
 that difference straight to the output common mode. vbref's diode does not run at the drain voltage of
-the ctl units, whose current the loads need at low supply. Not mended in this round: listed in the
-pending list with its figure.
+the ctl units, whose current the loads need at low supply. With the first stage's loads widened (gain
+attempt 3) the same run gave 11.9 mV (08:00 UTC), and 1.1 / 0.8 / 2.8 mV at tt / ss_cold / ff_hot. Not
+mended in this round: listed in the pending list with its figure. The k-network's gain at these
+crossings rises with frequency (about 5 dB above its 1 kHz value at its peak, +2.8 dB at 20 MHz at ss
+with bcs passives) instead of falling (amp_knet): its bandwidth budget is met in that sense only.
 
 ### dc_gain at 85 C, 1.08 V: cs_stage's load units in triode (signoff sim dc_gain, nine points of tt, ss_cold and ff_hot, 2026-12-25 04:58 to 05:21 UTC; attempt 2 of 3 on the gain row)
 Seen (benches/gain_split.sp, ff, 85 C, 1.08 V, code 26): the first stage's gain is flat over the swing
@@ -238,3 +241,18 @@ chosen code, and the committed ff code 26 failed the margin with its own sigma (
 Codes searched again (make sweep-k): ff 29 (sigma 3.02 steps, margin 10.72 against 10.05, 06:17 to 06:35
 UTC); dc_gain at ff_hot's nine points with code 29: least 75.04 dB (85 C, 1.08 V), no neighbour latching
 (06:35 to 06:41 UTC).
+
+### Trim margin failed in CI with the codes searched on the schematic (signoff run signoff/croft_hold.toml, 2026-12-25 07:19 to 07:50 UTC)
+trim_margin was -2.09 / -1.85 / -3.17 steps at tt / ss_cold / ff_hot with the codes 16 / 6 / 29. Every
+nominal figure equalled the search's to the printed digit; only the mismatch sigma differed: the 12 fixed
+seeds on the extraction (one mismatch draw per merged device) gave 4.30 steps at the ff code against 3.02
+on the schematic's pieces. With 12 seeds a sigma is known to about 20 %. Fix: the codes are searched on
+the netlist that CI judges (make sweep-k runs through the same configuration): ff 32 (sigma 4.44 steps,
+margin 14.59 against 14.31; 07:54 to 08:09 UTC). The ss search stopped on a transient operating point that
+failed at code 15, 27 C, 1.32 V, -0.4 V (timestep too small); the ss code was then taken from the rule's
+check (sweep_k.py --check) run on neighbouring codes.
+
+### Mismatch: the output common mode of one seed 14.6 mV off vcm (make mc's hold bench, 30 seeds at tt, 2026-12-25 07:40 to 08:19 UTC)
+Settling held on every seed (worst 0.000588 % of 0.8 V). The common mode at the end of the stretched hold
+ranged 0.17 to 14.6 mV off vcm (sigma 4.0 mV): the same ctl-against-vbref offset as at the low-supply
+crossing, now from the mismatch of the ctl units, the CMFB diode and the loads. Not mended in this round.
