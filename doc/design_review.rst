@@ -1,32 +1,141 @@
-Second design review of the plan: cases that held
-==================================================
+Croft-Hold review table
+=======================
 
-Cases from the second review of the Croft-Hold plan (found by reading the plan and the specification),
-each checked here by the shortest run that shows it. The project's full review table, R1 to R13 and
-these cases with their benches and figures, is the Croft-Hold review table (docs, "Review").
+This is the project's one review table. It holds every fault found in the plan: the first design review
+(R1 to R13), the second review's three cases, and the review of the plan's additions (D1 to D5). Each row
+gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
+Figures are from the CI run on a clean clone of 58cc629 (bash .ci/run with an empty HOME, 2026-12-25 08:28 to 08:54 UTC; trim codes tt 18, ss 8, ff 32) unless another run is named. A figure that meets a row is not a sign-off: only a
+last line of SIGNOFF PASS is.
 
-Case 1: a common-mode loop with two inversions runs to a rail
---------------------------------------------------------------
-Held for the plan as written: with ctl driving the first-stage PMOS loads directly, a rise of the output
-common mode lowers the load current, o1 falls, the PMOS common-source stage conducts more and the
-output rises further. The built pfa_stage already has the third inversion the case asks for: ctl drives
-three NMOS units whose current a PMOS diode mirrors into the loads, and vbref is the gate bias of those
-units (cut in power-down with the branch). The project's own row ``cm_loop`` measures the output common
-mode at the end of the stretched hold with the switched-capacitor CMFB running (a loop of the wrong sign
-would rail it).
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 7 30 29
 
-Case 2: the trim rule ignores the three-sigma mismatch margin
---------------------------------------------------------------
-Held: picking the highest least gain selects the code beside latching. The trim-code search now runs
-the open-loop amplifier with twelve fixed mismatch seeds at 27 C and 1.2 V, expresses the spread of g_r
-in trim steps, and rejects every code whose nominal g_r is below one step plus three sigma at any of the
-nine supply and temperature points (at 27 C and 1.2 V over nine output levels for the codes nearest
-latching, at the other points over -0.4, 0 and +0.4 V), before it ranks by gain. Own rows: ``trim_margin`` (the chosen code's
-margin less one step and three sigma) and ``trim_code_committed``.
-
-Case 3: the power-down current leaves out the vcm pin
------------------------------------------------------
-Held for the definition: a sum of I(vdd) and I(ibias) misses current drawn from vcm through the
-power-down ties and the output-stage loads. The pd bench sums the positive currents into every pin (vdd,
-ibias, vcm, vinp, vinn) and prints it apart; own row ``pd_all_pins``. Each output reaches vss only through
-the cs_stage cascode, a minimum-length device whose gate is tied to vss in power-down.
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - M2's gates and current come only from the k-network; the first stage's current and output common
+       mode are set by nothing
+     - high
+     - M2 is a source-coupled pair with its own tail from the constant-gm leg; PMOS loads driven by the
+       CMFB through an NMOS mirror, so the common-mode loop runs through both stages
+     - rows dc_gain and code_neighbours at the nine supply and temperature points of every corner; the
+       dc_gain bench prints the output and o1 common mode of each operating point: the row met at every point, least gain 75.95 / 76.77 / 74.76 dB at tt / ss_cold / ff_hot
+   * - R2
+     - one code cannot hold over -20 to 85 C; the first divider leaves strong inversion at ss, 1.08 V
+     - high
+     - constant-gm tail for M2; M1 cascoded; cs_stage's load cascode biased with twice the current and the
+       first stage's PMOS loads doubled in width (gain-row attempts 2 and 3, design notes); first divider
+       V_EB at least 0.25 V
+     - dc_gain: least 75.95 / 76.77 / 74.76 dB (tt / ss_cold / ff_hot), no neighbour latching at any of the 27 points; benches/gain_split.sp prints each stage's gain and g_r with and without the boost
+       (design notes); amp_knet block bench: V_EB 0.269 V at ss_cold
+   * - R3
+     - .op and .ac benches have nodes with no DC path
+     - high
+     - servo by B-sources and a ctl servo that opens in a transient (open-loop benches); 1 GH closures in
+       the loop and noise benches
+     - the dc_gain bench prints its .op against a settled transient at 27 C, 1.2 V: printed at 27 C, 1.2 V of each corner (dc_gain bench log)
+   * - R4
+     - the track loop is the least stable; ringing at the sampling instant is sampled into the hold
+     - high
+     - gm2 set for the track load (3.4 to 3.9 mS), Rz 550 ohm
+     - row track_phase_margin: 66.79 / 72.6 / 59.84 deg (tt / ss_cold / ff_hot); the hold bench prints the held value against the input at the
+       sampling instant
+   * - R5
+     - power-down state of the common-mode loop contradictory; slow common-mode recovery; a stuck state
+       with the outputs near a rail
+     - high
+     - ties to vcm in power-down, preset for K = 3 cycles with cs_stage off
+     - row wake_up from a true power-down operating point at five clk phases and with the outputs forced
+       to 0 V and to vdd, every corner: 594.6 / 664.6 / 594.6 ns (tt / ss_cold / ff_hot)
+   * - R6
+     - the code beside latching is chosen; mismatch pushes a die over the edge
+     - high
+     - the code rule with one step plus three sigma, sigma measured at the chosen code; the offset bench
+       flags a latched seed and keeps it
+     - row trim_margin (sweep-k's check of the committed code) and the offset row at 30 seeds: trim_margin 0.1439 / 0.5325 / 0.2763 steps; offset sigma 0.0924 mV over 30 seeds
+   * - R7
+     - the ibias pin grounded in power-down
+     - medium
+     - series cut-off at the pin; only the gate node behind it is tied
+     - the pd bench prints I(ibias) apart: pd_current 0.3698 uA at ff_hot, I(ibias) printed apart in the pd bench log
+   * - R8
+     - pd released into a running clock makes a runt phase
+     - high
+     - pd synchronised to a clk rising edge and qualified by the wake count; non-overlap from
+       cross-coupled gates
+     - the wake bench at five release phases; phase_wake block bench (no overlap, no runt phase at
+       ff_hot, 06:01 UTC)
+   * - R9
+     - noise budget over 120 uVrms with Cc = 1.5 pF
+     - medium
+     - Cc = 4.1 pF
+     - the noise bench (stretch row sampled_noise): 197.1 / 196.9 / 226 uVrms against 120 (stretch row missed, pending list)
+   * - R10
+     - settling needs a margin of 65 deg and a crossover of 40 MHz at ss_cold
+     - high
+     - gm2 and Rz as in R4; Cc 4.1 pF
+     - rows phase_margin and hold_settling at every corner: phase margin 78.02 / 79.67 / 72.2 deg; hold settling 0.0001333 / 0.0005531 / 8.901e-05 % of 0.8 V
+   * - R11
+     - a slow tail below the k-network's bandwidth
+     - medium
+     - a small boost (most of the gain is unboosted); k-network bandwidth above 20 MHz
+     - the hold bench prints the error at 20 to 300 ns into hold; amp_knet at the crossings: k within
+       3 dB of its 1 kHz value at 20 MHz (it peaks about 5 dB above it higher up)
+   * - R12
+     - switch Ron against drive current and power-down leakage
+     - medium
+     - Ron budgets per switch; drivers as stacked two-input gates
+     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.3698 uA at ff_hot
+   * - R13
+     - power-down does not reach the k-network
+     - high
+     - cut-offs in every divider branch, clamps on o1 and the M2 gates
+     - the pd bench's per-leaf print; planted fault pd_bank_pda (the bank cut-off on the wrong phase) is
+       caught by pd_current; pd_divider_pdab is not, a listed miss (a second cut-off masks it)
+   * - case 1
+     - a common-mode loop with two inversions runs to a rail
+     - high
+     - ctl drives NMOS units whose current a PMOS diode mirrors into the loads (three inversions)
+     - own row cm_loop; row cm_phase_margin: cm_loop 1.12 / 0.7448 / 2.717 mV, cm_phase_margin 60.51 / 63.55 / 57.48 deg
+   * - case 2
+     - the trim rule ignores three sigma of mismatch
+     - high
+     - one step plus three sigma at every point, sigma at the chosen code
+     - own row trim_margin: 0.1439 / 0.5325 / 0.2763 steps above one step plus three sigma
+   * - case 3
+     - the power-down current leaves out the vcm pin
+     - medium
+     - the pd bench sums the positive currents into every pin; the locked pd_current row now reads that sum
+     - row pd_current at ff_hot: 0.3698 uA
+   * - D1
+     - model agreement read at 15 and 20 ns cannot be met; at 45 ns alone any model passes
+     - high
+     - both runs timed from the clk pin's falling edge; clk-to-p2 delay from a phase_gen run; the figure at
+       45 ns and where the transistor error last crosses 0.05 %
+     - not built yet: the model is the next issue's (pending list, model and model_agreement)
+   * - D2
+     - decap fill cells leak in power-down
+     - medium
+     - FILL_CELLS without decap cells; the routed netlist in the transistor benches
+     - not built yet: the logic flow is the next issue's (pending list, logic_flow)
+   * - D3
+     - common centroid splits devices into pieces the schematic does not have
+     - medium
+     - pfa_stage written in the pieces the layout draws, dummies as explicit devices
+     - LVS of the core (signoff/pfa_core.toml) and the planted fault m1_finger_swap, caught by LVS:
+       LVS match; hold settling on the unmerged extraction 0.0001246 / 0.000647 / 6.557e-05 %
+   * - D4
+     - a reversed-trim-bits fault cannot fail the gain rows
+     - low
+     - that fault dropped; the circuit faults are the PD cut-off on the wrong phase and Rz shorted; sweep-k
+       prints the largest g_r step between adjacent codes
+     - own row gr_step: 0.02041 / 0.01859 / 0.02201 G0 against 0.015 (missed, pending list); fault rz_shorted caught by phase_margin
+   * - D5
+     - bias start-up counted from the supply's 90 % point measures the ramp
+     - medium
+     - counted from the end of the ramp, worst over 0.1, 1 and 10 us
+     - row bias_startup at every corner: 30.85 / 61.45 / 14.89 ns
