@@ -228,7 +228,7 @@ there, the load falls to 15.4 uS and cs_stage gives 36.2 dB at 0 V and 33.7 dB a
 over the nine points with the codes 18 / 10 / 26: 73.86 / 75.35 / 71.52 dB (tt / ss_cold / ff_hot, all at
 85 C, 1.08 V), no neighbour latching. Active power 1.161 mW at tt (signoff sim power, 05:55 UTC).
 
-### dc_gain at 85 C: pfa_stage's PMOS loads at the edge of saturation (signoff sim dc_gain and make sweep-k on a copy with the change, 2026-12-25 05:00 to 07:xx UTC; attempt 3 of 3 on the gain row)
+### dc_gain at 85 C: pfa_stage's PMOS loads at the edge of saturation (signoff sim dc_gain and make sweep-k on a copy with the change, 2026-12-25 05:00 to 07:22 UTC; attempt 3 of 3 on the gain row)
 Seen (benches/gain_split.sp, ff, 0 V output): G0 rose from 16.5 uS at -20 C to 24.4 uS at 85 C (1.08 V),
 11.4 to 19.6 uS of it in the three PMOS loads of a side at the same current; at 85 C, 1.08 V they were
 only 82 mV above Vdsat, so the code that cannot latch at -20 C, 1.32 V could not cancel enough of G0 at
@@ -250,7 +250,9 @@ on the schematic's pieces. With 12 seeds a sigma is known to about 20 %. Fix: th
 the netlist that CI judges (make sweep-k runs through the same configuration): ff 32 (sigma 4.44 steps,
 margin 14.59 against 14.31; 07:54 to 08:09 UTC). The ss search stopped on a transient operating point that
 failed at code 15, 27 C, 1.32 V, -0.4 V (timestep too small); the ss code was then taken from the rule's
-check (sweep_k.py --check) run on neighbouring codes.
+check (sweep_k.py --check) run on codes 8, 9 and 10. A search that runs such a deck once more with 2 ns
+steps (a change to sweep_k.py left out of the CI run, so not committed) chose the same ss code 8 (sigma
+3.14 steps, margin excess 0.53; 08:49 to 09:03 UTC).
 
 ### Mismatch: the output common mode of one seed 14.6 mV off vcm (make mc's hold bench, 30 seeds at tt, 2026-12-25 07:40 to 08:19 UTC)
 Settling held on every seed (worst 0.000588 % of 0.8 V). The common mode at the end of the stretched hold
