@@ -32,7 +32,8 @@ given point and output level, and the local step dr = |r(c) - r(c +- 1)|:
   - of those, the one whose least gain over the other eight points and the output range is highest.
 It prints `code`, `latching_codes`, `margin_excess_steps` (the chosen code's margin less 1 + 3 sigma),
 `sigma_steps` and `step_max_g0` as figures, and the tables as plain text. No code left: a message and exit
-status 3. A simulation that fails, or an expected gain line that is missing or garbled: exit status 2.
+status 3. A simulation that fails (a deck whose transient op stops is run once more with other steps, the
+same operating point), or an expected gain line that is missing or garbled: exit status 2.
 
 The step figure (D4): the largest |g_r(c+1) - g_r(c)| between adjacent codes at 27 C, 1.2 V and 0 V output,
 in units of G0: |1/A(c+1) - 1/A(c)| * A_unboosted, since A = gm1 * A2 / g_r with gm1 and A2 the same in
@@ -247,7 +248,7 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
                   "vbcoff vbc 0 dc 0"]
     lines += [".control", "set noaskquit",
               "* operating points by ngspice's transient op alone (as in benches/openloop.inc's users)",
-              "optran 0 0 0 1n 1u 0"]
+              OPTRAN]
     for c in codes:
         for b, v in enumerate(trim_levels(c, vdd)):
             lines.append(f"alter vt{b} dc = {v}")
@@ -268,7 +269,14 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
     return "\n".join(lines) + "\n"
 
 
-def simulate(workdir: str, tag: str, text: str, codes, levels, bad_out: set | None = None) -> dict:
+OPTRAN = "optran 0 0 0 1n 1u 0"
+# a second try where the first transient op stops on "timestep too small": the same circuit and the same
+# operating point, reached with other steps (ss, 27 C, 1.32 V, code 14 at -0.4 V on the extracted core,
+# 2026-12-25: 1n failed at the bench's ibias mirror, 0.5n and 2n both gave the gains of the other levels)
+OPTRAN_RETRY = "optran 0 0 0 2n 2u 0"
+
+
+def run_ngspice(workdir: str, tag: str, text: str) -> tuple[bool, str]:
     path = os.path.join(workdir, f"{tag}.sp")
     with open(path, "w") as fh:
         fh.write(text)
@@ -280,8 +288,18 @@ def simulate(workdir: str, tag: str, text: str, codes, levels, bad_out: set | No
     log = res.stdout + res.stderr
     with open(os.path.join(workdir, f"{tag}.log"), "w") as fh:
         fh.write(log)
-    if res.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
-        raise SimError(f"{tag}: ngspice failed (exit {res.returncode}); see {tag}.log")
+    return res.returncode == 0 and not re.search(r"^\s*(Error|error):", log, re.M), log
+
+
+def simulate(workdir: str, tag: str, text: str, codes, levels, bad_out: set | None = None) -> dict:
+    ok, log = run_ngspice(workdir, tag, text)
+    if not ok and OPTRAN in text.splitlines():
+        print(f"{tag}: ngspice failed (see {tag}.log); once more with '{OPTRAN_RETRY}'")
+        ok, log = run_ngspice(workdir, f"{tag}_retry",
+                              "\n".join(OPTRAN_RETRY if x == OPTRAN else x for x in text.splitlines()) + "\n")
+        tag = f"{tag}_retry"
+    if not ok:
+        raise SimError(f"{tag}: ngspice failed; see {tag}.log")
     gains, bad = parse_gains(log, codes, levels)
     if bad_out is not None:
         bad_out.update(bad)

@@ -263,3 +263,27 @@ def test_check_of_the_committed_code(standin, capsys):
     sweep_k.write_codes(str(standin / "design" / "trim_codes.spice"), "tt", code - 1, "test")
     assert sweep_k.main(["--check"]) == 0
     assert _figures(capsys.readouterr().out)["margin_excess_steps"] < 0
+
+
+class _Done:
+    def __init__(self, out):
+        self.stdout, self.stderr, self.returncode = out, "", 0
+
+
+def test_a_stopped_transient_op_is_run_once_more_then_fails(tmp_path, monkeypatch):
+    good = "\n".join(f"GAIN 5 {lev} 1000.0" for lev in (-0.4, 0.0, 0.4))
+    stopped = "Error: Transient op failed, timestep too small\n"
+    decks = []
+
+    def fake_run(cmd, cwd, **kw):
+        decks.append(open(cmd[-1]).read())
+        return _Done(stopped if len(decks) == 1 else good)
+
+    monkeypatch.setattr(sweep_k.subprocess, "run", fake_run)
+    text = sweep_k.deck(["* header"], "cells.spice", str(tmp_path), 27.0, 1.32, [5], [-0.4, 0.0, 0.4])
+    gains = sweep_k.simulate(str(tmp_path), "d", text, [5], [-0.4, 0.0, 0.4])
+    assert gains[(5, 0.0)] == 1000.0
+    assert sweep_k.OPTRAN in decks[0].splitlines() and sweep_k.OPTRAN_RETRY in decks[1].splitlines()
+    monkeypatch.setattr(sweep_k.subprocess, "run", lambda cmd, cwd, **kw: _Done(stopped))
+    with pytest.raises(sweep_k.SimError):
+        sweep_k.simulate(str(tmp_path), "d", text, [5], [-0.4, 0.0, 0.4])
