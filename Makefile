@@ -1,4 +1,4 @@
-# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | test
+# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | model | sndr | flow | test
 # Runs outside signoff need the kit's environment; signoff sets up its own.
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -10,7 +10,7 @@ CORNER ?= tt
 corner_name = $(if $(filter ss,$(1)),ss_cold,$(if $(filter ff,$(1)),ff_hot,$(if $(filter tt,$(1)),tt,$(error CORNER must be tt, ss or ff))))
 SWEEP_DIR = build/signoff/croft_hold.sim.sweepk/spec/sweepk/$(call corner_name,$(CORNER))
 
-.PHONY: sim sweep-k corners mc layout rules extract pex test pytest
+.PHONY: sim sweep-k corners mc layout rules extract pex model sndr test pytest
 
 # the whole circuit at typical: one transient, its hold figures
 sim: extract
@@ -22,6 +22,16 @@ sim: extract
 sweep-k: extract
 	-signoff sim $(CONFIG) sweepk --corner $(call corner_name,$(CORNER)) -D sweepk_mode=
 	python3 scripts/sweep_k.py --record $(SWEEP_DIR)/sweep_k.json --write design/trim_codes.spice
+
+# the real-number model at one corner: its parameters from block runs, the model against the transistor
+# hold bench (model_agreement)
+model: extract
+	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
+
+# the model on a 4096-sample coherent sine near Nyquist, noise included (model_sndr); at tt also a
+# 64-sample transistor record beside the model
+sndr: extract
+	signoff sim $(CONFIG) sndr --corner $(call corner_name,$(CORNER))
 
 # every row at every corner: the sign-off run of the whole circuit
 corners: extract
@@ -69,3 +79,9 @@ crossings: extract
 	for c in ss_cold_hv ff_hot_lv; do for b in hold loop; do \
 	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c || exit 1; \
 	done; done
+
+# the sequencing logic through the kit's stock OpenROAD flow (under build/flow): route violations, the
+# slack at each corner, and the routed netlist against design/wake_seq.spice (flow/flow.py --update writes it)
+.PHONY: flow
+flow:
+	python3 flow/flow.py

@@ -3,6 +3,7 @@ hold_core: hold settling 45 ns into hold with the drawn pfa_stage extracted, 10 
 .include design/sc_cmfb.spice
 .include design/bias_gen.spice
 .include design/flip_array.spice
+.include design/wake_seq.spice
 .include design/phase_gen.spice
 .include design/pfb_amp.spice
 .include design/croft_hold.spice

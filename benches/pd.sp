@@ -40,9 +40,15 @@ xbcm bvoutp bvoutn bctl bvcm_cm bvbref bp1e bp1eb bp2 bp2b bpre bpreb bpda bpdab
 cbl_p bvoutp 0 2p
 cbl_n bvoutn 0 2p
 
+* SEQUENCING LOGIC ALONE
+* the routed wake_seq held as phase_gen holds it in power-down (ck high, pd_n low), on a supply of its own
+vdws vdws 0 {vdd}
+vwck wck 0 {vdd}
+xws wck 0 waw wawb wrun wrunb vdws 0 wake_seq
+
 .options method=gear reltol=1e-4
 .save i(vdd) i(vib) i(vicm) i(vinpm) i(vinnm) v(ibias) i(vdpg) i(vdbg) i(vdfa) i(vdpf) i(vdcs) i(vdcm)
-+ i(vib2) i(vicmfa) i(vicmcm) i(vinp2) i(vinn2)
++ i(vib2) i(vicmfa) i(vicmcm) i(vinp2) i(vinn2) i(vdws)
 .control
 set noaskquit
 * operating point: ngspice's transient op alone (1 us in 1 ns steps from the supplies at full value);
@@ -68,6 +74,7 @@ let icmfa = 1e30
 let icmcm = 1e30
 let iinp2 = 1e30
 let iinn2 = 1e30
+let iws = 1e30
 * mean over the last 1 us; sources deliver -i(v) into a pin, series sources carry i(v) into it
 meas tran ivdd avg i(vdd) from=1.2u to=2.2u > /dev/null
 meas tran iib avg i(vib) from=1.2u to=2.2u > /dev/null
@@ -86,6 +93,7 @@ meas tran icmfa avg i(vicmfa) from=1.2u to=2.2u > /dev/null
 meas tran icmcm avg i(vicmcm) from=1.2u to=2.2u > /dev/null
 meas tran iinp2 avg i(vinp2) from=1.2u to=2.2u > /dev/null
 meas tran iinn2 avg i(vinn2) from=1.2u to=2.2u > /dev/null
+meas tran iws avg i(vdws) from=1.2u to=2.2u > /dev/null
 let i_vdd = -ivdd*1e6
 let i_ib = iib*1e6
 let i_cm = icm*1e6
@@ -112,6 +120,12 @@ echo "leaf currents from the other pins (uA): bias_gen from ibias $&l_bgib, flip
 echo "the leaves' vdd currents add up to $&l_vdd uA, against $&i_vdd uA into croft_hold's vdd pin"
 let l_an = ipd_all - l_pg
 echo "shares (target 0.2 uA each): logic (phase_gen) $&l_pg uA, analog (the other leaves and the pins) $&l_an uA"
+let l_ws = -iws*1e6
+if iws eq 1e30
+  echo "the sequencing logic's measure failed"
+else
+  echo "sequencing logic alone (routed wake_seq, every instance) in power-down: $&l_ws uA of the logic's 0.2 uA share"
+end
 let nfail = (ivdd eq 1e30) + (iib eq 1e30) + (icm eq 1e30) + (iinp eq 1e30) + (iinn eq 1e30)
 if nfail eq 0
   echo "ipd_all_ua = $&ipd_all"

@@ -1,7 +1,7 @@
 * The bench side of croft_hold's ports (Croft-Hold architecture, "Top-level ports"), for the benches that
 * hold the whole circuit: vdd, vcm (0.6 V through 1 kOhm), ibias (benches/ibias.inc), trim pins from the
 * committed code, 2 pF on each output, inputs through 500 Ohm, clk through 500 Ohm, and the IP itself.
-* The calling deck defines the sources vinp_src, vinn_src, clk_src and pd_src.
+* The calling deck defines the sources vinp_src, vinn_src and clk_src, and drives the pd pin itself.
 .include benches/ibias.inc
 .include benches/trim.inc
 vdd vdd 0 {vdd}

@@ -5,14 +5,9 @@ Xipd   pdn  pd pd    vdd vss sg13g2_nor2_1    ; pdn high = running allowed; also
 Xcg    cg   pd clk   vdd vss sg13g2_nor2_2    ; static low in PD; clk on the lower PMOS, so it draws nothing
 *                                               there; _2: its pull-up is on the sampling path (-55 ps ss_cold)
 Xck    ck   cg       vdd vss sg13g2_inv_1     ; held high in PD: a release with clk high makes no clock edge
-Xone   one           vdd vss sg13g2_tiehi
 
 * SYNCHRONISER AND WAKE COUNT, K = 3
-Xs1    s1        ck one pdn vdd vss sg13g2_dfrbpq_1   ; may go metastable; aw is clean a cycle later
-Xs2    aw  awb   ck s1  pdn vdd vss sg13g2_dfrbp_1    ; awake: bias on (pda low), track starts
-Xk1    k1        ck aw  pdn vdd vss sg13g2_dfrbpq_1
-Xk2    k2        ck k1  pdn vdd vss sg13g2_dfrbpq_1
-Xk3    run runb  ck k2  pdn vdd vss sg13g2_dfrbp_1    ; run: pre falls with clk high, so the first period is a full track
+Xseq   ck pdn aw awb run runb vdd vss wake_seq   ; rtl/wake_seq.sv as routed by the stock flow
 
 * NON-OVERLAP LATCH, NAND FORM
 Xtrk   trk  cg run p2         vdd vss sg13g2_a21oi_1   ; trk = (clk | !run) & !p2; cg (switching) on the top NMOS

@@ -1,4 +1,5 @@
 phase_tran: phase_gen with flip_array load at 10 MHz: non-overlap times, clk pin to p2 delay, supply current
+.include design/wake_seq.spice
 .include design/phase_gen.spice
 .include design/flip_array.spice
 

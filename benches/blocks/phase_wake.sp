@@ -1,4 +1,5 @@
 phase_wake: phase_gen from a true power-down operating point, pd released at five clk phases and set again 720 ns later; PD current
+.include design/wake_seq.spice
 .include design/phase_gen.spice
 .include design/flip_array.spice
 .param tpd=1300n off=6n

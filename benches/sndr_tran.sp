@@ -1,0 +1,28 @@
+sndr_tran: 64 held samples of a coherent 4.84 MHz sine (bin 31 of 64), 0.8 Vpp differential, 10 MS/s, 2 pF per side
+.include design/pfb_amp.spice
+.include design/croft_hold.spice
+.include design/trim_codes.spice
+.include benches/ports.inc
+
+* STIMULUS
+* fin = 31/64 of 10 MS/s: 31 is odd and coprime with 64, so the 64 samples take 64 distinct phases
+.param fin={31/64*10e6}
+* each side 0.6 V +- 0.2 V, opposite in sign
+vinp_src vinp_src 0 sin(0.6 0.2 {fin})
+vinn_src vinn_src 0 sin(0.6 -0.2 {fin})
+* clk: 100 ns period, high (track) first; falls at 50 ns + k 100 ns, k = 0..73
+vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
+* power-down released at 30 ns as in the hold bench; the first 10 periods are wake-up and settling,
+* the 64 falls from 1050 ns to 7350 ns are the record, the last read 45 ns later
+vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+
+.options method=gear reltol=1e-4
+.save v(clk) v(voutp) v(voutn) v(vinp_src) v(vinn_src)
+.control
+set noaskquit
+* operating point: ngspice's transient op alone, as in the hold bench (Croft-Hold design notes)
+optran 0 0 0 1n 1u 0
+tran 0.25n 7.4u
+write sndr_tran.raw v(clk) v(voutp) v(voutn) v(vinp_src) v(vinn_src)
+.endc
+.end

@@ -1,0 +1,413 @@
+"""Parameters of the Croft-Hold real-number model (model/croft_hold.sv) from block runs at one corner, and
+the model's runs in Icarus (Croft-Hold architecture, "Model"; design review D1).
+
+Used by the command benches model (scripts/model.py) and sndr (scripts/sndr.py): each runs these block
+simulations itself, at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETLIST; no bench reads
+another's results. The block runs:
+  phase  phase_gen with its loads (benches/blocks/phase_tran.sp): clk pin fall to p1e fall (the sampling
+         instant) and to p2 rise (hold starts), at half the supply; clk pin rise to p2 fall;
+  ron    the flip array's input switch against level (benches/blocks/flip_ron.sp): ron at 0.4, 0.6 and
+         0.8 V, as ron0 + ron1*u + ron2*u^2 with u the level less vcm;
+  step   the hold configuration of the loop bench (benches/hold_loop.inc) with a step at the break: a small
+         step gives the feedback factor (beta = step / output change) and the two-pole loop (wc, wp2)
+         fitted to its settling from 3 % down to 0.01 % of the step; a large one, sized as the hold's own
+         step (0.4 V times beta at the amplifier's input), gives the slew rate (the steepest output slope);
+  gain   pfb_amp open loop at the committed code and 0 V output (the trim search's deck): a0;
+  noise  the noise bench's estimate (benches/noise.sp): the rms of the model's sampled noise.
+The fitted wc and wp2 are those of the two-pole loop whose closed-loop settling matches the measured one
+where the row is read; the crossover of the measured loop gain is printed beside them. The reset loop of
+track (wt) takes wc: the reset has settled long before each sampling instant.
+"""
+from __future__ import annotations
+
+import math
+import os
+import re
+import shutil
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+import rawfile
+import sweep_k
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+FULL_SCALE = 0.8            # V, the 0.8 Vpp step of the specification
+HOLD_STEP = 0.4             # V, the hold bench's step (differential, from the reset level)
+T_STEP = 60e-9              # s, the step's time in benches/hold_loop.inc
+SMALL_STEP = 2e-3           # V at the break: the loop stays linear
+FIT_HI, FIT_LO = 5e-2, 5e-4   # the hold row's window: from the slew's end to past 0.1 % of its 0.4 V step
+WORKERS = 3
+
+
+class ModelError(Exception):
+    """A block run or the model run that failed, or a print that is missing or garbled."""
+
+
+def env() -> dict:
+    keys = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_PROCESS", "SIGNOFF_CORNER",
+            "SIGNOFF_VDD", "SIGNOFF_TEMP"]
+    missing = [k for k in keys if k not in os.environ]
+    if missing:
+        raise ModelError(f"{', '.join(missing)} not set: run it as a command bench of signoff")
+    return {k: os.environ[k] for k in keys}
+
+
+def netlist_cells(netlist: str) -> set[str]:
+    with open(netlist) as fh:
+        return {m.group(1).lower() for m in re.finditer(r"^\s*\.subckt\s+(\S+)", fh.read(), re.M | re.I)}
+
+
+def project_lines(path: str, cells: set[str], depth: int = 0) -> list[str]:
+    """A project file's lines with its includes of project files inlined (ngspice resolves a nested include
+    from the folder it runs in, not from the including file) and its copies of the netlist's cells dropped."""
+    if depth > 8:
+        raise ModelError(f"{path}: includes nested too deep")
+    with open(os.path.join(ROOT, path)) as fh:
+        lines = fh.read().splitlines()
+    out = []
+    for line in lines:
+        m = re.match(r"\s*\.include\s+(\S+)", line, re.I)
+        if m and not os.path.isabs(m.group(1)):
+            inc = m.group(1)
+            name = os.path.splitext(os.path.basename(inc))[0].lower()
+            if inc.startswith("design/") and name in cells:
+                continue
+            if not os.path.exists(os.path.join(ROOT, inc)):
+                raise ModelError(f"{path}: the include {inc} is missing")
+            out.append(f"* {inc}")
+            out += project_lines(inc, cells, depth + 1)
+            continue
+        out.append(line)
+    return out
+
+
+def command_deck(bench: str, hdr: str, netlist: str, extra: list[str] | None = None,
+                 control: list[str] | None = None) -> str:
+    """A plain deck of the project run as a block run: the corner's header and the signoff netlist after its
+    title line, its own copies of the netlist's cells dropped, its project includes inlined; `extra`
+    lines go before the body, `control` replaces its .control block."""
+    cells = netlist_cells(netlist)
+    lines = project_lines(bench, cells)
+    out = [lines[0]]
+    with open(hdr) as fh:
+        out += fh.read().splitlines()
+    out.append(f".include {netlist}")
+    out += extra or []
+    in_control = False
+    for line in lines[1:]:
+        s = line.strip()
+        if control is not None:
+            if s.lower().startswith(".control"):
+                in_control = True
+                out += control
+                continue
+            if in_control:
+                in_control = not s.lower().startswith(".endc")
+                continue
+            if s.lower() == ".end":
+                continue
+        out.append(line)
+    if control is not None and not any(x.strip().lower() == ".end" for x in out):
+        out.append(".end")
+    return "\n".join(out) + "\n"
+
+
+def run_ngspice(workdir: str, tag: str, text: str, timeout: int = 3600) -> str:
+    path = os.path.join(workdir, f"{tag}.sp")
+    with open(path, "w") as fh:
+        fh.write(text)
+    # the kit's start-up file, and one thread a run
+    init = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
+    with open(init) as fh:
+        text_init = fh.read()
+    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
+        fh.write(text_init + "\nset num_threads=1\n")
+    run_env = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    try:
+        res = subprocess.run(["ngspice", "-b", path], cwd=workdir, capture_output=True, text=True, timeout=timeout,
+                             env=run_env)
+    except subprocess.TimeoutExpired as exc:
+        raise ModelError(f"{tag}: ngspice timed out after {timeout} s") from exc
+    log = res.stdout + res.stderr
+    with open(os.path.join(workdir, f"{tag}.log"), "w") as fh:
+        fh.write(log)
+    if res.returncode != 0 or re.search(r"^\s*(Error|error):", log, re.M):
+        raise ModelError(f"{tag}: ngspice failed (see {tag}.log in {workdir})")
+    return log
+
+
+def grab(log: str, pattern: str, tag: str, n: int = 1) -> list[float]:
+    m = re.search(pattern, log)
+    if not m:
+        raise ModelError(f"{tag}: the print '{pattern}' is missing")
+    try:
+        vals = [float(m.group(i + 1)) for i in range(n)]
+    except ValueError as exc:
+        raise ModelError(f"{tag}: the print '{m.group(0)}' does not parse") from exc
+    if not all(math.isfinite(v) for v in vals):
+        raise ModelError(f"{tag}: the print '{m.group(0)}' is not a number")
+    return vals
+
+
+NUM = r"([-+0-9.eE]+)"
+
+
+def phase_run(e: dict) -> dict:
+    log = run_ngspice(e["SIGNOFF_DIR"], "model_phase",
+                      command_deck("benches/blocks/phase_tran.sp", e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"]))
+    (p1e,) = grab(log, r"clk->p1e\s+" + NUM, "phase")
+    (p2,) = grab(log, r"clk pin fall -> p2 rise \(ns\):\s+" + NUM, "phase")
+    (r,) = grab(log, r"clk->p2 fall\s+" + NUM, "phase")
+    return {"td_p1e": p1e, "td_p2": p2, "td_r": r}
+
+
+def ron_run(e: dict) -> dict:
+    log = run_ngspice(e["SIGNOFF_DIR"], "model_ron",
+                      command_deck("benches/blocks/flip_ron.sp", e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"]))
+    a0, a1, a2 = grab(log, r"Ron at 0.4 / 0.6 / 0.8 V \(Ohm\): input\s+" + NUM + r"\s+" + NUM + r"\s+" + NUM,
+                      "ron", 3)
+    return {"ron0": a1, "ron1": (a2 - a0) / 0.4, "ron2": (a2 + a0 - 2 * a1) / 0.08}
+
+
+def step_deck(e: dict, dstep: float, tstep: str = "10p") -> str:
+    cells = netlist_cells(e["SIGNOFF_NETLIST"])
+    # the operating point by Newton, as in the loop bench: a transient op cannot act through the 1 GH
+    # closures and left the output common mode at 0.92 V (tt) and 1.03 V (ss_cold), 2026-12-25
+    control = [".control", "set noaskquit", f"tran {tstep} 180n", "write step.raw v(voutp) v(voutn)", ".endc"]
+    with open(e["SIGNOFF_HEADER"]) as fh:
+        hdr = fh.read().splitlines()
+    body = []
+    for inc in ("design/trim_codes.spice", "benches/ibias.inc", "benches/trim.inc"):
+        body += project_lines(inc, cells)
+    # the loop bench's options: with reltol=1e-4 source stepping failed at ss_cold and the fallback
+    # transient op left the output common mode at 1.04 V
+    body += [f".param dstep={dstep}", ".options method=gear gminsteps=0 itl1=100"]
+    body += project_lines("benches/hold_loop.inc", cells)
+    title = f"model step: hold configuration, {dstep * 1e3:g} mV differential step at the break"
+    return "\n".join([title] + hdr + [f".include {e['SIGNOFF_NETLIST']}"] + body + control + [".end"]) + "\n"
+
+
+VCM = 0.6
+
+
+def read_step(workdir: str, tag: str) -> tuple[np.ndarray, np.ndarray]:
+    plots = rawfile.read_raw(os.path.join(workdir, tag, "step.raw"))
+    p = plots[0] if isinstance(plots, list) else plots
+    t = np.array([x.real if isinstance(x, complex) else x for x in p.signal("time")])
+    vp, vn = np.array(p.signal("v(voutp)")), np.array(p.signal("v(voutn)"))
+    cm0 = 0.5 * (vp[0] + vn[0])
+    if abs(cm0 - VCM) > 0.05:
+        raise ModelError(f"{tag}: the operating point is not the hold's: output common mode {cm0:.3f} V")
+    return t, vp - vn
+
+
+def step_run(e: dict, dstep: float, tag: str) -> tuple[np.ndarray, np.ndarray]:
+    workdir = os.path.join(e["SIGNOFF_DIR"], tag)
+    os.makedirs(workdir, exist_ok=True)
+    try:
+        run_ngspice(workdir, "step", step_deck(e, dstep))
+    except ModelError:
+        # once more with a tenth of the first step: with Rz shorted (the planted fault) the first 10 ps
+        # step stopped on "timestep too small" at the bench's ibias mirror (tt, 2026-12-25)
+        print(f"{tag}: ngspice failed (see {tag}/step.log); once more with 1 ps steps")
+        run_ngspice(workdir, "step_retry", step_deck(e, dstep, "1p"))
+    return read_step(e["SIGNOFF_DIR"], tag)
+
+
+def _rising(t: np.ndarray, frac: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
+    """frac against t made monotone (running maximum), for interpolating the time of a level."""
+    m = np.maximum.accumulate(frac)
+    keep = np.concatenate(([True], np.diff(m) > 0))
+    if keep.sum() < 2 or m[-1] < 0.5:
+        raise ModelError("step: the large step's output does not reach half its change")
+    return m[keep], t[keep]
+
+
+def hold_errors(t: np.ndarray, wc: np.ndarray, wp2: np.ndarray, sr: float, ff: float, a0beta: float) -> np.ndarray:
+    """The model's hold equations (model/croft_hold.sv, HOLD LOOP, same step and update) after a unit step
+    from rest, for arrays of wc and wp2 at once: the error against the settled value at the times t (s,
+    ascending, from the step), one row per (wc, wp2). sr is in units of the step per second."""
+    h = 0.05e-9
+    w1 = wc / a0beta
+    m = [[-w1, -wc], [wp2, -wp2]]
+    # exp(M h) by its Taylor series, element-wise over the arrays
+    f = [[np.ones_like(wc), np.zeros_like(wc)], [np.zeros_like(wc), np.ones_like(wc)]]
+    tk = [[np.ones_like(wc), np.zeros_like(wc)], [np.zeros_like(wc), np.ones_like(wc)]]
+    for k in range(1, 17):
+        tk = [[(tk[i][0] * m[0][j] + tk[i][1] * m[1][j]) * h / k for j in range(2)] for i in range(2)]
+        f = [[f[i][j] + tk[i][j] for j in range(2)] for i in range(2)]
+    e2 = np.exp(-wp2 * h)
+    vss = a0beta / (1.0 + a0beta)
+    a = np.zeros_like(wc)
+    vo = np.full_like(wc, ff)
+    n = int(np.ceil(t[-1] / h)) + 1
+    out = np.empty((len(t), len(wc)))
+    grid = np.arange(n + 1) * h
+    j = 0
+    prev = vo.copy()
+    for i in range(1, n + 1):
+        ds = w1 * (a0beta * (1.0 - vo) - a)
+        ramp = np.clip(ds, -sr, sr)
+        slewing = ds != ramp
+        vo_s = a + ramp * h - ramp / wp2 + (vo - a + ramp / wp2) * e2
+        a_s = a + ramp * h
+        da, dv = a - vss, vo - vss
+        a_l = vss + f[0][0] * da + f[0][1] * dv
+        vo_l = vss + f[1][0] * da + f[1][1] * dv
+        prev = vo
+        vo = np.where(slewing, vo_s, vo_l)
+        a = np.where(slewing, a_s, a_l)
+        while j < len(t) and t[j] <= grid[i]:
+            x = (t[j] - grid[i - 1]) / h
+            out[j] = vss - (prev + x * (vo - prev))
+            j += 1
+    return out / vss
+
+
+def fit_hold(t: np.ndarray, err: np.ndarray, sr: float, ff: float, a0beta: float) -> tuple[float, float, float]:
+    """wc and wp2 of the model's hold loop (with its slew limit and feedthrough) whose error matches err
+    (relative to the step, t from the step) from the first time |err| is below FIT_HI to the last time it
+    is above FIT_LO, by least squares on the error relative to its own size (floored at FIT_LO, so an
+    overshoot through zero is weighed fairly); returns wc, wp2 and the rms misfit in that measure."""
+    small = np.where(np.abs(err) < FIT_HI)[0]
+    above = np.where(np.abs(err) > FIT_LO)[0]
+    if len(small) == 0 or len(above) == 0 or above[-1] <= small[0] + 10:
+        raise ModelError("step: the large step's settling does not span the fit window")
+    sel = slice(small[0], above[-1] + 1)
+    ts, es = t[sel][::10], err[sel][::10]
+    w = 1.0 / (np.abs(es) + FIT_LO)
+    slope = -np.polyfit(ts, np.log(np.abs(es) + FIT_LO), 1)[0]
+    best = None
+    with np.errstate(all="ignore"):
+        for span, n in ((4.0, 61), (1.3, 61), (1.05, 41)):
+            wc_c = best[1] if best else slope
+            p2_c = best[2] if best else 5 * slope
+            wcs, p2s = np.meshgrid(wc_c * np.geomspace(1 / span, span, n),
+                                   p2_c * np.geomspace(1 / (span * span), span * span, n))
+            wcs, p2s = wcs.ravel(), p2s.ravel()
+            keep = p2s >= wcs
+            wcs, p2s = wcs[keep], p2s[keep]
+            m = hold_errors(ts, wcs, p2s, sr, ff, a0beta)
+            cost = np.mean(((m - es[:, None]) * w[:, None]) ** 2, axis=0)
+            cost[~np.isfinite(cost)] = np.inf
+            i = int(np.argmin(cost))
+            if best is None or cost[i] < best[0]:
+                best = (float(cost[i]), float(wcs[i]), float(p2s[i]))
+    if best is None or not math.isfinite(best[0]):
+        raise ModelError("step: no hold loop of the model fits the large step's settling")
+    return best[1], best[2], math.sqrt(best[0])
+
+
+def step_change(t: np.ndarray, vo: np.ndarray) -> tuple[float, float]:
+    pre = vo[t < T_STEP - 0.1e-9]
+    if len(pre) == 0:
+        raise ModelError("step: no samples before the step")
+    v0, dv = pre[-1], vo[-1] - pre[-1]
+    if abs(dv) < 1e-6:
+        raise ModelError("step: the output did not move")
+    return v0, dv
+
+
+def step_runs(e: dict) -> dict:
+    """The small step (beta) and the large one, sized as the hold's own step at the amplifier's input."""
+    t, vo = step_run(e, SMALL_STEP, "model_step_small")
+    v0, dv = step_change(t, vo)
+    beta = SMALL_STEP / abs(dv)
+    tl, vl = step_run(e, HOLD_STEP * beta, "model_step_large")
+    v0, dl = step_change(tl, vl)
+    after = tl >= T_STEP + 10e-12
+    return {"beta": beta, "_t": tl[after] - T_STEP, "_frac": (vl[after] - v0) / dl, "_dl": dl}
+
+
+def loop_from_steps(steps: dict, a0: float) -> dict:
+    tt, frac, dl, beta = steps["_t"], steps["_frac"], steps["_dl"], steps["beta"]
+    # slew rate: the mean slope from 20 % to 50 % of the output's change, past the step's capacitive
+    # feedthrough and before the loop's linear settling
+    t20 = np.interp(0.2, *_rising(tt, frac))
+    t50 = np.interp(0.5, *_rising(tt, frac))
+    sr = 0.3 * abs(dl) / (t50 - t20)
+    # feedthrough: the share of the change reached 0.3 ns after the step, before the loop acts
+    ff = float(np.interp(0.3e-9, tt, frac))
+    wc, wp2, misfit = fit_hold(tt, 1.0 - frac, sr / abs(dl), ff, a0 * beta)
+    return {"beta": beta, "wc": wc, "wp2": wp2, "fit_rms": misfit, "sr": sr, "ff": ff}
+
+
+def gain_run(e: dict) -> dict:
+    process = e["SIGNOFF_PROCESS"]
+    code = sweep_k.committed_code(os.path.join(ROOT, "design", "trim_codes.spice"), process)
+    if code is None:
+        raise ModelError(f"gain: no code committed for {process}")
+    hdr = sweep_k.header_lines(e["SIGNOFF_HEADER"])
+    text = sweep_k.deck(hdr, e["SIGNOFF_NETLIST"], ROOT, float(e["SIGNOFF_TEMP"]), float(e["SIGNOFF_VDD"]),
+                        [code], [0.0])
+    log = run_ngspice(e["SIGNOFF_DIR"], "model_gain", text)
+    if re.search(r"^BADOP", log, re.M):
+        raise ModelError("gain: no operating point of the open loop at 0 V output")
+    (g,) = grab(log, r"GAIN\s+\d+\s+\S+\s+" + NUM, "gain")
+    if g <= 0:
+        raise ModelError(f"gain: the first stage latches at code {code} (gain {g:.4g})")
+    return {"a0": g, "code": code}
+
+
+def noise_run(e: dict) -> dict:
+    log = run_ngspice(e["SIGNOFF_DIR"], "model_noise",
+                      command_deck("benches/noise.sp", e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"]))
+    (n,) = grab(log, r"noise_uvrms\s*=\s*" + NUM, "noise")
+    return {"noise": n * 1e-6}
+
+
+def block_runs(e: dict, noise: bool = True) -> dict:
+    """Every block run of the model at this corner, WORKERS at a time; then the loop's fit."""
+    jobs = [step_runs, phase_run, ron_run, gain_run] + ([noise_run] if noise else [])
+    params: dict = {}
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        for part in [pool.submit(j, e) for j in jobs]:
+            params.update(part.result())
+    params.update(loop_from_steps(params, params["a0"]))
+    for k in [k for k in params if k.startswith("_")]:
+        del params[k]
+    params["wt"] = params["wc"]
+    return params
+
+
+MODEL_SOURCES = ["model/drive.sv", "model/croft_hold.sv", "rtl/wake_seq.sv"]
+PLUSARGS = ["a0", "beta", "wc", "wp2", "sr", "ff", "wt", "td_p1e", "td_p2", "td_r", "ron0", "ron1", "ron2", "noise"]
+
+
+def run_model(workdir: str, params: dict, mode: str, out: str, extra: list[str] | None = None,
+              timeout: int = 1800) -> str:
+    """Compile the model with its drive module and run it; returns the path of its output."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise ModelError(f"{tool} is not installed")
+    vvp = os.path.join(workdir, "model.vvp")
+    res = subprocess.run(["iverilog", "-g2012", "-o", vvp] + [os.path.join(ROOT, s) for s in MODEL_SOURCES],
+                         capture_output=True, text=True)
+    if res.returncode != 0:
+        raise ModelError(f"iverilog failed: {res.stdout}{res.stderr}")
+    args = [f"+{k}={params[k]:.9g}" for k in PLUSARGS if k in params]
+    args += [f"+mode={mode}", f"+out={out}"] + (extra or [])
+    try:
+        res = subprocess.run(["vvp", "-n", vvp] + args, cwd=workdir, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired as exc:
+        raise ModelError(f"the model run timed out after {timeout} s") from exc
+    if res.returncode != 0 or "$finish called" not in res.stdout + res.stderr:
+        raise ModelError(f"the model run failed: {res.stdout}{res.stderr}")
+    path = os.path.join(workdir, out)
+    if not os.path.exists(path) or os.path.getsize(path) == 0:
+        raise ModelError(f"the model run wrote no {out}")
+    return path
+
+
+def print_params(params: dict) -> None:
+    print("model parameters from the block runs at this corner:")
+    print(f"  a0 {params['a0']:.4g} (code {params.get('code')}), beta {params['beta']:.4f}, "
+          f"wc {params['wc']:.4g} rad/s ({params['wc'] / 2 / math.pi / 1e6:.2f} MHz), "
+          f"wp2 {params['wp2']:.4g} rad/s ({params['wp2'] / 2 / math.pi / 1e6:.1f} MHz), "
+          f"fit rms {params['fit_rms']:.3f} of the error, feedthrough {params['ff']:.4f}")
+    print(f"  slew rate {params['sr'] / 1e6:.2f} V/us, td_p1e {params['td_p1e']:.3f} ns, td_p2 {params['td_p2']:.3f} ns, "
+          f"td_r {params['td_r']:.3f} ns")
+    print(f"  input switch ron {params['ron0']:.1f} + {params['ron1']:.1f} u + {params['ron2']:.1f} u^2 Ohm"
+          + (f", sampled noise {params['noise'] * 1e6:.1f} uVrms" if "noise" in params else ""))

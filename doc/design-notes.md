@@ -251,10 +251,48 @@ the netlist that CI judges (make sweep-k runs through the same configuration): f
 margin 14.59 against 14.31; 07:54 to 08:09 UTC). The ss search stopped on a transient operating point that
 failed at code 15, 27 C, 1.32 V, -0.4 V (timestep too small); the ss code was then taken from the rule's
 check (sweep_k.py --check) run on codes 8, 9 and 10. A search that runs such a deck once more with 2 ns
-steps (a change to sweep_k.py left out of the CI run, so not committed) chose the same ss code 8 (sigma
-3.14 steps, margin excess 0.53; 08:49 to 09:03 UTC).
+steps (a change to sweep_k.py committed in the next round, with its CI run) chose the same ss code 8
+(sigma 3.14 steps, margin excess 0.53; 08:49 to 09:03 UTC).
 
 ### Mismatch: the output common mode of one seed 14.6 mV off vcm (make mc's hold bench, 30 seeds at tt, 2026-12-25 07:40 to 08:19 UTC)
 Settling held on every seed (worst 0.000588 % of 0.8 V). The common mode at the end of the stretched hold
 ranged 0.17 to 14.6 mV off vcm (sigma 4.0 mV): the same ctl-against-vbref offset as at the low-supply
 crossing, now from the mismatch of the ctl units, the CMFB diode and the loads. Not mended in this round.
+
+## Model, logic and flow (this round)
+
+### The model settled faster than the transistors, 0.037 % apart at the crossing (signoff sim model --corner tt, 2026-12-25 09:40 UTC)
+The first model took its loop from a 2 mV step at the break of the hold configuration (benches/hold_loop.inc)
+and its slew rate from the steepest slope of a large one. The steepest slope was the step's capacitive
+feedthrough (185 V/us within 0.2 ns), not the slew (43 V/us), so the model left its slew 4 ns early and
+was 295 uV off at t* (the time the transistor error last crosses 400 uV, 26.2 ns). Fix: the slew rate is the
+mean slope from 20 % to 50 % of the output's change, and the feedthrough (about 9 % of the step within
+0.3 ns) is a parameter of its own, applied when p2 closes. Then 111 uV at t*.
+
+### A small step at the break does not settle like the hold (model bench, tt / ss_cold / ff_hot, 2026-12-25 09:46 to 10:02 UTC)
+The loop fitted to the small step decays with a time constant of 2.4 to 2.6 ns where the hold decays with
+2.9 ns at tt, 3.9 ns against 3.5 ns at ss_cold, and at ff_hot the small step overshoots 0.1 % where the hold
+overshoots 0.12 %. A step of the hold's own size at the break decays like the hold (the error ratio from 20 to
+25 ns 5.69 against 5.65 at tt, 3.6 against 3.6 at ss_cold): the first stage's internal nodes move with the
+slew, and the linear loop does not see that. Two bench faults hid this at first: the transient started from
+a transient operating point, which cannot act through the 1 GH closures (output common mode 0.92 V at tt,
+1.04 V at ss_cold), and the output still drifted 3 to 11 mV in the first 20 ns after the .op. Fix: the step
+deck takes its .op by Newton with the loop bench's options (with reltol = 1e-4 source stepping failed at
+ss_cold), the step comes 60 ns into the transient, a read of the common mode at the start fails the run, and
+wc and wp2 are fitted to the large step with the model's own hold equations (slew, feedthrough) over the
+error from 5 % down to 0.05 % of the step, weighted by the error's size so that an overshoot counts.
+Result (model bench, 10:03 to 10:09 UTC): settle_diff_pct 0.0053 / 0.0084 / 0.0045 % at tt / ss_cold /
+ff_hot against 0.01.
+
+### The hold's start at p2's 90 % point did not help (offline model runs on the bench's block outputs, 2026-12-25 10:10 UTC)
+At tt the model's slew starts about 0.5 ns before the transistors'. Timing the hold from the flip switches
+fully driven (p2 at 90 %, p2b at 10 % of the supply: 2.51 / 3.72 / 1.97 ns against 1.69 / 2.44 / 1.32 ns
+at the 50 % point) gave 77 / 66 / 24 uV at t* against 43 / 67 / 36 uV: worse at tt. The model keeps the
+50 % point, the plan's clk-to-p2 delay.
+
+### The model raised a phase in power-down after an entry near a clk edge (logic bench, tt, 2026-12-25 09:49 UTC)
+The bench counted 15 failures, all from short power-downs entered 0.5 to 1.5 ns after a clk edge: p1e
+rose 2 ns after the edge and stayed high in power-down; once p2 did, and on the wake p1e and p2 were high
+together (the R8 case of vin shorted into vout). The model's phase delays were transport delays, so an edge
+scheduled before the entry still landed after it. Fix: inertial delays (a newer request cancels a pending
+edge); the bench then counts 0 failures, and 144 with the planted wake count of one.
