@@ -64,7 +64,7 @@ pytest:
 	python3 -m pytest -q tests
 
 # what CI runs
-test: pytest rules extract
+test: pytest rules extract flow
 	signoff run $(CONFIG)
 	signoff run $(CORE)
 

@@ -65,10 +65,11 @@ last line of SIGNOFF PASS is.
    * - R8
      - pd released into a running clock makes a runt phase
      - high
-     - pd synchronised to a clk rising edge and qualified by the wake count; non-overlap from
-       cross-coupled gates
+     - pd synchronised to a clk rising edge and qualified by the wake count (rtl/wake_seq.sv, routed by the
+       stock flow); non-overlap from cross-coupled gates
      - the wake bench at five release phases; phase_wake block bench (no overlap, no runt phase at
-       ff_hot, 06:01 UTC)
+       ff_hot, 06:01 UTC); the logic bench around the model: release at 24 instants of the period, entry
+       mid-hold, short and long power-down, logic_bench 0 failures, 144 with the wake count of one (tt, 2026-12-25 09:50 UTC); planted fault wake_count_one caught by logic_bench
    * - R9
      - noise budget over 120 uVrms with Cc = 1.5 pF
      - medium
@@ -89,7 +90,7 @@ last line of SIGNOFF PASS is.
      - switch Ron against drive current and power-down leakage
      - medium
      - Ron budgets per switch; drivers as stacked two-input gates
-     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.3698 uA at ff_hot
+     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.386 uA at ff_hot; phase_gen 0.208 uA, 4 % over its 0.2 uA budget (design notes)
    * - R13
      - power-down does not reach the k-network
      - high
@@ -115,13 +116,18 @@ last line of SIGNOFF PASS is.
      - model agreement read at 15 and 20 ns cannot be met; at 45 ns alone any model passes
      - high
      - both runs timed from the clk pin's falling edge; clk-to-p2 delay from a phase_gen run; the figure at
-       45 ns and where the transistor error last crosses 0.05 %
-     - not built yet: the model is the next issue's (pending list, model and model_agreement)
+       45 ns and where the transistor error last crosses 0.05 %; the model's loop fitted to a step of the
+       hold's own size at the break (a small step does not settle like the hold: design notes)
+     - row model_agreement at every corner (the model bench): settle_diff_pct 0.0053 / 0.0084 / 0.0045 % at tt / ss_cold / ff_hot (signoff sim model, 2026-12-25 10:03 to
+       10:09 UTC); with Rz shorted the model refitted to the faulty blocks agrees to 0.00049 %, the design's
+       model against the faulty transistors misses by 0.0506 % (design notes)
    * - D2
      - decap fill cells leak in power-down
      - medium
-     - FILL_CELLS without decap cells; the routed netlist in the transistor benches
-     - not built yet: the logic flow is the next issue's (pending list, logic_flow)
+     - FILL_CELLS of the kit's fill cells without devices; no port buffers; the routed netlist, every
+       instance, in the transistor benches (design/wake_seq.spice)
+     - the pd bench at ff_hot with the routed netlist: pd_current 0.386 uA, the routed logic alone 0.113 uA of its 0.2 uA share, no decap cell in the
+       netlist (signoff sim pd --corner ff_hot, 2026-12-25 10:20 UTC)
    * - D3
      - common centroid splits devices into pieces the schematic does not have
      - medium

@@ -1,10 +1,9 @@
 """Runs wake_seq through the kit's stock OpenROAD flow and prints its route violations and slacks.
 
 Usage: python3 flow/flow.py [--update]
-Everything lands under build/flow/. The routed design is typed out as build/flow/wake_seq.spice and
-compared with design/wake_seq.spice; --update writes it there.
+Everything lands under build/flow/. The routed design is typed out as build/flow/wake_seq.spice, which
+signoff's rebuilt check compares with the committed design/wake_seq.spice; --update writes it there.
 """
-import filecmp
 import json
 import os
 import re
@@ -144,15 +143,6 @@ def main():
     if update:
         shutil.copyfile(netlist, committed)
         print("design/wake_seq.spice written from this run")
-    elif not os.path.isfile(committed):
-        fail("design/wake_seq.spice is missing")
-    elif filecmp.cmp(netlist, committed, shallow=False):
-        print("the routed netlist equals design/wake_seq.spice")
-    else:
-        # the flow is deterministic (the same odb on three runs, 2026-12-25): a difference is a stale
-        # committed netlist, and the transistor benches would run the wrong logic
-        fail("the routed netlist differs from design/wake_seq.spice (build/flow/wake_seq.spice): "
-             "run python3 flow/flow.py --update and rerun the analog rows")
 
     print(f"flow wall time {wall:.0f} s on {NUM_CORES} threads")
     print(f"route_violations = {violations}")

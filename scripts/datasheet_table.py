@@ -3,11 +3,11 @@
 
 Columns: each row's limit; the worst figure at tt, ss_cold and ff_hot of the sign-off run (pfa_stage from
 its layout's extraction, the other blocks schematics with wire loads: build/signoff/NAME/spec); the same
-from a run of every bench on the schematic of pfa_stage (signoff sim ... --schematic, folder given on the
-command line); and the model's column where it applies: the model's own hold settling error 45 ns into
+from a run of every bench on the schematic of pfa_stage (signoff sim ... --schematic, folders given on the
+command line, comma-separated); and the model's column where it applies: the model's own hold settling error 45 ns into
 hold at each corner, as the model bench of the sign-off run printed it. A run or a figure that is missing
 is printed as such ("–" with the reason in the last column), never as a number.
-Usage: python3 scripts/datasheet_table.py RUN_LABEL SCHEMATIC_DIR SCHEMATIC_LABEL [doc/datasheet.md]
+Usage: python3 scripts/datasheet_table.py RUN_LABEL SCHEMATIC_DIR[,DIR] SCHEMATIC_LABEL [doc/datasheet.md]
 """
 from __future__ import annotations
 
@@ -46,7 +46,11 @@ def main(argv=None) -> int:
     sheet = argv[3] if len(argv) > 3 else "doc/datasheet.md"
     try:
         runs = {name: rt.load_run(f"build/signoff/{name}/spec") for name in rt.CONFIGS}
-        sch = rt.load_run(os.path.join(sch_dir, "spec"))
+        sch_figs: dict = {}
+        for d in sch_dir.split(","):
+            for row, per in rt.load_run(os.path.join(d, "spec"))[0].items():
+                for corner, vals in per.items():
+                    sch_figs.setdefault(row, {}).setdefault(corner, []).extend(vals)
     except FileNotFoundError as exc:
         print(f"datasheet_table.py: {exc}", file=sys.stderr)
         return 2
@@ -67,7 +71,7 @@ def main(argv=None) -> int:
             hi = "max" in spec
             limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if hi else "")
             ext = [worst(figures, name, c, hi) for c in rt.CORNERS]
-            schem = [worst(sch[0], name, c, hi) for c in rt.CORNERS] if cfg == "croft_hold" else ["–"] * 3
+            schem = [worst(sch_figs, name, c, hi) for c in rt.CORNERS] if cfg == "croft_hold" else ["–"] * 3
             model = " / ".join(model_45ns(c) for c in rt.CORNERS) if name == "hold_settling" and cfg == "croft_hold" \
                 else "–"
             keys = [k for k in pending if k.startswith(cfg + ":") and k.split(":")[-1] == name]

@@ -44,6 +44,10 @@ neighbours at the nine points (nine output levels at 27 C, 1.2 V, three at the o
 sigma from the same fixed seeds at c, and the step figure. It prints `neighbours_latching` (how many of c-1
 and c+1 latch anywhere), `sigma_steps`, `margin_excess_steps` and `step_max_g0`; the rule's verdict is in
 those figures, so it exits 0 whenever every simulation ran (2 when one failed or no code is committed).
+
+--table (for the datasheet's plot): no search. Step 1 alone, the signed DC gain of every code at 27 C,
+1.2 V and 0 V output, printed as plain text and written to sweep_k_table.json in $SIGNOFF_DIR with the
+latching codes and the committed code of this process; no figures. Exit 0 whenever every simulation ran.
 """
 from __future__ import annotations
 
@@ -467,6 +471,26 @@ def check(run: Runner, process: str, corner: str) -> int:
     return 0
 
 
+def table(run: Runner, process: str, corner: str) -> int:
+    """--table: every code at 27 C, 1.2 V, 0 V output; the table and its JSON, no choice."""
+    t0 = run.nominal("nominal_level0_", list(CODES), [0.0])
+    no_op = sorted(c for (c, lev) in run.bad if lev == 0.0)
+    lat = [c for c in CODES if latches(t0, c)]
+    mine = committed_code(os.path.join(run.root, "design", "trim_codes.spice"), process)
+    print(f"signed DC gain at 27 C, 1.2 V, 0 V output, {corner}: code, gain, dB of its magnitude")
+    for c in CODES:
+        a = t0[(c, 0.0)]
+        note = " no operating point, counted as latching" if c in no_op else (" latches" if a <= 0 else "")
+        print(f"  {c:2d} {a:12.6g} {20 * math.log10(abs(a)):7.2f}{note}")
+    print(f"latching codes at 27 C, 1.2 V, 0 V: {lat if lat else 'none'}")
+    print(f"committed code for {process}: {mine if mine is not None else 'none'}")
+    with open(os.path.join(run.workdir, "sweep_k_table.json"), "w") as fh:
+        json.dump({"process": process, "corner": corner, "temp": NOMINAL[0], "vdd": NOMINAL[1], "level": 0.0,
+                   "gain": {str(c): t0[(c, 0.0)] for c in CODES}, "latching": lat, "no_operating_point": no_op,
+                   "committed_code": mine}, fh, indent=1)
+    return 0
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description="k-network trim-code search")
     ap.add_argument("--write", help="update this trim-code file (design/trim_codes.spice) with the chosen code")
@@ -474,6 +498,8 @@ def main(argv=None) -> int:
                     help="no simulation: write the code of a finished run (its sweep_k.json) into --write")
     ap.add_argument("--check", action="store_true",
                     help="no search: judge the committed code of this process (for CI)")
+    ap.add_argument("--table", action="store_true",
+                    help="no search: every code's gain at 27 C, 1.2 V, 0 V output (for the datasheet)")
     args = ap.parse_args(argv)
     root = os.getcwd()
     if args.record:
@@ -507,6 +533,8 @@ def main(argv=None) -> int:
         run = Runner(workdir, hdr_path, netlist, root)
         if args.check:
             return check(run, process, corner)
+        if args.table:
+            return table(run, process, corner)
         # 1. every code at 0 V output, then the whole output range for the codes nearest to latching
         t0 = run.nominal("nominal_level0_", list(CODES), [0.0])
         lat0 = [c for c in CODES if latches(t0, c)]

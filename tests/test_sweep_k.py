@@ -265,6 +265,27 @@ def test_check_of_the_committed_code(standin, capsys):
     assert _figures(capsys.readouterr().out)["margin_excess_steps"] < 0
 
 
+def test_table_is_every_code_at_the_nominal_point_alone(standin, monkeypatch, capsys):
+    seen = []
+
+    def recording(workdir, tag, text, codes, levels, bad_out=None):
+        seen.append((re.search(r"^\.temp (\S+)", text, re.M).group(1),
+                     re.search(r"^\.param vdd=(\S+)", text, re.M).group(1), tuple(levels)))
+        return _fake_simulate(workdir, tag, text, codes, levels, bad_out)
+
+    monkeypatch.setattr(sweep_k, "simulate", recording)
+    (standin / "design").mkdir()
+    sweep_k.write_codes(str(standin / "design" / "trim_codes.spice"), "tt", 12, "test")
+    assert sweep_k.main(["--table"]) == 0
+    assert set(seen) == {("27.0", "1.2", (0.0,))}
+    assert _figures(capsys.readouterr().out) == {}
+    with open(standin / "sweep_k_table.json") as fh:
+        done = json.load(fh)
+    assert done["latching"] == [0, 1, 2, 3, 4, 5] and done["committed_code"] == 12
+    assert done["gain"]["20"] == pytest.approx(2000.0 / _g_r(20, 0.0, 27.0, 1.2, None))
+    assert len(done["gain"]) == 64
+
+
 class _Done:
     def __init__(self, out):
         self.stdout, self.stderr, self.returncode = out, "", 0

@@ -8,7 +8,9 @@ Miller amplifier whose first stage (a cascoded NMOS pair) has its output conduct
 positive feedback: a cross-coupled pair, driven through a trimmed geometric-ratio MOS attenuator (the
 k-network, six static trim pins), adds the last few dB of DC gain where the first stage is weakest. The
 first stage with its k-network is drawn (a common-centroid layout from the kit's device cells), and every
-figure below is simulated with its extracted netlist.
+figure below is simulated with its extracted netlist. The sequencing logic is synthesisable SystemVerilog
+taken through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the whole circuit
+takes its parameters from block simulations. The datasheet is `doc/datasheet.md`.
 
 ```
  clk ──► phase_gen (kit cells) ── p1e p1d p2 (+bars), pre ─────────────┬──────────────┐
@@ -83,7 +85,8 @@ make test             # pytest, the layout and its rule script, the extraction, 
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`), with ngspice 45,
 KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen, and the IHP SG13G2 kit in
-`$PDK_ROOT/ihp-sg13g2`. Only a last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
+`$PDK_ROOT/ihp-sg13g2`, Icarus Verilog, and OpenROAD with Yosys and the stock flow in `$FLOW_HOME`. Only a
+last line of **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is on the pending list, and is not a sign-off.
 
 | command | what it does |
@@ -97,19 +100,26 @@ everything that failed is on the pending list, and is not a sign-off.
 | `make sweep-k CORNER=tt\|ss\|ff` | the trim-code search of one process; writes `design/trim_codes.spice` |
 | `make mc` | 30 fixed mismatch seeds at typical: the offset row and the hold bench |
 | `make crossings` | once, outside CI: the block benches and the hold and loop benches at the crossing corners |
+| `make model CORNER=tt\|ss\|ff` | the real-number model's parameters from block runs, the model against the transistor hold bench |
+| `make sndr CORNER=tt\|ss\|ff` | the model on a 4096-sample sine near Nyquist with its noise; at tt also a 64-sample transistor record |
+| `make flow` | the sequencing logic through the kit's stock OpenROAD flow; its routed netlist against `design/wake_seq.spice` |
 
 ## Layout of the repository
 
 - `design/`: one block a file (`pfa_stage`, `cs_stage`, `sc_cmfb`, `bias_gen`, `flip_array`, `phase_gen`),
-  the levels `pfb_amp` and `croft_hold`, and the generated `trim_codes.spice`. Undrawn blocks and the levels
-  carry estimated wire loads.
+  the levels `pfb_amp` and `croft_hold`, the generated `trim_codes.spice` and the generated `wake_seq.spice`
+  (the routed sequencing logic, every instance). Undrawn blocks and the levels carry estimated wire loads.
+- `rtl/`: the sequencing logic, `wake_seq.sv`; `flow/`: its stock-flow configuration, the flow script and
+  the netlist writer; `tb/`: the logic's self-checking bench around the model and its reset test.
+- `model/`: the real-number SystemVerilog model of the whole circuit and its stimulus module.
 - `layout/`: the core's drawing script, the rule script, the finger merge of the extraction, the p/n
   asymmetry print and the plot of the layout.
 - `benches/`: one plain ngspice deck a bench (`dc_gain`, `hold`, `hold_core`, `loop`, `wake`, `pd`, `power`,
   `offset`, `noise`, `transfer`, `startup`), shared includes, and `benches/blocks/` for the block benches.
 - `scripts/`: product code: the trim-code search (`sweep_k.py`), the settling, wake, transfer and start-up
-  measures, the raw-file reader, the results table's generator.
+  measures, the model's block runs and its benches (`model_params.py`, `model.py`, `sndr.py`), the spectrum
+  and the transistor record's reader, the raw-file reader, the results tables' generators.
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes; `tests/faults/` the planted faults.
 - `signoff/`: the two configurations, the equal copies of the locked limits, the pending list.
-- `doc/`: the ports and interfaces, the design notes, the review table (`design_review.rst`), the plot of the
-  core's layout.
+- `doc/`: the datasheet (`datasheet.md`) with its plots and their script (`doc/plots/`), the ports and
+  interfaces, the design notes, the review table (`design_review.rst`), the plot of the core's layout.

@@ -296,3 +296,32 @@ rose 2 ns after the edge and stayed high in power-down; once p2 did, and on the 
 together (the R8 case of vin shorted into vout). The model's phase delays were transport delays, so an edge
 scheduled before the entry still landed after it. Fix: inertial delays (a newer request cancels a pending
 edge); the bench then counts 0 failures, and 144 with the planted wake count of one.
+
+### The routed logic added 0.11 uA of power-down current (signoff sim pd --corner ff_hot, 2026-12-25 09:59 to 10:20 UTC)
+With the flow's first settings (port buffers, a hold margin of 0.1 ns) the routed wake_seq carried five
+port buffers and four hold delay cells, 13.9 nA each at ff_hot, and pd_current rose to 0.483 uA with
+0.211 uA from the logic alone. Without port buffers (the ports meet phase_gen's own cells) and with a hold
+margin of 0.05 ns it was 0.399 uA, phase_gen 0.2215 uA. The clock tree then held three buf_2 and a dummy
+load, and the flow drew awb and runb with inv_2: with buf_1 as the only tree buffer, no dummy load and inv_1
+for the inverters, pd_current is 0.386 uA, the logic alone 0.113 uA of its 0.2 uA share, and phase_gen as a
+whole 0.208 uA, 4 % over its 0.2 uA budget (the hand-placed drivers, 0.095 uA, are unchanged). Not mended
+further: the row (1 uA) holds with room. The platform's power grid also sets the die, 97 um for 270 um2
+of logic: its TopMetal straps need a core of at least 54 um.
+
+### With Rz shorted the model follows the fault, and the design's model does not (model.py on a patched copy, tt, 2026-12-25 11:30 to 11:50 UTC)
+With the planted Rz = 0 the hold rings (23.9 mV at 20 ns, -135 uV at 45 ns, t* 39.0 ns). The model bench
+on that copy fits a loop of 63 MHz with a second pole at 63 MHz (complex poles) from the faulty block runs
+and agrees with the ringing to 0.00049 % (it was 0.0053 % on the design). The model with the design's
+parameters against the faulty transistors is 0.0506 % apart at t* (offline run on the same outputs), five
+times the row: a wrong loop in the model fails the row, while a model fitted to the circuit at hand moves
+with it. The first step run stopped on "timestep too small" at the bench's ibias mirror; the step runs now
+retry with 1 ps steps. Under the machine's load that retry took the run past signoff's 30-minute limit, so
+the figure comes from scripts/model.py run by hand with the same header and netlist.
+
+### Wake: the preset releases at 501 ns and loads vcm (signoff sim wake --corner tt, 2026-12-25 11:19 to 11:29 UTC)
+pre falls 501 ns after the release, against the plan's 350 ns budget: two synchroniser edges and three
+wake edges of a 100 ns clock reach 500 ns when the release comes just after a rising edge. The wake count
+stays at three (the bias needs 250 ns) and the first good hold comes at
+595 ns, inside the 1 us row. About 100 ns after pda falls the vcm pin sags from 0.600 to 0.495 V through the
+bench's 1 kOhm (about 105 uA into the IP) while the preset ties the outputs and the sense capacitors to it.
+Not mended in this round; the datasheet's integration notes give it.
