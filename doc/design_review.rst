@@ -4,7 +4,7 @@ Croft-Hold review table
 This is the project's one review table. It holds every fault found in the plan: the first design review
 (R1 to R13), the second review's three cases, and the review of the plan's additions (D1 to D5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-Figures are from the CI run on a clean clone of 58cc629 (bash .ci/run with an empty HOME, 2026-12-25 08:28 to 08:54 UTC; trim codes tt 18, ss 8, ff 32) unless another run is named. A figure that meets a row is not a sign-off: only a
+Figures are from the CI run on a clean clone of 4414763 (bash .ci/run with an empty HOME, 2026-12-25 12:03 to 13:01 UTC; trim codes tt 18, ss 8, ff 32) unless another run is named. A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
 
 .. list-table::
@@ -50,7 +50,7 @@ last line of SIGNOFF PASS is.
      - high
      - ties to vcm in power-down, preset for K = 3 cycles with cs_stage off
      - row wake_up from a true power-down operating point at five clk phases and with the outputs forced
-       to 0 V and to vdd, every corner: 594.6 / 664.6 / 594.6 ns (tt / ss_cold / ff_hot)
+       to 0 V and to vdd, every corner: 594.6 / 694.6 / 594.6 ns (tt / ss_cold / ff_hot)
    * - R6
      - the code beside latching is chosen; mismatch pushes a die over the edge
      - high
@@ -61,7 +61,7 @@ last line of SIGNOFF PASS is.
      - the ibias pin grounded in power-down
      - medium
      - series cut-off at the pin; only the gate node behind it is tied
-     - the pd bench prints I(ibias) apart: pd_current 0.3698 uA at ff_hot, I(ibias) printed apart in the pd bench log
+     - the pd bench prints I(ibias) apart: pd_current 0.3857 uA at ff_hot, I(ibias) printed apart in the pd bench log
    * - R8
      - pd released into a running clock makes a runt phase
      - high
@@ -69,7 +69,7 @@ last line of SIGNOFF PASS is.
        stock flow); non-overlap from cross-coupled gates
      - the wake bench at five release phases; phase_wake block bench (no overlap, no runt phase at
        ff_hot, 06:01 UTC); the logic bench around the model: release at 24 instants of the period, entry
-       mid-hold, short and long power-down, logic_bench 0 failures, 144 with the wake count of one (tt, 2026-12-25 09:50 UTC); planted fault wake_count_one caught by logic_bench
+       mid-hold, short and long power-down, logic_bench 0 failures; with the wake count of one 144 (tt, 2026-12-25 09:50 UTC); planted fault wake_count_one caught by logic_bench
    * - R9
      - noise budget over 120 uVrms with Cc = 1.5 pF
      - medium
@@ -79,7 +79,7 @@ last line of SIGNOFF PASS is.
      - settling needs a margin of 65 deg and a crossover of 40 MHz at ss_cold
      - high
      - gm2 and Rz as in R4; Cc 4.1 pF
-     - rows phase_margin and hold_settling at every corner: phase margin 78.02 / 79.67 / 72.2 deg; hold settling 0.0001333 / 0.0005531 / 8.901e-05 % of 0.8 V
+     - rows phase_margin and hold_settling at every corner: phase margin 78.02 / 79.67 / 72.2 deg; hold settling 0.0001333 / 0.0005526 / 8.905e-05 % of 0.8 V
    * - R11
      - a slow tail below the k-network's bandwidth
      - medium
@@ -90,7 +90,7 @@ last line of SIGNOFF PASS is.
      - switch Ron against drive current and power-down leakage
      - medium
      - Ron budgets per switch; drivers as stacked two-input gates
-     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.386 uA at ff_hot; phase_gen 0.208 uA, 4 % over its 0.2 uA budget (design notes)
+     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.3857 uA at ff_hot; phase_gen 0.208 uA, 4 % over its 0.2 uA budget (design notes)
    * - R13
      - power-down does not reach the k-network
      - high
@@ -101,7 +101,7 @@ last line of SIGNOFF PASS is.
      - a common-mode loop with two inversions runs to a rail
      - high
      - ctl drives NMOS units whose current a PMOS diode mirrors into the loads (three inversions)
-     - own row cm_loop; row cm_phase_margin: cm_loop 1.12 / 0.7448 / 2.717 mV, cm_phase_margin 60.51 / 63.55 / 57.48 deg
+     - own row cm_loop; row cm_phase_margin: cm_loop 1.102 / 0.7814 / 2.705 mV, cm_phase_margin 60.51 / 63.55 / 57.48 deg
    * - case 2
      - the trim rule ignores three sigma of mismatch
      - high
@@ -111,35 +111,35 @@ last line of SIGNOFF PASS is.
      - the power-down current leaves out the vcm pin
      - medium
      - the pd bench sums the positive currents into every pin; the locked pd_current row now reads that sum
-     - row pd_current at ff_hot: 0.3698 uA
+     - row pd_current at ff_hot: 0.3857 uA
    * - D1
      - model agreement read at 15 and 20 ns cannot be met; at 45 ns alone any model passes
      - high
      - both runs timed from the clk pin's falling edge; clk-to-p2 delay from a phase_gen run; the figure at
        45 ns and where the transistor error last crosses 0.05 %; the model's loop fitted to a step of the
        hold's own size at the break (a small step does not settle like the hold: design notes)
-     - row model_agreement at every corner (the model bench): settle_diff_pct 0.0053 / 0.0084 / 0.0045 % at tt / ss_cold / ff_hot (signoff sim model, 2026-12-25 10:03 to
-       10:09 UTC); with Rz shorted the model refitted to the faulty blocks agrees to 0.00049 %, the design's
+     - row model_agreement at every corner (the model bench): settle_diff_pct 0.005335 / 0.008407 / 0.004444 % at tt / ss_cold / ff_hot; with Rz shorted the model refitted to the faulty blocks agrees to 0.00049 %, the design's
        model against the faulty transistors misses by 0.0506 % (design notes)
    * - D2
      - decap fill cells leak in power-down
      - medium
      - FILL_CELLS of the kit's fill cells without devices; no port buffers; the routed netlist, every
        instance, in the transistor benches (design/wake_seq.spice)
-     - the pd bench at ff_hot with the routed netlist: pd_current 0.386 uA, the routed logic alone 0.113 uA of its 0.2 uA share, no decap cell in the
+     - the pd bench at ff_hot with the routed netlist: pd_current 0.3857 uA; the routed logic alone 0.113 uA of its 0.2 uA share, no decap cell in the
        netlist (signoff sim pd --corner ff_hot, 2026-12-25 10:20 UTC)
    * - D3
      - common centroid splits devices into pieces the schematic does not have
      - medium
      - pfa_stage written in the pieces the layout draws, dummies as explicit devices
      - LVS of the core (signoff/pfa_core.toml) and the planted fault m1_finger_swap, caught by LVS:
-       LVS match; hold settling on the unmerged extraction 0.0001246 / 0.000647 / 6.557e-05 %
+       LVS match; hold settling on the unmerged extraction 0.0001246 / 0.0006454 / 6.56e-05 %
    * - D4
      - a reversed-trim-bits fault cannot fail the gain rows
      - low
      - that fault dropped; the circuit faults are the PD cut-off on the wrong phase and Rz shorted; sweep-k
        prints the largest g_r step between adjacent codes
-     - own row gr_step: 0.02041 / 0.01859 / 0.02201 G0 against 0.015 (missed, pending list); fault rz_shorted caught by phase_margin
+     - own row gr_step: 0.02041 / 0.01859 / 0.02201 G0 against 0.015 (missed, pending list; attempt 2 on a copy,
+       weaker trim fingers, meets it and is not merged yet: design notes); fault rz_shorted caught by phase_margin
    * - D5
      - bias start-up counted from the supply's 90 % point measures the ramp
      - medium

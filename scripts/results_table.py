@@ -111,7 +111,9 @@ def main(argv=None) -> int:
                 vals = figures.get(name, {}).get(c)
                 cells.append("–" if not vals else f"{(max(vals) if hi else min(vals)):.4g}")
             nets = ", ".join(sorted(netlists.get(name, set()))) or "–"
-            if nets != "–" and core:
+            if nets == "configured":
+                nets = "no netlist: RTL, model and flow (command bench)"
+            elif nets != "–" and core:
                 nets = core
             st = status.get(spec.get("about", ""), "")
             keys = [k for k in pending if k.startswith(cfg + ":") and

@@ -325,3 +325,22 @@ stays at three (the bias needs 250 ns) and the first good hold comes at
 595 ns, inside the 1 us row. About 100 ns after pda falls the vcm pin sags from 0.600 to 0.495 V through the
 bench's 1 kOhm (about 105 uA into the IP) while the preset ties the outputs and the sense capacitors to it.
 Not mended in this round; the datasheet's integration notes give it.
+
+### gr_step, attempt 2: weaker trim fingers, on a copy (make sweep-k on a copy with the change, 2026-12-25 11:12 to 12:20 UTC)
+The largest g_r step sits between codes 0 and 1 because one 0.15u/5u trim finger added to the 14-finger
+bottom bank is the largest relative change (0.0204 / 0.0186 / 0.0220 G0 against 0.015). On a copy, the
+d0..d5 fingers were drawn at L = 8u, so that a step is about 5/8 of before while the 63-finger bank still
+spans the three processes. The full searches on that copy's extraction gave step_max_g0 0.0129 G0 at tt
+(code 26, margin excess 0.21 steps), 0.0116 G0 at ss_cold (code 10, 0.35 steps) and 0.0140 G0 at ff_hot
+(code 48, 0.94 steps): the row is met at the three corners. The change is not merged in this round: it moves
+every code and adds about 60 % more gate area on o1 (the fingers' gates), so the loop, settling, offset and
+wake rows must all be rerun with it, and the plots and the datasheet with them.
+
+### The model's SNDR at ss_cold is 40.8 dB (signoff run signoff/croft_hold.toml, sndr bench, 2026-12-25 12:03 to 13:01 UTC)
+At ss_cold the model's third harmonic near Nyquist is -40.8 dBc against -62.9 dBc at tt and -76.7 dBc at
+ff_hot. Its cause in the model is the input switch: the block run gives 914 ohm at 0.6 V and about 300 ohm
+at 0.4 and 0.8 V (a fit of 913.7 + 154.6 u - 15180 u^2 ohm), so with the 500 ohm source the bottom plate's
+time constant moves from 2.8 to 1.6 ns over the swing, and at 4.9 MHz its lag moves with the level. At tt
+the model's linearity is within 2 dB of the transistors' on the same 64-sample record (62.9 against 61.1
+dB); no transistor record was run at ss_cold. The stretch row stays missed; a transmission gate whose
+resistance is flat over the swing (wider PMOS, or a bootstrapped NMOS switch) is the fix to try.
