@@ -81,18 +81,7 @@ def main(argv=None) -> int:
             shown = name if cfg == "croft_hold" else f"{name} (drawn core alone)"
             lines.append(f"| {shown} | {limit} {spec.get('unit', '')} | " + " | ".join(ext + schem)
                          + f" | {model} | {st} |")
-    block = "\n".join(lines)
-    with open(sheet) as fh:
-        text = fh.read()
-    new, n = re.subn(r"<!-- results:begin -->.*<!-- results:end -->",
-                     "<!-- results:begin -->\n" + block + "\n<!-- results:end -->", text, flags=re.S)
-    if n != 1:
-        print(f"datasheet_table.py: {sheet} lacks the results markers", file=sys.stderr)
-        return 2
-    with open(sheet, "w") as fh:
-        fh.write(new)
-    print(block)
-    return 0
+    return rt.write_block(sheet, "\n".join(lines), "datasheet_table.py")
 
 
 if __name__ == "__main__":

@@ -46,8 +46,9 @@ def transistor_hold(e: dict) -> tuple[np.ndarray, np.ndarray]:
     return (t - t_fall) * 1e9, vd - vd[-1]
 
 
-def model_hold(workdir: str, params: dict) -> tuple[np.ndarray, np.ndarray]:
-    path = mp.run_model(workdir, {k: v for k, v in params.items() if k != "noise"}, "hold", "model_hold.out")
+def read_hold_record(path: str) -> tuple[np.ndarray, np.ndarray]:
+    """The model's hold record (model/drive.sv, mode hold): time from the clk fall (ns) and the error
+    against its end value (V)."""
     ts, vs, end = [], [], None
     with open(path) as fh:
         for line in fh:
@@ -61,10 +62,15 @@ def model_hold(workdir: str, params: dict) -> tuple[np.ndarray, np.ndarray]:
                 else:
                     raise ValueError
             except (ValueError, IndexError) as exc:
-                raise mp.ModelError(f"model_hold.out: the line '{line.strip()}' does not parse") from exc
+                raise mp.ModelError(f"{path}: the line '{line.strip()}' does not parse") from exc
     if end is None or not ts:
-        raise mp.ModelError("model_hold.out: no record or no end value")
+        raise mp.ModelError(f"{path}: no record or no end value")
     return np.array(ts), np.array(vs) - end
+
+
+def model_hold(workdir: str, params: dict) -> tuple[np.ndarray, np.ndarray]:
+    return read_hold_record(mp.run_model(workdir, {k: v for k, v in params.items() if k != "noise"}, "hold",
+                                         "model_hold.out"))
 
 
 def last_crossing(t: np.ndarray, err: np.ndarray, level: float) -> float:

@@ -126,15 +126,19 @@ def main(argv=None) -> int:
                 st = "stretch; " + st
             shown = name if cfg == "croft_hold" else f"{name} ({cfg})"
             lines.append(f"| {shown} | {limit} {unit} | " + " | ".join(cells) + f" | {nets} | {st} |")
-    block = "\n".join(lines)
-    with open(readme) as fh:
+    return write_block(readme, "\n".join(lines), "results_table.py")
+
+
+def write_block(path: str, block: str, prog: str) -> int:
+    """Put block between the <!-- results:begin --> and <!-- results:end --> markers of path."""
+    with open(path) as fh:
         text = fh.read()
     new, n = re.subn(r"<!-- results:begin -->.*<!-- results:end -->",
                      "<!-- results:begin -->\n" + block + "\n<!-- results:end -->", text, flags=re.S)
     if n != 1:
-        print(f"results_table.py: {readme} lacks the results markers", file=sys.stderr)
+        print(f"{prog}: {path} lacks the results markers", file=sys.stderr)
         return 2
-    with open(readme, "w") as fh:
+    with open(path, "w") as fh:
         fh.write(new)
     print(block)
     return 0

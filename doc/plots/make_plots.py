@@ -37,6 +37,8 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from rawfile import RawError, read_raw  # noqa: E402
 from settle import HOLD_READ, last_falling_edge  # noqa: E402
 import wake as wake_measure  # noqa: E402
+from model import read_hold_record  # noqa: E402
+from model_params import ModelError  # noqa: E402
 
 OUT = os.path.dirname(os.path.abspath(__file__))
 CONFIG = "signoff/croft_hold.toml"
@@ -329,20 +331,11 @@ def transistor_error(path: str, what: str) -> tuple[np.ndarray, np.ndarray]:
 
 
 def model_error(path: str, what: str) -> tuple[np.ndarray, np.ndarray]:
-    ts, vs, end = [], [], None
-    for line in read_text(path, what).splitlines():
-        f = line.split()
-        try:
-            if f and f[0] == "end":
-                end = float(f[2])
-            elif len(f) == 2:
-                ts.append(float(f[0]))
-                vs.append(float(f[1]))
-        except (ValueError, IndexError) as exc:
-            raise PlotError(f"{what}: the line '{line.strip()}' does not parse") from exc
-    if end is None or not ts:
-        raise PlotError(f"{what}: no record or no end value in {path}")
-    return np.array(ts), np.abs(np.array(vs) - end)
+    try:
+        t, e = read_hold_record(need(path, what))
+    except (ModelError, OSError) as exc:
+        raise PlotError(f"{what}: {exc}") from exc
+    return t, np.abs(e)
 
 
 def plot_hold(runs: dict) -> tuple[str, str]:
