@@ -69,10 +69,11 @@ XCS3 nc ctl vss vss sg13_lv_nmos w=2u l=1u
 
 * K-NETWORK, CHAIN A (o1n to ga)
 XKA1C ka1 pda vdd vdd sg13_lv_pmos w=2u l=0.13u
-XKA1T ka1 o1n n1a vss sg13_lv_nmos w=2u l=1u
-XKA1B1 n1a o1n sba vss sg13_lv_nmos w=1.05u l=5u ng=7   ; triode bottom, 14 fingers in two units
-XKA1B2 n1a o1n sba vss sg13_lv_nmos w=1.05u l=5u ng=7
-XKASC sba pdab vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XKA1T ka1 o1n n1a vss sg13_lv_nmos w=3.4u l=1u   ; 2u x 24/14: scaled with the bank, k1 unchanged
+XKA1B1 n1a o1n sba vss sg13_lv_nmos w=1.2u l=5u ng=8   ; triode bottom, 24 fingers in three units
+XKA1B2 n1a o1n sba vss sg13_lv_nmos w=1.2u l=5u ng=8
+XKA1B3 n1a o1n sba vss sg13_lv_nmos w=1.2u l=5u ng=8
+XKASC sba pdab vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 XQNA n1a pdab vdd vdd sg13_lv_pmos w=0.5u l=0.13u   ; n1 to vdd in PD: the bank's gate leaks at 1.32 V, 85 C
 XQPA p2a pda vss vss sg13_lv_nmos w=0.5u l=0.13u
 XKA2B p2a n1a vdd vdd sg13_lv_pmos w=0.25u l=0.5u   ; L = 0.5u: higher |Vth| keeps p2 near vdd
@@ -84,10 +85,11 @@ XKA3B ga p2a vss vss sg13_lv_nmos w=0.2u l=2u       ; theta near 0.99, k3 = 0.77
 
 * K-NETWORK, CHAIN B (o1p to gb)
 XKB1C kb1 pda vdd vdd sg13_lv_pmos w=2u l=0.13u
-XKB1T kb1 o1p n1b vss sg13_lv_nmos w=2u l=1u
-XKB1B1 n1b o1p sbb vss sg13_lv_nmos w=1.05u l=5u ng=7
-XKB1B2 n1b o1p sbb vss sg13_lv_nmos w=1.05u l=5u ng=7
-XKBSC sbb pdab vss vss sg13_lv_nmos w=3u l=0.13u ng=2
+XKB1T kb1 o1p n1b vss sg13_lv_nmos w=3.4u l=1u
+XKB1B1 n1b o1p sbb vss sg13_lv_nmos w=1.2u l=5u ng=8
+XKB1B2 n1b o1p sbb vss sg13_lv_nmos w=1.2u l=5u ng=8
+XKB1B3 n1b o1p sbb vss sg13_lv_nmos w=1.2u l=5u ng=8
+XKBSC sbb pdab vss vss sg13_lv_nmos w=5u l=0.13u ng=2
 XQNB n1b pdab vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XQPB p2b pda vss vss sg13_lv_nmos w=0.5u l=0.13u
 XKB2B p2b n1b vdd vdd sg13_lv_pmos w=0.25u l=0.5u

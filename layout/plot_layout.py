@@ -7,7 +7,7 @@ import klayout.lay as lay
 
 gds = os.environ.get("GDS", "build/gds/pfa_stage.gds")
 png = os.environ.get("PNG", "doc/pfa_stage_layout.png")
-size = int(os.environ.get("PX", "1000"))   # under 150 kB
+size = int(os.environ.get("PX", "900"))    # under 150 kB
 if not os.path.isfile(gds):
     sys.exit("no layout: " + gds)
 view = lay.LayoutView()

@@ -107,9 +107,9 @@ sign-off run checks the committed code's neighbours and margin rather than repea
 
 | process | code | t5..t0 |
 |---|---|---|
-| tt | 18 | 010010 |
-| ss | 8 | 001000 |
-| ff | 32 | 100000 |
+| tt | 28 | 011100 |
+| ss | 10 | 001010 |
+| ff | 51 | 110011 |
 
 The trim pins must be static while the IP runs. A code chosen for one process corner is not valid at
 another, and codes 0 and 63 are never chosen.
@@ -207,7 +207,6 @@ The plots are made by `doc/plots/make_plots.py` from the runs that `doc/plots/ca
 
 The rows still pending, each with its reason and best figure, are printed by CI from `signoff/pending`.
 At the time of the run named in the results table they are the two stretch rows (sampled noise and the
-model's SNDR, which at ss_cold the input switches' distortion limits), the own row on the trim step
-(gr_step, whose second attempt meets it on a copy and is not merged yet), the common-mode row at one
+model's SNDR, which at ss_cold the input switches' distortion limits), the common-mode row at one
 crossing corner, the planted fault on the first divider's power-down cut-off that the power-down row does
-not catch, and the full trim search, which runs outside CI.
+not catch (the dc_gain row catches it), and the full trim search, which runs outside CI.

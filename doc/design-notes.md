@@ -336,6 +336,36 @@ spans the three processes. The full searches on that copy's extraction gave step
 every code and adds about 60 % more gate area on o1 (the fingers' gates), so the loop, settling, offset and
 wake rows must all be rerun with it, and the plots and the datasheet with them.
 
+### gr_step, attempt 3: a wider bottom bank, merged (make sweep-k on a copy with the change, 2026-12-25 13:56 to 14:36 UTC; signoff sim on this tree, 15:21 onwards)
+Attempt 2 met the row but added about 60 % gate area on o1 and grew the drawn core from 11071 to 15303 um2
+(signoff run signoff/pfa_core.toml on that copy, 10:33 UTC). Attempt 3 keeps the 0.15u/5u trim fingers and
+makes the finger they add to a smaller share of the bank instead: the triode bottom of the first divider is
+24 fingers in three units (1.2u/5u, ng = 8) in place of 14 in two, its top device is scaled with it (2u to
+3.4u, so k1 is unchanged) and the bank's PD switch is 5u wide. On a copy with this change the full searches
+on its extraction gave codes 28 / 10 / 51 at tt / ss_cold / ff_hot, step_max_g0 0.01205 / 0.01098 / 0.0130
+G0 (met) and margin excess 0.907 / 0.566 / 0.0193 steps (met; thin at ff_hot, where the five highest codes
+latch); dc_gain over the nine points 76.13 / 77.08 / 74.92 dB least (14:16 to 14:42 UTC). The drawn core is
+11320 um2, 2 % over the one before, with DRC, LVS and hold settling passed (signoff run
+signoff/pfa_core.toml, 15:21 to 15:25 UTC on this tree: hold 2.33e-05 to 0.00105 % of 0.8 V). Merged with
+its codes; every row is rerun on it in the CI run the README names.
+
+### The first divider's cut-off on pdab is seen by dc_gain (signoff sim dc_gain --corner tt on a patched copy, 2026-12-25 15:21 to 15:30 UTC)
+The slip that power-down cannot show (above) turns the divider's supply off while the IP runs: the top
+device carries nothing, n1 falls to the bank's source and the k-network no longer follows o1, so the boost
+goes. dc_gain at tt falls from 76.13 to 69.18 dB least (85 C, 1.08 V; at 27 C, 1.2 V from 87.72 to 75.97 dB;
+the figures without the fault from the copy's runs of 14:16 to 14:21 UTC): the row fails. A second fault entry with the same patch is judged by dc_gain; the entry
+judged by pd_current stays in as a listed miss.
+
+### The noise bench's track operating point fails on the schematic at tt (signoff sim noise --schematic, 2026-12-25 15:55 UTC)
+With the 24-finger first divider and pfa_stage as a schematic, the noise bench at tt finds the hold
+configuration's operating point (source stepping, then the transient op) but not the track one: source
+stepping fails and the transient op stops on "timestep too small", so the schematic column has no tt
+figure (ss_cold 196.06, ff_hot 225.81 uVrms). The same bench on the extracted core, which the row judges,
+converges at tt (197.49 uVrms, signoff sim noise --corner tt, 15:56 UTC). Tried by hand on that run's deck:
+100 source steps (the hold operating point then fails as well), a transient op of 10 ps steps over 50 ns
+(.optran), and gmin stepping for the track analysis alone; none converges. Not mended: the sign-off
+configuration is not affected.
+
 ### The model's SNDR at ss_cold is 40.8 dB (signoff run signoff/croft_hold.toml, sndr bench, 2026-12-25 12:03 to 13:01 UTC)
 At ss_cold the model's third harmonic near Nyquist is -40.8 dBc against -62.9 dBc at tt and -76.7 dBc at
 ff_hot. Its cause in the model is the input switch: the block run gives 914 ohm at 0.6 V and about 300 ohm
