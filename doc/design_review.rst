@@ -31,7 +31,8 @@ last line of SIGNOFF PASS is.
        first stage's PMOS loads doubled in width (gain-row attempts 2 and 3, design notes); first divider
        V_EB at least 0.25 V
      - dc_gain: least 75.95 / 76.77 / 74.76 dB (tt / ss_cold / ff_hot), no neighbour latching at any of the 27 points; benches/gain_split.sp prints each stage's gain and g_r with and without the boost
-       (design notes); amp_knet block bench: V_EB 0.269 V at ss_cold
+       (design notes); amp_knet block bench: V_EB 0.2647 V at ss_cold (signoff sim benches/crossings.toml
+       amp_knet --schematic, 2026-12-25 16:10 UTC)
    * - R3
      - .op and .ac benches have nodes with no DC path
      - high
@@ -84,8 +85,9 @@ last line of SIGNOFF PASS is.
      - a slow tail below the k-network's bandwidth
      - medium
      - a small boost (most of the gain is unboosted); k-network bandwidth above 20 MHz
-     - the hold bench prints the error at 20 to 300 ns into hold; amp_knet at the crossings: k within
-       3 dB of its 1 kHz value at 20 MHz (it peaks about 5 dB above it higher up)
+     - the hold bench prints the error at 20 to 300 ns into hold; amp_knet at the three corners and the four
+       crossings: k within 1.63 dB of its 1 kHz value at 20 MHz (it peaks up to about 4 dB above it higher up;
+       signoff sim benches/crossings.toml amp_knet, 2026-12-25 15:32 and 16:10 UTC)
    * - R12
      - switch Ron against drive current and power-down leakage
      - medium
@@ -96,7 +98,9 @@ last line of SIGNOFF PASS is.
      - high
      - cut-offs in every divider branch, clamps on o1 and the M2 gates
      - the pd bench's per-leaf print; planted fault pd_bank_pda (the bank cut-off on the wrong phase) is
-       caught by pd_current; pd_divider_pdab is not, a listed miss (a second cut-off masks it)
+       caught by pd_current; pd_divider_pdab is not caught by pd_current, a listed miss (a second cut-off
+       masks it in power-down), and the same patch is caught by dc_gain (fault pd_divider_pdab_run: the
+       divider has no supply while the IP runs)
    * - case 1
      - a common-mode loop with two inversions runs to a rail
      - high
@@ -138,8 +142,8 @@ last line of SIGNOFF PASS is.
      - low
      - that fault dropped; the circuit faults are the PD cut-off on the wrong phase and Rz shorted; sweep-k
        prints the largest g_r step between adjacent codes
-     - own row gr_step: 0.02041 / 0.01859 / 0.02201 G0 against 0.015 (missed, pending list; attempt 2 on a copy,
-       weaker trim fingers, meets it and is not merged yet: design notes); fault rz_shorted caught by phase_margin
+     - own row gr_step: GRSTEP G0 against 0.015, met with attempt 3 (the first divider's bank in 24 fingers in
+       place of 14; attempts 1 and 2 in the design notes); fault rz_shorted caught by phase_margin
    * - D5
      - bias start-up counted from the supply's 90 % point measures the ramp
      - medium

@@ -171,7 +171,7 @@ def ron_run(e: dict) -> dict:
     return {"ron0": a1, "ron1": (a2 - a0) / 0.4, "ron2": (a2 + a0 - 2 * a1) / 0.08}
 
 
-def step_deck(e: dict, dstep: float, tstep: str = "10p") -> str:
+def step_deck(e: dict, dstep: float, tstep: str = "10p", shunt: bool = False) -> str:
     cells = netlist_cells(e["SIGNOFF_NETLIST"])
     # the operating point by Newton, as in the loop bench: a transient op cannot act through the 1 GH
     # closures and left the output common mode at 0.92 V (tt) and 1.03 V (ss_cold), 2026-12-25
@@ -183,7 +183,7 @@ def step_deck(e: dict, dstep: float, tstep: str = "10p") -> str:
         body += project_lines(inc, cells)
     # the loop bench's options: with reltol=1e-4 source stepping failed at ss_cold and the fallback
     # transient op left the output common mode at 1.04 V
-    body += [f".param dstep={dstep}", ".options method=gear gminsteps=0 itl1=100"]
+    body += [f".param dstep={dstep}", ".options method=gear gminsteps=0 itl1=100" + (" rshunt=1e12" if shunt else "")]
     body += project_lines("benches/hold_loop.inc", cells)
     title = f"model step: hold configuration, {dstep * 1e3:g} mV differential step at the break"
     return "\n".join([title] + hdr + [f".include {e['SIGNOFF_NETLIST']}"] + body + control + [".end"]) + "\n"
@@ -206,13 +206,19 @@ def read_step(workdir: str, tag: str) -> tuple[np.ndarray, np.ndarray]:
 def step_run(e: dict, dstep: float, tag: str) -> tuple[np.ndarray, np.ndarray]:
     workdir = os.path.join(e["SIGNOFF_DIR"], tag)
     os.makedirs(workdir, exist_ok=True)
-    try:
-        run_ngspice(workdir, "step", step_deck(e, dstep))
-    except ModelError:
-        # once more with a tenth of the first step: with Rz shorted (the planted fault) the first 10 ps
-        # step stopped on "timestep too small" at the bench's ibias mirror (tt, 2026-12-25)
-        print(f"{tag}: ngspice failed (see {tag}/step.log); once more with 1 ps steps")
-        run_ngspice(workdir, "step_retry", step_deck(e, dstep, "1p"))
+    # each failed run is tried once more: with a tenth of the time step (with Rz shorted, the planted fault,
+    # the 10 ps run stopped on "timestep too small" at the bench's ibias mirror, tt, 2026-12-25), then with a
+    # 1 TOhm shunt from every node (at ss_cold with the 24-finger first divider both stopped at t = 0 on ibp,
+    # the ibias node between 2 kOhm and a zero-volt source, which has no capacitance; 0.6 pA a node)
+    tries = [("step", "10p", False), ("step_retry", "1p", False), ("step_shunt", "10p", True)]
+    for i, (name, tstep, shunt) in enumerate(tries):
+        try:
+            run_ngspice(workdir, name, step_deck(e, dstep, tstep, shunt))
+            break
+        except ModelError:
+            if i == len(tries) - 1:
+                raise
+            print(f"{tag}: ngspice failed (see {tag}/{name}.log); once more as {tries[i + 1][0]}")
     return read_step(e["SIGNOFF_DIR"], tag)
 
 

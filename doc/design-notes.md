@@ -366,6 +366,15 @@ converges at tt (197.49 uVrms, signoff sim noise --corner tt, 15:56 UTC). Tried 
 (.optran), and gmin stepping for the track analysis alone; none converges. Not mended: the sign-off
 configuration is not affected.
 
+### The model's step runs stopped at ss_cold on the bench's ibias node (CI run on a clean clone of 6c2c09c, 2026-12-25 16:15 UTC)
+With the 24-finger first divider the model bench's small-step run at ss_cold stopped on "timestep too
+small" at t = 0 on ibp, the bench's ibias node between 2 kOhm and a zero-volt source, with no capacitance;
+the 1 ps retry stopped there too, so model_agreement and model_sndr had no ss_cold figure and the spec
+check failed. Tried by hand on that deck: the trapezoidal method and more iterations a time point stop the
+same way; a 1 TOhm shunt from every node (rshunt, 0.6 pA a node) or gmin 1e-11 run through. The step runs
+now try a third time with the shunt (scripts/model_params.py); at ss_cold both steps take it, and the row
+gives 0.00862 % (signoff sim model sndr --corner ss_cold, 16:57 to 16:59 UTC).
+
 ### The model's SNDR at ss_cold is 40.8 dB (signoff run signoff/croft_hold.toml, sndr bench, 2026-12-25 12:03 to 13:01 UTC)
 At ss_cold the model's third harmonic near Nyquist is -40.8 dBc against -62.9 dBc at tt and -76.7 dBc at
 ff_hot. Its cause in the model is the input switch: the block run gives 914 ohm at 0.6 V and about 300 ohm
