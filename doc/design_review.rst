@@ -4,7 +4,7 @@ Croft-Hold review table
 This is the project's one review table. It holds every fault found in the plan: the first design review
 (R1 to R13), the second review's three cases, and the review of the plan's additions (D1 to D5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-Figures are from the CI run on a clean clone of 4414763 (bash .ci/run with an empty HOME, 2026-12-25 12:03 to 13:01 UTC; trim codes tt 18, ss 8, ff 32) unless another run is named. A figure that meets a row is not a sign-off: only a
+Figures are from the CI run on a clean clone of 1adbe5a (bash .ci/run with an empty HOME, 2026-12-25 18:02:57 to 19:08:54 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS) unless another run is named. A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
 
 .. list-table::
@@ -23,14 +23,14 @@ last line of SIGNOFF PASS is.
      - M2 is a source-coupled pair with its own tail from the constant-gm leg; PMOS loads driven by the
        CMFB through an NMOS mirror, so the common-mode loop runs through both stages
      - rows dc_gain and code_neighbours at the nine supply and temperature points of every corner; the
-       dc_gain bench prints the output and o1 common mode of each operating point: the row met at every point, least gain 75.95 / 76.77 / 74.76 dB at tt / ss_cold / ff_hot
+       dc_gain bench prints the output and o1 common mode of each operating point: the row met at every point, least gain 76.13 / 77.08 / 74.92 dB at tt / ss_cold / ff_hot
    * - R2
      - one code cannot hold over -20 to 85 C; the first divider leaves strong inversion at ss, 1.08 V
      - high
      - constant-gm tail for M2; M1 cascoded; cs_stage's load cascode biased with twice the current and the
        first stage's PMOS loads doubled in width (gain-row attempts 2 and 3, design notes); first divider
        V_EB at least 0.25 V
-     - dc_gain: least 75.95 / 76.77 / 74.76 dB (tt / ss_cold / ff_hot), no neighbour latching at any of the 27 points; benches/gain_split.sp prints each stage's gain and g_r with and without the boost
+     - dc_gain: least 76.13 / 77.08 / 74.92 dB (tt / ss_cold / ff_hot), no neighbour latching at any of the 27 points; benches/gain_split.sp prints each stage's gain and g_r with and without the boost
        (design notes); amp_knet block bench: V_EB 0.2647 V at ss_cold (signoff sim benches/crossings.toml
        amp_knet --schematic, 2026-12-25 16:10 UTC)
    * - R3
@@ -43,7 +43,7 @@ last line of SIGNOFF PASS is.
      - the track loop is the least stable; ringing at the sampling instant is sampled into the hold
      - high
      - gm2 set for the track load (3.4 to 3.9 mS), Rz 550 ohm
-     - row track_phase_margin: 66.79 / 72.6 / 59.84 deg (tt / ss_cold / ff_hot); the hold bench prints the held value against the input at the
+     - row track_phase_margin: 65.71 / 72.04 / 58.55 deg (tt / ss_cold / ff_hot); the hold bench prints the held value against the input at the
        sampling instant
    * - R5
      - power-down state of the common-mode loop contradictory; slow common-mode recovery; a stuck state
@@ -57,12 +57,12 @@ last line of SIGNOFF PASS is.
      - high
      - the code rule with one step plus three sigma, sigma measured at the chosen code; the offset bench
        flags a latched seed and keeps it
-     - row trim_margin (sweep-k's check of the committed code) and the offset row at 30 seeds: trim_margin 0.1439 / 0.5325 / 0.2763 steps; offset sigma 0.0924 mV over 30 seeds
+     - row trim_margin (sweep-k's check of the committed code) and the offset row at 30 seeds: trim_margin 0.9074 / 0.566 / 0.01931 steps; offset sigma 0.0812 mV over 30 seeds
    * - R7
      - the ibias pin grounded in power-down
      - medium
      - series cut-off at the pin; only the gate node behind it is tied
-     - the pd bench prints I(ibias) apart: pd_current 0.3857 uA at ff_hot, I(ibias) printed apart in the pd bench log
+     - the pd bench prints I(ibias) apart: pd_current 0.3956 uA at ff_hot, I(ibias) printed apart in the pd bench log (0.0105 uA)
    * - R8
      - pd released into a running clock makes a runt phase
      - high
@@ -75,12 +75,12 @@ last line of SIGNOFF PASS is.
      - noise budget over 120 uVrms with Cc = 1.5 pF
      - medium
      - Cc = 4.1 pF
-     - the noise bench (stretch row sampled_noise): 197.1 / 196.9 / 226 uVrms against 120 (stretch row missed, pending list)
+     - the noise bench (stretch row sampled_noise): 197.5 / 197.1 / 226.8 uVrms against 120 (stretch row missed, pending list)
    * - R10
      - settling needs a margin of 65 deg and a crossover of 40 MHz at ss_cold
      - high
      - gm2 and Rz as in R4; Cc 4.1 pF
-     - rows phase_margin and hold_settling at every corner: phase margin 78.02 / 79.67 / 72.2 deg; hold settling 0.0001333 / 0.0005526 / 8.905e-05 % of 0.8 V
+     - rows phase_margin and hold_settling at every corner: phase margin 77.07 / 79.13 / 71.09 deg; hold settling 9.172e-06 / 0.0009861 / 9.43e-05 % of 0.8 V
    * - R11
      - a slow tail below the k-network's bandwidth
      - medium
@@ -92,7 +92,7 @@ last line of SIGNOFF PASS is.
      - switch Ron against drive current and power-down leakage
      - medium
      - Ron budgets per switch; drivers as stacked two-input gates
-     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.3857 uA at ff_hot; phase_gen 0.208 uA, 4 % over its 0.2 uA budget (design notes)
+     - flip_ron block bench (917 / 917 / 458 ohm at ss_cold); the pd bench's per-leaf print: pd_current 0.3956 uA at ff_hot; phase_gen 0.208 uA, 4 % over its 0.2 uA budget (design notes)
    * - R13
      - power-down does not reach the k-network
      - high
@@ -105,44 +105,44 @@ last line of SIGNOFF PASS is.
      - a common-mode loop with two inversions runs to a rail
      - high
      - ctl drives NMOS units whose current a PMOS diode mirrors into the loads (three inversions)
-     - own row cm_loop; row cm_phase_margin: cm_loop 1.102 / 0.7814 / 2.705 mV, cm_phase_margin 60.51 / 63.55 / 57.48 deg
+     - own row cm_loop; row cm_phase_margin: cm_loop 1.084 / 0.7758 / 2.706 mV, cm_phase_margin 60.29 / 63.39 / 57.19 deg
    * - case 2
      - the trim rule ignores three sigma of mismatch
      - high
      - one step plus three sigma at every point, sigma at the chosen code
-     - own row trim_margin: 0.1439 / 0.5325 / 0.2763 steps above one step plus three sigma
+     - own row trim_margin: 0.9074 / 0.566 / 0.01931 steps above one step plus three sigma
    * - case 3
      - the power-down current leaves out the vcm pin
      - medium
      - the pd bench sums the positive currents into every pin; the locked pd_current row now reads that sum
-     - row pd_current at ff_hot: 0.3857 uA
+     - row pd_current at ff_hot: 0.3956 uA
    * - D1
      - model agreement read at 15 and 20 ns cannot be met; at 45 ns alone any model passes
      - high
      - both runs timed from the clk pin's falling edge; clk-to-p2 delay from a phase_gen run; the figure at
        45 ns and where the transistor error last crosses 0.05 %; the model's loop fitted to a step of the
        hold's own size at the break (a small step does not settle like the hold: design notes)
-     - row model_agreement at every corner (the model bench): settle_diff_pct 0.005335 / 0.008407 / 0.004444 % at tt / ss_cold / ff_hot; with Rz shorted the model refitted to the faulty blocks agrees to 0.00049 %, the design's
+     - row model_agreement at every corner (the model bench): settle_diff_pct 0.006353 / 0.008618 / 0.003695 % at tt / ss_cold / ff_hot; with Rz shorted the model refitted to the faulty blocks agrees to 0.00049 %, the design's
        model against the faulty transistors misses by 0.0506 % (design notes)
    * - D2
      - decap fill cells leak in power-down
      - medium
      - FILL_CELLS of the kit's fill cells without devices; no port buffers; the routed netlist, every
        instance, in the transistor benches (design/wake_seq.spice)
-     - the pd bench at ff_hot with the routed netlist: pd_current 0.3857 uA; the routed logic alone 0.113 uA of its 0.2 uA share, no decap cell in the
+     - the pd bench at ff_hot with the routed netlist: pd_current 0.3956 uA; the routed logic alone 0.113 uA of its 0.2 uA share, no decap cell in the
        netlist (signoff sim pd --corner ff_hot, 2026-12-25 10:20 UTC)
    * - D3
      - common centroid splits devices into pieces the schematic does not have
      - medium
      - pfa_stage written in the pieces the layout draws, dummies as explicit devices
      - LVS of the core (signoff/pfa_core.toml) and the planted fault m1_finger_swap, caught by LVS:
-       LVS match; hold settling on the unmerged extraction 0.0001246 / 0.0006454 / 6.56e-05 %
+       LVS match; hold settling on the unmerged extraction 2.329e-05 / 0.001053 / 7.38e-05 % (pfa_core)
    * - D4
      - a reversed-trim-bits fault cannot fail the gain rows
      - low
      - that fault dropped; the circuit faults are the PD cut-off on the wrong phase and Rz shorted; sweep-k
        prints the largest g_r step between adjacent codes
-     - own row gr_step: GRSTEP G0 against 0.015, met with attempt 3 (the first divider's bank in 24 fingers in
+     - own row gr_step: 0.01205 / 0.01098 / 0.013 G0 at tt / ss_cold / ff_hot against 0.015, met with attempt 3 (the first divider's bank in 24 fingers in
        place of 14; attempts 1 and 2 in the design notes); fault rz_shorted caught by phase_margin
    * - D5
      - bias start-up counted from the supply's 90 % point measures the ramp

@@ -360,7 +360,7 @@ judged by pd_current stays in as a listed miss.
 With the 24-finger first divider and pfa_stage as a schematic, the noise bench at tt finds the hold
 configuration's operating point (source stepping, then the transient op) but not the track one: source
 stepping fails and the transient op stops on "timestep too small", so the schematic column has no tt
-figure (ss_cold 196.06, ff_hot 225.81 uVrms). The same bench on the extracted core, which the row judges,
+figure (ss_cold 196.06, ff_hot 225.81 uVrms; the same again on 1adbe5a, signoff sim noise --schematic, 18:54 UTC). The same bench on the extracted core, which the row judges,
 converges at tt (197.49 uVrms, signoff sim noise --corner tt, 15:56 UTC). Tried by hand on that run's deck:
 100 source steps (the hold operating point then fails as well), a transient op of 10 ps steps over 50 ns
 (.optran), and gmin stepping for the track analysis alone; none converges. Not mended: the sign-off
