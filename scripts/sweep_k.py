@@ -273,7 +273,7 @@ def deck(hdr: list[str], netlist: str, root: str, temp: float, vdd: float, codes
     return "\n".join(lines) + "\n"
 
 
-OPTRAN = "optran 0 0 0 1n 1u 0"
+OPTRAN = "optran 0 0 0 10n 1u 0"
 # a second try where the first transient op stops on "timestep too small": the same circuit and the same
 # operating point, reached with other steps (ss, 27 C, 1.32 V, code 14 at -0.4 V on the extracted core,
 # 2026-12-25: 1n failed at the bench's ibias mirror, 0.5n and 2n both gave the gains of the other levels)

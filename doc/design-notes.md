@@ -383,3 +383,17 @@ time constant moves from 2.8 to 1.6 ns over the swing, and at 4.9 MHz its lag mo
 the model's linearity is within 2 dB of the transistors' on the same 64-sample record (62.9 against 61.1
 dB); no transistor record was run at ss_cold. The stretch row stays missed; a transmission gate whose
 resistance is flat over the swing (wider PMOS, or a bootstrapped NMOS switch) is the fix to try.
+
+### CI took 66 minutes against the issue's 30 (CI run on a clean clone of 1adbe5a, 2026-12-25 18:02:57 to 19:08:54 UTC)
+The croft_hold spec check took 1398 s, its faults check 2236 s, and pfa_core about 4 minutes. The faults
+check is one fault long: pd_divider_pdab_run reruns dc_gain at all 27 points (18:27 to 19:05 UTC), and
+a dc_gain point spends nearly all of its time in 28 transient operating points of 1000 steps each (84 s
+a point with one thread, by hand on the run's ff_hot, 85 C, 1.08 V deck; signoff runs ngspice with one
+thread). The eight cores of this machine give about two cores' throughput when eight runs share them
+(the same deck took 110 to 230 s with eight beside it), so CPU time, not the number of runs at once, sets
+CI's length. Fix: dc_gain and sweep-k take their transient operating points in 10 ns steps (1 us, as
+before): 19 s a point. Checked by hand on the decks of that CI run: dc_gain at all 27 points, and at the
+27 points of the pd_divider_pdab_run fault, prints the same least gain and neighbour count to the printed
+digit; the 56 sweep-k decks of tt and ff_hot print the same gains to five digits (two differ in the sixth).
+The same step was tried on the single-operating-point benches and kept out: the pd bench's transient op
+fails at ff_hot (1.32 V, 85 C) in 10 ns steps, and those benches gain a few seconds at most.
