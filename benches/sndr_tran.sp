@@ -22,7 +22,9 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 set noaskquit
 * operating point: ngspice's transient op alone, as in the hold bench (Croft-Hold design notes)
 optran 0 0 0 1n 1u 0
-tran 0.25n 7.4u
+* 0.5 ns steps: the 64-sample record gives 61.05 dB at tt against 61.04 dB in 0.25 ns steps (by hand on the
+* deck of the CI run of 2026-12-25 19:48 UTC: 335 s alone); in 0.25 ns steps this run was CI's last to end
+tran 0.5n 7.4u
 write sndr_tran.raw v(clk) v(voutp) v(voutn) v(vinp_src) v(vinn_src)
 .endc
 .end

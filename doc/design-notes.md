@@ -397,3 +397,12 @@ before): 19 s a point. Checked by hand on the decks of that CI run: dc_gain at a
 digit; the 56 sweep-k decks of tt and ff_hot print the same gains to five digits (two differ in the sixth).
 The same step was tried on the single-operating-point benches and kept out: the pd bench's transient op
 fails at ff_hot (1.32 V, 85 C) in 10 ns steps, and those benches gain a few seconds at most.
+With that change CI took 35 minutes (CI run on a clean clone of 349a030, 2026-12-25 19:48:50 to 20:24:05
+UTC: spec check 1215 s, faults 570 s, every figure of both configurations equal to the run on 1adbe5a).
+The spec check then ended on the sndr bench at tt (20:00 to 20:10 UTC), whose 64-sample transistor
+record ran in 0.25 ns steps; in 0.5 ns steps that record gives 61.05 dB against 61.04 dB (by hand on
+that run's deck, 335 s alone), and the bench now takes those. The wake bench in 2 ns steps was tried and
+kept out: wake_ns stays 594.6 ns at tt, but the held value moves by 20 uV (400.00 to 399.98 mV), a
+twentieth of the band the row judges. The faults check stays about nine minutes: signoff runs the
+dc_gain fault's 27 points two at a time, and a coarser operating-point step (50 ns) saves only 10 to 15 %
+a point.
