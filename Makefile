@@ -63,10 +63,15 @@ pex: layout
 pytest:
 	python3 -m pytest -q tests
 
-# what CI runs
+# what CI runs. The drawn core's run goes beside the whole circuit's, whose faults check keeps only two
+# simulations going for nine minutes (one after the other, CI took 31.8 minutes on a clean clone of 3753482);
+# its log is printed when both have ended, and either run's failure fails the target
 test: pytest rules extract flow
-	signoff run $(CONFIG)
-	signoff run $(CORE)
+	signoff run $(CORE) > build/pfa_core.run.log 2>&1 & core=$$!; \
+	signoff run $(CONFIG); whole=$$?; \
+	wait $$core; drawn=$$?; \
+	echo "== signoff run $(CORE), run beside the one above =="; cat build/pfa_core.run.log; \
+	[ $$whole -eq 0 ] && [ $$drawn -eq 0 ]
 
 # corner crossings, once and outside CI (benches/crossings.toml): each block's short bench at the four
 # crossing corners, and the hold and loop benches at the two supply crossings

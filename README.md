@@ -82,7 +82,8 @@ the own cm_loop row's 10 mV for the worst seed (that row is judged at the nomina
 ```
 bash .ci/run          # installs what it uses, prints signoff/pending, then runs: make test
 make test             # pytest, the layout and its rule script, the extraction, then
-                      # signoff run signoff/croft_hold.toml and signoff run signoff/pfa_core.toml
+                      # signoff run signoff/croft_hold.toml with signoff run signoff/pfa_core.toml
+                      # beside it (its log printed after)
 ```
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`), with ngspice 45,
