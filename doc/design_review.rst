@@ -4,7 +4,7 @@ Croft-Hold review table
 This is the project's one review table. It holds every fault found in the plan: the first design review
 (R1 to R13), the second review's three cases, and the review of the plan's additions (D1 to D5). Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-Figures are from the CI run on a clean clone of 1adbe5a (bash .ci/run with an empty HOME, 2026-12-25 18:02:57 to 19:08:54 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS) unless another run is named. A figure that meets a row is not a sign-off: only a
+Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named. A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
 
 .. list-table::

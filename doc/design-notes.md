@@ -406,3 +406,9 @@ kept out: wake_ns stays 594.6 ns at tt, but the held value moves by 20 uV (400.0
 twentieth of the band the row judges. The faults check stays about nine minutes: signoff runs the
 dc_gain fault's 27 points two at a time, and a coarser operating-point step (50 ns) saves only 10 to 15 %
 a point.
+The sndr bench in 0.5 ns steps brought CI to 31.8 minutes (CI run on a clean clone of 3753482, 20:36:06 to
+21:07:52 UTC: spec check 1049 s, ending on the sndr bench at tt, 20:46 to 20:55 UTC; faults 561 s; the
+same figures). The drawn core's sign-off run then went beside the whole circuit's in `make test`, since
+the faults check keeps only two simulations going: CI took 29.8 minutes (CI run on a clean clone of
+49e6532, 21:17:23 to 21:47:13 UTC: pfa_core ended within the first minutes with its spec check at 362 s,
+the whole circuit's spec check 1133 s and faults 568 s; the same figures again).
