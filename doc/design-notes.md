@@ -389,9 +389,9 @@ The croft_hold spec check took 1398 s, its faults check 2236 s, and pfa_core abo
 check is one fault long: pd_divider_pdab_run reruns dc_gain at all 27 points (18:27 to 19:05 UTC), and
 a dc_gain point spends nearly all of its time in 28 transient operating points of 1000 steps each (84 s
 a point with one thread, by hand on the run's ff_hot, 85 C, 1.08 V deck; signoff runs ngspice with one
-thread). The eight cores of this machine give about two cores' throughput when eight runs share them
-(the same deck took 110 to 230 s with eight beside it), so CPU time, not the number of runs at once, sets
-CI's length. Fix: dc_gain and sweep-k take their transient operating points in 10 ns steps (1 us, as
+thread). Eight ngspice runs at once slow each other far more than eight plain CPU loops do: the same deck
+took 110 to 230 s with seven others beside it, where a Python loop of 1.7 s alone took 1.7 to 2.4 s with
+seven others (by hand, 21:20 UTC). So each run's own work, not how many run at once, sets CI's length. Fix: dc_gain and sweep-k take their transient operating points in 10 ns steps (1 us, as
 before): 19 s a point. Checked by hand on the decks of that CI run: dc_gain at all 27 points, and at the
 27 points of the pd_divider_pdab_run fault, prints the same least gain and neighbour count to the printed
 digit; the 56 sweep-k decks of tt and ff_hot print the same gains to five digits (two differ in the sixth).
