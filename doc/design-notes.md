@@ -391,7 +391,7 @@ a dc_gain point spends nearly all of its time in 28 transient operating points o
 a point with one thread, by hand on the run's ff_hot, 85 C, 1.08 V deck; signoff runs ngspice with one
 thread). Eight ngspice runs at once slow each other far more than eight plain CPU loops do: the same deck
 took 110 to 230 s with seven others beside it, where a Python loop of 1.7 s alone took 1.7 to 2.4 s with
-seven others (by hand, 21:20 UTC). So each run's own work, not how many run at once, sets CI's length. Fix: dc_gain and sweep-k take their transient operating points in 10 ns steps (1 us, as
+seven others (by hand, between 21:08 and 21:17 UTC). So each run's own work, not how many run at once, sets CI's length. Fix: dc_gain and sweep-k take their transient operating points in 10 ns steps (1 us, as
 before): 19 s a point. Checked by hand on the decks of that CI run: dc_gain at all 27 points, and at the
 27 points of the pd_divider_pdab_run fault, prints the same least gain and neighbour count to the printed
 digit; the 56 sweep-k decks of tt and ff_hot print the same gains to five digits (two differ in the sixth).
