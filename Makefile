@@ -1,4 +1,4 @@
-# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | model | sndr | flow | test
+# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | model | sndr | boost | icm | flow | test
 # Runs outside signoff need the kit's environment; signoff sets up its own.
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -28,8 +28,8 @@ sweep-k: extract
 model: extract
 	signoff sim $(CONFIG) model --corner $(call corner_name,$(CORNER))
 
-# the model on a 4096-sample coherent sine near Nyquist, noise included (model_sndr); at tt also a
-# 64-sample transistor record beside the model
+# the model on a 4096-sample coherent sine near Nyquist, noise included (model_sndr); at tt and ss_cold
+# also a noiseless 64-sample transistor record beside the model (tran_sndr)
 sndr: extract
 	signoff sim $(CONFIG) sndr --corner $(call corner_name,$(CORNER))
 
@@ -84,6 +84,19 @@ crossings: extract
 	for c in ss_cold_hv ff_hot_lv; do for b in hold loop; do \
 	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c || exit 1; \
 	done; done
+
+# the input common-mode range, once and outside CI (review finding T1): the transfer staircase with the
+# input common mode 0.1 V above and below vcm, at the three corners
+.PHONY: icm
+icm: extract
+	for c in tt ss_cold ff_hot; do \
+	  signoff sim benches/crossings.toml transfer_cm --corner $$c --out build/icm/$$c || exit 1; \
+	done
+
+# the switches' block bench at one corner (in CI it runs in the sign-off configuration)
+.PHONY: boost
+boost:
+	signoff sim $(CONFIG) boost --corner $(call corner_name,$(CORNER)) --schematic
 
 # the sequencing logic through the kit's stock OpenROAD flow (under build/flow): route violations, the
 # slack at each corner, and the routed netlist against design/wake_seq.spice (flow/flow.py --update writes it)

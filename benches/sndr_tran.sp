@@ -10,11 +10,20 @@ sndr_tran: 64 held samples of a coherent 4.84 MHz sine (bin 31 of 64), 0.8 Vpp d
 * each side 0.6 V +- 0.2 V, opposite in sign
 vinp_src vinp_src 0 sin(0.6 0.2 {fin})
 vinn_src vinn_src 0 sin(0.6 -0.2 {fin})
-* clk: 100 ns period, high (track) first; falls at 50 ns + k 100 ns, k = 0..73
+* clk: 100 ns period, high (track) first; falls at 50 ns + k 100 ns, k = 0 .. wake+63
 vclk clk_src 0 pulse(0 {vdd} 0 0.2n 0.2n 49.8n 100n)
-* power-down released at 30 ns as in the hold bench; the first 10 periods are wake-up and settling,
-* the 64 falls from 1050 ns to 7350 ns are the record, the last read 45 ns later
+* power-down released at 30 ns as in the hold bench; the first `wake` periods are the lead-in, the 64
+* falls from 50 ns + wake 100 ns are the record, the last read 45 ns later (scripts/sndr.py reads `wake`
+* here and gives the model the same lead-in)
 vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
+* wake = 7: fall 7 is the first whose hold is read after the release plus the longest wake-up of the
+* corners that run this record (694.6 ns at ss_cold; CI run of 49e6532), at 795 ns against 725 ns
+.param wake=7
+* 0.5 ns steps: the 64-sample record gave 61.05 dB at tt against 61.04 dB in 0.25 ns steps (by hand on the
+* deck of the CI run of 2026-12-25 19:48 UTC: 335 s alone); scripts/sndr.py --tran-step runs another step
+.param tran_step=0.5n
+.csparam tstep={tran_step}
+.csparam tstop={(wake+64)*100n}
 
 .options method=gear reltol=1e-4
 .save v(clk) v(voutp) v(voutn) v(vinp_src) v(vinn_src)
@@ -22,9 +31,7 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 set noaskquit
 * operating point: ngspice's transient op alone, as in the hold bench (Croft-Hold design notes)
 optran 0 0 0 1n 1u 0
-* 0.5 ns steps: the 64-sample record gives 61.05 dB at tt against 61.04 dB in 0.25 ns steps (by hand on the
-* deck of the CI run of 2026-12-25 19:48 UTC: 335 s alone); in 0.25 ns steps this run was CI's last to end
-tran 0.5n 7.4u
+tran $&tstep $&tstop
 write sndr_tran.raw v(clk) v(voutp) v(voutn) v(vinp_src) v(vinn_src)
 .endc
 .end

@@ -10,11 +10,59 @@ XCN2 xn bpn cap_cmim w=18.2u l=18.2u
 XCN3 xn bpn cap_cmim w=18.2u l=18.2u
 XCN4 xn bpn cap_cmim w=18.2u l=18.2u
 
-* INPUT SWITCHES (P1D)
-XMIPN vinp p1d  bpp vss sg13_lv_nmos w=14u l=0.4u ng=4   ; L = 0.4u: at mid-rail the short NMOS needs 40x the area
-XMIPP vinp p1db bpp vdd sg13_lv_pmos w=24u l=0.2u ng=6   ; least gate area for 1 kohm at ss_cold (917 ohm)
-XMINN vinn p1d  bpn vss sg13_lv_nmos w=14u l=0.4u ng=4
-XMINP vinn p1db bpn vdd sg13_lv_pmos w=24u l=0.2u ng=6
+* INPUT SWITCHES (P1D): TRANSMISSION GATES, THE NMOS GATE BOOSTED
+* (Croft-Hold architecture, "Sampling switches"). Off and in power-down: each CB charged to vdd, the gate
+* g at vss. p1d rises: the gate to vdd through XB5 (a plain switch while the bottom plate follows the
+* input). bst rises a few ns later: the capacitor's bottom goes to the input and the gate to the input + vdd.
+* p1e falls (sampling): the bottom back to vss, the gate to vdd. p1d falls: the gate to vss.
+XMIPN vinp gp bpp vss sg13_lv_nmos w=8u l=0.13u ng=4   ; gate at its source + vdd: flat ron, 136 ohm at ss_cold
+XMIPP vinp p1db bpp vdd sg13_lv_pmos w=2u l=0.13u          ; small: its ron curves with the level (dR)
+XCBP yp xpb cap_cmim w=18.2u l=18.2u        ; 0.5 pF, over 10x the gate node; bottom plate on xpb
+XB3P yp gp vdd yp sg13_lv_pmos w=1u l=0.13u     ; charges the capacitor to vdd while the gate is low
+XB5P gp qp yp yp sg13_lv_pmos w=4u l=0.13u      ; capacitor top to the gate; its gate q follows xpb
+XBQ1P qp p1d xpb vss sg13_lv_nmos w=0.3u l=1.5u   ; q low at p1d: the gate to vdd first (E5), slowly: xpb dips less
+XBQXP qp gp xpb vss sg13_lv_nmos w=0.5u l=0.13u    ; q follows xpb above vdd - Vth, where XBQ1 opens
+XBQPP qp p1d vdd vdd sg13_lv_pmos w=2u l=0.13u     ; q high while off: XB5 open; beats XBQX at p1d's fall
+XB1NP vinp bst xpb vss sg13_lv_nmos w=2u l=0.13u   ; the capacitor's bottom to the input: boost
+XB1PP vinp nbst xpb vdd sg13_lv_pmos w=2u l=0.13u  ; opens first when p1e falls, then XB1N, then XB4 closes
+XB4P xpb bstb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XBG1P gp vdd kp vss sg13_lv_nmos w=4u l=0.13u     ; cascode: no device sees the boosted gate's full swing
+XBG2P kp p1db vss vss sg13_lv_nmos w=4u l=0.13u    ; gate to vss when p1d falls, from vdd since p1e's fall
+XBGKP kp p1db vdd vdd sg13_lv_pmos w=2u l=0.13u   ; holds k at vdd in track: XBG1 sees g - vdd
+XMINN vinn gn bpn vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMINP vinn p1db bpn vdd sg13_lv_pmos w=2u l=0.13u
+XCBN yn xnb cap_cmim w=18.2u l=18.2u
+XB3N yn gn vdd yn sg13_lv_pmos w=1u l=0.13u
+XB5N gn qn yn yn sg13_lv_pmos w=4u l=0.13u
+XBQ1N qn p1d xnb vss sg13_lv_nmos w=0.3u l=1.5u
+XBQXN qn gn xnb vss sg13_lv_nmos w=0.5u l=0.13u
+XBQPN qn p1d vdd vdd sg13_lv_pmos w=2u l=0.13u
+XB1NN vinn bst xnb vss sg13_lv_nmos w=2u l=0.13u
+XB1PN vinn nbst xnb vdd sg13_lv_pmos w=2u l=0.13u
+XB4N xnb bstb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XBG1N gn vdd kn vss sg13_lv_nmos w=4u l=0.13u
+XBG2N kn p1db vss vss sg13_lv_nmos w=4u l=0.13u
+XBGKN kn p1db vdd vdd sg13_lv_pmos w=2u l=0.13u
+
+* BOOST TIMING: BST = P1E AND P1D DELAYED (RISES A FEW NS AFTER P1D, FALLS WITH P1E)
+XDA1 da p1d vss vss sg13_lv_nmos w=0.5u l=0.13u
+XDA2 da p1d vdd vdd sg13_lv_pmos w=1u l=0.13u
+XDB1 dr da vss vss sg13_lv_nmos w=0.5u l=0.13u
+XDB2 dr da vdd vdd sg13_lv_pmos w=1u l=0.13u
+XDR  dr dc vss rhigh w=0.5u l=20u              ; about 60 kohm into XDC: a few ns, both edges
+XDC  dc vss cap_cmim w=8u l=8u                 ; 96 fF
+XDD1 dcb dc vss vss sg13_lv_nmos w=0.5u l=0.13u    ; two inverters: the slow node sees no gate but theirs
+XDD2 dcb dc vdd vdd sg13_lv_pmos w=1u l=0.13u
+XDE1 dl dcb vss vss sg13_lv_nmos w=0.5u l=0.13u
+XDE2 dl dcb vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNA1 nbst dl na vss sg13_lv_nmos w=1u l=0.13u     ; p1e below: na floats high, not below vss
+XNA2 na p1e vss vss sg13_lv_nmos w=1u l=0.13u
+XNA3 nbst p1e vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNA4 nbst dl vdd vdd sg13_lv_pmos w=1u l=0.13u
+XNB1 bst nbst vss vss sg13_lv_nmos w=1u l=0.13u
+XNB2 bst nbst vdd vdd sg13_lv_pmos w=2u l=0.13u
+XNC1 bstb bst vss vss sg13_lv_nmos w=1u l=0.13u
+XNC2 bstb bst vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * FLIP SWITCHES (P2)
 XMFPN voutp p2  bpp vss sg13_lv_nmos w=14u l=0.4u ng=4
@@ -60,4 +108,9 @@ XW14 p2b vss cparasitic c=10f    ; 80 um, 1 via stack
 XW15 vcm vss cparasitic c=12f    ; 100 um along the ties, 1 via stack
 XW16 pda vss cparasitic c=12f    ; 100 um, 1 via stack
 XW17 pdab vss cparasitic c=12f   ; 100 um, 1 via stack
+XW18 gp vss cparasitic c=3f      ; 10 um from the bootstrap to the input switch, 1 via stack
+XW19 gn vss cparasitic c=3f      ; 10 um, 1 via stack
+XW20 bst vss cparasitic c=8f     ; 60 um across the axis to both bootstraps, 1 via stack
+XW21 nbst vss cparasitic c=8f    ; 60 um, 1 via stack
+XW22 bstb vss cparasitic c=8f    ; 60 um, 1 via stack
 .ends flip_array

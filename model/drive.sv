@@ -48,9 +48,14 @@ module drive;
   endtask
 
   // a coherent sine of bin m in n samples near Nyquist: pd released, `wake` periods, then n samples,
-  // each held value read 45 ns after its clk fall together with the input at the fall
+  // each held value read 45 ns after its clk fall together with the input at the fall; `wake` is the
+  // transistor deck's lead-in (benches/sndr_tran.sp), given by the caller so that the records line up
   task automatic sine();
     real vin_fall;
+    if (wake < 0) begin
+      $display("drive: mode sine needs +wake=<clk periods before the record>");
+      $fatal(1);
+    end
     fin = m / (n * T);             // cycles per ns
     fork
       begin
@@ -77,7 +82,7 @@ module drive;
     if (!$value$plusargs("n=%d", n)) n = 4096;
     if (!$value$plusargs("m=%d", m)) m = 2047;
     if (!$value$plusargs("amp=%f", amp)) amp = 0.4;
-    if (!$value$plusargs("wake=%d", wake)) wake = 10;
+    if (!$value$plusargs("wake=%d", wake)) wake = -1;
     fd = $fopen(out, "w");
     if (fd == 0) begin
       $display("drive: cannot open %s", out);

@@ -6,8 +6,9 @@ simulations itself, at its own corner, through $SIGNOFF_HEADER and $SIGNOFF_NETL
 another's results. The block runs:
   phase  phase_gen with its loads (benches/blocks/phase_tran.sp): clk pin fall to p1e fall (the sampling
          instant) and to p2 rise (hold starts), at half the supply; clk pin rise to p2 fall;
-  ron    the flip array's input switch against level (benches/blocks/flip_ron.sp): ron at 0.4, 0.6 and
-         0.8 V, as ron0 + ron1*u + ron2*u^2 with u the level less vcm;
+  ron    the flip array's gate-boosted input switch against level (benches/blocks/flip_boost.sp, read by
+         scripts/boost.py): ron at nine levels over 0.4 to 0.8 V, both sides, fitted as
+         ron0 + ron1*u + ron2*u^2 with u the level less vcm;
   step   the hold configuration of the loop bench (benches/hold_loop.inc) with a step at the break: a small
          step gives the feedback factor (beta = step / output change) and the two-pole loop (wc, wp2)
          fitted to its settling from 3 % down to 0.01 % of the step; a large one, sized as the hold's own
@@ -29,7 +30,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
+import boost
 import rawfile
+from rawfile import RawError
 import sweep_k
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -164,14 +167,18 @@ def phase_run(e: dict) -> dict:
 
 
 def ron_run(e: dict) -> dict:
-    log = run_ngspice(e["SIGNOFF_DIR"], "model_ron",
-                      command_deck("benches/blocks/flip_ron.sp", e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"]))
-    a0, a1, a2 = grab(log, r"Ron at 0.4 / 0.6 / 0.8 V \(Ohm\): input\s+" + NUM + r"\s+" + NUM + r"\s+" + NUM,
-                      "ron", 3)
-    return {"ron0": a1, "ron1": (a2 - a0) / 0.4, "ron2": (a2 + a0 - 2 * a1) / 0.08}
+    workdir = os.path.join(e["SIGNOFF_DIR"], "model_ron")
+    os.makedirs(workdir, exist_ok=True)
+    run_ngspice(workdir, "model_ron",
+                command_deck("benches/blocks/flip_boost.sp", e["SIGNOFF_HEADER"], e["SIGNOFF_NETLIST"]))
+    try:
+        ron0, ron1, ron2 = boost.model_fit(os.path.join(workdir, "flip_boost.raw"))
+    except (boost.BoostError, RawError) as exc:
+        raise ModelError(f"ron: {exc}") from exc
+    return {"ron0": ron0, "ron1": ron1, "ron2": ron2}
 
 
-def step_deck(e: dict, dstep: float, tstep: str = "10p", shunt: bool = False) -> str:
+def step_deck(e: dict, dstep: float, tstep: str = "10p", shunt: bool = False, extra: str = "") -> str:
     cells = netlist_cells(e["SIGNOFF_NETLIST"])
     # the operating point by Newton, as in the loop bench: a transient op cannot act through the 1 GH
     # closures and left the output common mode at 0.92 V (tt) and 1.03 V (ss_cold), 2026-12-25
@@ -183,7 +190,8 @@ def step_deck(e: dict, dstep: float, tstep: str = "10p", shunt: bool = False) ->
         body += project_lines(inc, cells)
     # the loop bench's options: with reltol=1e-4 source stepping failed at ss_cold and the fallback
     # transient op left the output common mode at 1.04 V
-    body += [f".param dstep={dstep}", ".options method=gear gminsteps=0 itl1=100" + (" rshunt=1e12" if shunt else "")]
+    body += [f".param dstep={dstep}", ".options method=gear gminsteps=0 itl1=100" + (" rshunt=1e12" if shunt else "")
+             + extra]
     body += project_lines("benches/hold_loop.inc", cells)
     title = f"model step: hold configuration, {dstep * 1e3:g} mV differential step at the break"
     return "\n".join([title] + hdr + [f".include {e['SIGNOFF_NETLIST']}"] + body + control + [".end"]) + "\n"
@@ -209,11 +217,15 @@ def step_run(e: dict, dstep: float, tag: str) -> tuple[np.ndarray, np.ndarray]:
     # each failed run is tried once more: with a tenth of the time step (with Rz shorted, the planted fault,
     # the 10 ps run stopped on "timestep too small" at the bench's ibias mirror, tt, 2026-12-25), then with a
     # 1 TOhm shunt from every node (at ss_cold with the 24-finger first divider both stopped at t = 0 on ibp,
-    # the ibias node between 2 kOhm and a zero-volt source, which has no capacitance; 0.6 pA a node)
-    tries = [("step", "10p", False), ("step_retry", "1p", False), ("step_shunt", "10p", True)]
-    for i, (name, tstep, shunt) in enumerate(tries):
+    # the ibias node between 2 kOhm and a zero-volt source, which has no capacitance; 0.6 pA a node), and
+    # last with the shunt and reltol = 1e-4 (with the gate-boosted input switches all three stopped at
+    # ff_hot at the first time point on the bench's ibias mirror, ibm; by hand on that deck the shunt with
+    # reltol = 1e-4 ran through, 2026-12-26)
+    tries = [("step", "10p", False, ""), ("step_retry", "1p", False, ""), ("step_shunt", "10p", True, ""),
+             ("step_shunt_reltol", "10p", True, " reltol=1e-4")]
+    for i, (name, tstep, shunt, extra) in enumerate(tries):
         try:
-            run_ngspice(workdir, name, step_deck(e, dstep, tstep, shunt))
+            run_ngspice(workdir, name, step_deck(e, dstep, tstep, shunt, extra))
             break
         except ModelError:
             if i == len(tries) - 1:
@@ -364,11 +376,11 @@ def noise_run(e: dict) -> dict:
     return {"noise": n * 1e-6}
 
 
-def block_runs(e: dict, noise: bool = True) -> dict:
-    """Every block run of the model at this corner, WORKERS at a time; then the loop's fit."""
+def block_runs(e: dict, noise: bool = True, workers: int = WORKERS) -> dict:
+    """Every block run of the model at this corner, `workers` at a time; then the loop's fit."""
     jobs = [step_runs, phase_run, ron_run, gain_run] + ([noise_run] if noise else [])
     params: dict = {}
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         for part in [pool.submit(j, e) for j in jobs]:
             params.update(part.result())
     params.update(loop_from_steps(params, params["a0"]))

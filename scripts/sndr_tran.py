@@ -11,11 +11,15 @@ no edge time is assumed. Of the falls whose read time lies inside the record, th
 The falls must be evenly spaced (within 0.1 % of their median period), since the spectrum assumes a
 uniform sample rate. A missing, empty or garbled raw file or a missing signal raises RawError; a record
 that has fewer than n falls, uneven falls or non-finite values raises ValueError.
+
+The deck's lead-in (`.param wake`, clk periods before the record) and time step (`.param tran_step`) are
+read and set on its text by deck_param and set_param, so that the model takes the same lead-in.
 """
 from __future__ import annotations
 
 import argparse
 import os
+import re
 import sys
 from dataclasses import dataclass
 
@@ -27,6 +31,34 @@ import spectrum  # noqa: E402
 
 HOLD_READ = 45e-9       # s after the clk pin's falling edge
 PERIOD_TOL = 1e-3       # relative spread of the fall-to-fall period allowed
+
+
+def _param_lines(text: str, name: str) -> list[re.Match]:
+    return list(re.finditer(r"^(\s*\.param\b[^\n]*?(?<![\w.]))" + re.escape(name) + r"(\s*=\s*)([^\s{}]+)",
+                            text, re.M | re.I))
+
+
+def deck_param(text: str, name: str) -> str:
+    """The value of `.param name=value` in a deck's text, which must give it exactly once."""
+    found = _param_lines(text, name)
+    if len(found) != 1:
+        raise ValueError(f"the deck gives .param {name} {len(found)} times, once expected")
+    return found[0].group(3)
+
+
+def set_param(text: str, name: str, value: str) -> str:
+    """The deck's text with the value of its one `.param name=value` replaced."""
+    deck_param(text, name)
+    m = _param_lines(text, name)[0]
+    return text[:m.start(3)] + value + text[m.end(3):]
+
+
+def lead_in(text: str) -> int:
+    """The deck's lead-in: clk periods before the record (`.param wake`), a whole number."""
+    value = deck_param(text, "wake")
+    if not re.fullmatch(r"\d+", value):
+        raise ValueError(f"the deck's lead-in .param wake={value} is not a whole number of periods")
+    return int(value)
 
 
 @dataclass

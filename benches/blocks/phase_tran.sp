@@ -46,6 +46,9 @@ XW14 pdab 0 cparasitic c=38f
 * rshunt: 1 TOhm from every node to ground lets the .op of the reset flip-flops converge at ss_cold
 * (gmin and source stepping fail there); it adds about 1 pA per node.
 option method=gear reltol=1e-4 rshunt=1e12
+* the transient op alone: with the gate-boosted input switches Newton and the transient op after it failed
+* at ss_cold (model_phase of the sndr bench, 2026-12-26)
+optran 0 0 0 1n 1u 0
 tran 0.1n 2.05u
 let vh = 0.5*vv
 let v10 = 0.1*vv

@@ -412,3 +412,81 @@ same figures). The drawn core's sign-off run then went beside the whole circuit'
 the faults check keeps only two simulations going: CI took 29.8 minutes (CI run on a clean clone of
 49e6532, 21:17:23 to 21:47:13 UTC: pfa_core ended within the first minutes with its spec check at 362 s,
 the whole circuit's spec check 1133 s and faults 568 s; the same figures again).
+
+## Gate-boosted input switches (this round)
+
+### The transistor record at ss_cold gave 37.3 dB on the plain transmission gates (signoff sim sndr --corner ss_cold, 2026-12-26 00:01 to 00:07 UTC, the switches of 4791b05)
+The first 64-sample noiseless record at ss_cold gave an SNDR of 37.28 dB, with the third harmonic at
+-37.81 dBc and the fifth at -47.07 dBc. The model on the same record gave 40.87 dB. Cause: the input
+transmission gates read 914 ohm at mid-rail against about 300 ohm at the ends of the swing, so the bottom
+plate's time constant moves with the level (Croft-Hold architecture, "Sampling switches"). Fix: the
+boosted switch below.
+
+### tran_sndr, attempt 1: the input NMOS boosted to its source plus the supply, met (signoff run signoff/croft_hold.toml on this tree, 2026-12-26 00:37 to 01:05 UTC; signoff sim sndr at tt and ss_cold, 00:25 to 01:02 UTC)
+Each input gate stays a transmission gate. Its NMOS (8u/0.13u) has its gate boosted by a 0.5 pF cap_cmim
+that is charged to vdd while the switch is off. A small PMOS (2u/0.13u) stays on p1db. When p1d rises the
+gate goes to vdd first, through the capacitor's top-plate switch XB5. bst rises 3.4 to 9.2 ns later
+(ff_hot to ss_cold, an rhigh-cmim delay), and then the capacitor's bottom plate goes to the input. When p1e
+falls the bottom plate returns to vss, so the gate drops to about vdd. When p1d falls the gate goes to vss.
+- Ron is 93 to 141 ohm over 0.4 to 0.8 V, and its even part dR is 0.69 / 1.13 / 2.44 ohm at ff_hot / tt /
+  ss_cold (boost bench).
+- The record gives 90.68 dB at tt and 84.01 dB at ss_cold, where the model on the same record gives 88.62 dB.
+- Step check, once, at ss_cold, on copies of the sndr bench's deck run by hand side by side from 00:40 to
+  00:55 UTC. In 0.25 ns steps the record gives 85.39 dB against 84.01 dB in 0.5 ns steps, so the 0.5 ns
+  step reads 1.4 dB low at this level.
+- That check ran near 84 dB, not the plan's 72 dB, because no record of this design lands there. A floor
+  at 84 dB would move a 72 dB figure by about 0.3 dB.
+- Single-thread time at ss_cold: 500 s of CPU in 0.5 ns steps (807 s wall with the sign-off run beside
+  it), and 571 s in 0.25 ns steps. The budget is 600 s.
+- The lead-in is 7 periods. The first record fall at 750 ns comes after the release plus the wake row's
+  worst figure.
+
+### switch_stress: four attempts at the 1.32 V rule (scratch decks and signoff sim of benches/blocks/flip_boost.sp, 2026-12-25 23:45 to 2026-12-26 00:20 UTC; the sign-off run of 00:37 UTC)
+1. Gate to vss in one step when p1d falls. The capacitor's top plate was still at the input plus vdd
+   while the gate fell, which put 1.60 V across XB3 and XB5 at ff_hot (ideal phases).
+2. The bottom plate to vss from p1e's fall first, so that the gate follows to vdd, then the gate to vss
+   at p1d. With a fast bottom plate the gate lagged it, putting 1.55 V gate-to-bottom on XBQX. A slow
+   bottom plate was still at the input when p1d fell at ss_cold, putting 1.495 V on XBG1.
+3. A fast bottom plate and a 4 um XB5. The NAND got p1e at its foot, so its inner node floats high and not
+   below vss. The delay's slow node was buffered. This left 1.498 V at ff_hot on the delay's inner node,
+   and 1.407 V once the delay became an rhigh-cmim RC.
+4. q pulled down slowly (XBQ1 0.3u/1.5u), so the gate's rise at track start no longer pulls the bottom
+   plate below vss. The bottom plate's pull-down is 1.5 um, and k is held at vdd by a 2 um PMOS in track.
+   This gave 1.3895 V at ff_hot, 1.2846 V at tt and 1.2548 V at ss_cold (sign-off run).
+What remains at ff_hot:
+- p1d overshoots the supply by 69 mV just before it falls. phase_gen's nor2_2 driver lost its old load,
+  the NMOS switch gates. A nor2_1 driver made it 1.416 V, by hand.
+- XBQXP has 1.384 V gate-to-bottom as the bottom plate falls.
+- The delay inverter's output reaches 1.378 V.
+The row stays pending with its best figure.
+
+### Operating points at ss_cold failed with the boosted switches (signoff sim of the boost bench before 00:20 UTC; the sndr bench's model_phase run, 2026-12-26 00:28 UTC)
+With phase_gen beside the new flip_array and 500 ohm sources, Newton, gmin and source stepping and then
+the transient op all failed at ss_cold, with every node of phase_gen at NaN. By hand on the boost deck,
+1 ohm sources, removing rshunt, or the transient op alone (optran) each converged. Fix: `optran 0 0 0
+1n 1u 0` in flip_boost.sp and phase_tran.sp. phase_tran at ss_cold with it: clk to p2 2.395 ns, p1d to p2
+gap 0.989 ns (signoff sim benches/crossings.toml phase_tran --schematic, 00:35 UTC).
+
+### The model's step runs stopped at ff_hot (signoff run on this tree, model bench, 2026-12-26 00:51 UTC)
+All three tries (10 ps, 1 ps, the 1 TOhm shunt) stopped at the first time point on the bench's ibias
+mirror (ibr, ibm), so model_agreement and model_sndr had no ff_hot figure. By hand on the shunt deck,
+gmin 1e-11 stopped the same way (01:06 UTC). rshunt 1e10, or rshunt 1e12 with reltol 1e-4, ran through. A fourth try
+with the shunt and reltol 1e-4 now follows. At ff_hot both steps take it, and model_agreement is
+0.00090 % (signoff sim model --corner ff_hot, 01:07 to 01:14 UTC).
+
+### The power-down current rose by 87 nA (signoff run on this tree, pd bench, ff_hot)
+pd_current is 0.483 uA against 0.396 uA before. flip_array draws 81 nA from vdd in power-down, against
+1.8 nA for the plain gates (an .op of the block alone at ff_hot, by hand). The leak comes from
+minimum-length devices with the full supply across them: XB5 and XBGK, and the delay chain.
+- With L = 0.2 um on XB5, XBGK and the delay inverters it was 46 nA, by hand. Not merged: XB5's length
+  slows the gate's follow at the de-boost, which the stress row is tight on.
+- The row holds (1 uA). The analog share of the plan is missed: 0.272 uA against its 0.2 uA target.
+
+### The input common mode 0.1 V off vcm moves the output common mode up to 41 mV (make icm, 2026-12-26 01:07 to 01:14 UTC; review finding T1)
+The held value stays within 0.0092 % of 0.8 V at every corner. The output common mode 45 ns into hold
+ends 17.1 / 10.9 mV (tt), 41.1 / 13.2 mV (ss_cold) and 9.95 / 11.9 mV (ff_hot) off vcm for an input common
+mode 0.1 V above / below vcm. At vcm it is 1.3 mV at tt and 3.1 mV at ss_cold (signoff sim transfer on
+the switches of 4791b05, 2026-12-26, before 00:30 UTC).
+Cause: in hold the flipped capacitors carry the input's common-mode shift to the first stage's inputs,
+and the switched-capacitor loop's gain (about 25 dB) leaves part of it at the output. The datasheet's pin
+table states the measured range. More common-mode loop gain is not built (pending list).
