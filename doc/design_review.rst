@@ -2,7 +2,8 @@ Croft-Hold review table
 =======================
 
 This is the project's one review table. It holds every fault found in the plan: the first design review
-(R1 to R13), the second review's three cases, and the review of the plan's additions (D1 to D5). Each row
+(R1 to R13), the second review's three cases, the review of the plan's additions (D1 to D5), and the
+review of its third additions (E1 to E5) with T1 from the review of the landed circuit. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named. A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
@@ -149,3 +150,46 @@ last line of SIGNOFF PASS is.
      - medium
      - counted from the end of the ramp, worst over 0.1, 1 and 10 us
      - row bias_startup at every corner: 30.85 / 61.45 / 14.89 ns
+   * - E1
+     - a flatness budget on the switch's max/min lets the even part of its resistance, which sets the
+       third harmonic near Nyquist, reach 39 ohm (-64.5 dBc)
+     - high
+     - each input NMOS gate-boosted to its source plus vdd by a 0.5 pF cap_cmim; the budget is the even
+       part dR at most 12 ohm at every corner, from a quadratic fit over 0.4 to 0.8 V
+     - own rows input_delta_r and input_ron (boost bench, CI_RUN): dR DR_FIGS ohm, ron at most RON_FIGS ohm at tt / ss_cold / ff_hot;
+       row tran_sndr: TRAN_FIGS dB at tt / ss_cold (37.28 dB at ss_cold on the plain gates of 4791b05, design notes)
+   * - E2
+     - the noise factor was taken at tt; ff_hot needs about five times less amplifier noise power
+     - medium
+     - open: the noise issue that follows this one
+     - pending list (sampled_noise)
+   * - E3
+     - Cc scaled with gm1 costs beta and slewing; the power row is not closed at F = 5
+     - medium
+     - open: the noise issue that follows this one
+     - pending list (sampled_noise)
+   * - E4
+     - CI near its 30 minutes; new benches and a second transistor record do not fit, and the record's
+       0.5 ns step was checked only at 61 dB
+     - medium
+     - single-thread budgets a bench: the boost bench BOOST_TIME at each corner (60 s budget); the record at
+       ss_cold 500 s of CPU in 0.5 ns steps (600 s budget), its lead-in cut from 10 to 7 periods; the step checked once
+     - the step check at ss_cold by hand on the sndr bench's deck (2026-12-26 00:40 to 00:55 UTC): 84.01 dB in
+       0.5 ns steps against 85.39 dB in 0.25 ns, near 84 dB, since no record of this design lands near 72 dB;
+       CI's length: CI_LENGTH (design notes)
+   * - E5
+     - a gate boosted at the start of a track sees 1.6 V to a drain that still holds the last output
+     - high
+     - the gate goes to vdd first, as a plain switch, and is boosted 3.4 to 9.2 ns later; the bottom plate of
+       the bootstrap returns to vss at p1e's fall, before the gate goes to vss at p1d's fall
+     - own row switch_stress (boost bench, CI_RUN): STRESS_FIGS V at tt / ss_cold / ff_hot, missed at
+       ff_hot after four attempts (pending list: rail overshoots of p1d and a 64 mV lag of the gate, no
+       longer the boost); own rows boost_margin MARGIN_FIGS ns and boost_droop DROOP_FIGS %
+   * - T1
+     - nothing measures how far the input common mode may stray from vcm
+     - medium
+     - the transfer staircase with the input common mode 0.1 V above and below vcm (make icm, benches/transfer_cm.sp);
+       the datasheet states the range
+     - make icm (2026-12-26 01:07 to 01:14 UTC): held value within 0.0092 % of 0.8 V at every corner; output
+       common mode 45 ns into hold up to 41.1 mV off vcm (ss_cold, +0.1 V), so about vcm - 50 mV to vcm + 15 mV
+       keeps it within 10 mV (a linear estimate; pending list, input_cm_range)

@@ -53,15 +53,20 @@ def level_errors(t, vin, vout, clk, levels=LEVELS, after=HOLD_READ, min_span=MIN
     return rows
 
 
-def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
-    ap.add_argument("raw", nargs="?", help="raw file (default: $SIGNOFF_DIR/transfer.raw)")
+def add_record_args(ap: argparse.ArgumentParser) -> None:
+    """The options naming the staircase's level count and signals, shared with scripts/transfer_cm.py."""
     ap.add_argument("--levels", type=int, default=LEVELS)
     ap.add_argument("--clk", default="v(clk)")
     ap.add_argument("--outp", default="v(voutp)")
     ap.add_argument("--outn", default="v(voutn)")
     ap.add_argument("--inp", default="v(vinp_src)")
     ap.add_argument("--inn", default="v(vinn_src)")
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
+    ap.add_argument("raw", nargs="?", help="raw file (default: $SIGNOFF_DIR/transfer.raw)")
+    add_record_args(ap)
     args = ap.parse_args(argv)
     raw = args.raw or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "transfer.raw")
     try:

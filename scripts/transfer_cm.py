@@ -24,6 +24,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from rawfile import RawError, read_raw  # noqa: E402
 from settle import FULL_SCALE, HOLD_READ, interp  # noqa: E402
+import transfer  # noqa: E402
 from transfer import LEVELS, level_errors  # noqa: E402
 
 VCM = 0.6                 # V, the vcm pin (benches/ports.inc)
@@ -62,12 +63,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("raw", nargs="*",
                     help="raw files (default: transfer_cm_hi.raw and transfer_cm_lo.raw in $SIGNOFF_DIR)")
-    ap.add_argument("--levels", type=int, default=LEVELS)
-    ap.add_argument("--clk", default="v(clk)")
-    ap.add_argument("--outp", default="v(voutp)")
-    ap.add_argument("--outn", default="v(voutn)")
-    ap.add_argument("--inp", default="v(vinp_src)")
-    ap.add_argument("--inn", default="v(vinn_src)")
+    transfer.add_record_args(ap)
     args = ap.parse_args(argv)
     raws = args.raw or [os.path.join(os.environ.get("SIGNOFF_DIR", "."), name) for name in RAWS]
     status = 0

@@ -83,10 +83,12 @@ XVT td tg ts 0 sg13_lv_nmos w=8u l=0.13u ng=4
 .csparam vv={vdd}
 .control
 set noaskquit
-* operating point: the transient op alone, 1 us in 1 ns steps; rshunt (1 TOhm from every node) as in
-* phase_tran. Newton and the transient op that follows it failed at ss_cold with the 500 ohm sources.
-optran 0 0 0 1n 1u 0
-tran 0.05n 500n
+* operating point: the transient op alone, 0.3 us in 1 ns steps (everything is static in power-down);
+* rshunt (1 TOhm from every node) as in phase_tran. Newton and the transient op that follows it failed at
+* ss_cold with the 500 ohm sources. 0.1 ns steps: every figure within 0.001 V, 0.1 ns and 0.1 ohm of
+* 0.05 ns steps at ss_cold, 54 s of CPU against 96 s (by hand, 2026-12-26 01:27 to 01:31 UTC)
+optran 0 0 0 1n 0.3u 0
+tran 0.1n 500n
 write flip_boost.raw
 .endc
 .end

@@ -37,6 +37,7 @@ sys.path.insert(0, os.path.join(ROOT, "scripts"))
 from rawfile import RawError, read_raw  # noqa: E402
 from settle import HOLD_READ, last_falling_edge  # noqa: E402
 import wake as wake_measure  # noqa: E402
+import boost as boost_measure  # noqa: E402
 from model import read_hold_record  # noqa: E402
 from model_params import ModelError  # noqa: E402
 
@@ -63,6 +64,7 @@ RUNS = {
     "loop_tt": ("loop", "tt", ""),
     "wake_tt": ("wake", "tt", ""),
     "offset_tt": ("offset", "tt", "--samples 30"),
+    "boost_pvt": ("boost", "tt,ss_cold,ff_hot", "--schematic"),
 }
 
 
@@ -536,7 +538,50 @@ def plot_offset(runs: dict) -> tuple[str, str]:
         f"(sigma {sigma * 1e3:.1f} µV); run: {run.caption()}"
 
 
-PLOTS = [plot_gain_code, plot_gain_level, plot_hold, plot_loop, plot_wake, plot_offset]
+RON_LINE = re.compile(r"^\s+(\S+) V:\s+(\S+) /\s+(\S+); flip", re.M)
+
+
+def plot_boost(runs: dict) -> tuple[str, str]:
+    run = runs["boost_pvt"]
+    fig, (ar, aw) = figure(2, height=6.0, sharex=False)
+    for corner in PROCESSES:
+        folder = run.folder(corner)
+        log = read_text(os.path.join(folder, "post.log"), f"run {run.name}, {corner}")
+        rows = [(float(a), float(b), float(c)) for a, b, c in RON_LINE.findall(log)]
+        m = re.search(r"^delta_r_ohm = (\S+)", log, re.M)
+        if len(rows) != 9 or m is None:
+            raise PlotError(f"run {run.name}: {corner}'s post.log has {len(rows)} levels, not 9, or no delta_r_ohm")
+        rows.sort()
+        ar.plot([r[0] for r in rows], [r[1] for r in rows], "o-", color=COLOURS[corner], ms=3, lw=1.2,
+                label=f"{corner}: dR {float(m.group(1)):.2f} ohm")
+    ar.set_xlabel("input level (V)")
+    ar.set_ylabel("input switch ron (ohm)")
+    ar.set_ylim(0, 320)
+    ar.axhline(300, color="grey", lw=0.6, ls="--")
+    ar.set_title("Gate-boosted input switch: resistance against level (budget 300 ohm, dR at most 12 ohm)")
+    ar.legend(fontsize=8, loc="lower right")
+    folder = run.folder("tt")
+    try:
+        rec = boost_measure.Record(need(os.path.join(folder, "flip_boost.raw"), f"run {run.name}"))
+        t = rec.t
+        w = (t >= 300e-9) & (t <= 400e-9)
+        for sig, lab, col in (("v(xfa.gp)", "boosted gate", "tab:red"), ("v(xfa.yp)", "capacitor top", "tab:orange"),
+                              ("v(xfa.xpb)", "capacitor bottom", "tab:purple"), ("v(vinp)", "input", "tab:blue"),
+                              ("v(xfa.bpp)", "bottom plate of Cs", "tab:green"), ("v(p2)", "p2", "grey")):
+            aw.plot((t[w] - 300e-9) * 1e9, rec.v(sig)[w], color=col, lw=1.0, label=lab)
+    except (RawError, boost_measure.BoostError) as exc:
+        raise PlotError(f"run {run.name}: {exc}") from exc
+    aw.set_xlabel("time from the clk pin's rise (ns)")
+    aw.set_ylabel("V")
+    aw.set_title("One 10 MS/s period at tt, p side: input 0.8 V, the bottom plate held at 0.4 V before the track")
+    aw.legend(fontsize=7, loc="upper right", ncol=2)
+    for a in (ar, aw):
+        a.grid(alpha=0.3)
+    return save(fig, "boost.png"), "Gate-boosted input switch: resistance against level at each corner, and one " \
+        f"period of the bootstrap at tt (benches/blocks/flip_boost.sp); run: {run.caption()}"
+
+
+PLOTS = [plot_gain_code, plot_gain_level, plot_hold, plot_loop, plot_wake, plot_offset, plot_boost]
 LAYOUT_PNG = os.path.join(ROOT, "doc", "pfa_stage_layout.png")
 
 

@@ -10,7 +10,9 @@ k-network, six static trim pins), adds the last few dB of DC gain where the firs
 first stage with its k-network is drawn (a common-centroid layout from the kit's device cells), and every
 figure below is simulated with its extracted netlist. The sequencing logic is synthesisable SystemVerilog
 taken through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the whole circuit
-takes its parameters from block simulations. The datasheet is `doc/datasheet.md`.
+takes its parameters from block simulations. The input switches are transmission gates whose NMOS gate is
+boosted to its source plus the supply, so their resistance hardly moves over the swing and the whole
+circuit's distortion near Nyquist is far below its sampled noise. The datasheet is `doc/datasheet.md`.
 
 ```
  clk ──► phase_gen (kit cells) ── p1e p1d p2 (+bars), pre ─────────────┬──────────────┐
@@ -18,7 +20,8 @@ takes its parameters from block simulations. The datasheet is `doc/datasheet.md`
                                                                          ▼              ▼
  vinp ─► ┌──────────── flip_array ──────────────┐ xp,xn ┌─ pfa_stage ───────┐ o1 ┌─ cs_stage ─┐ voutp
  vinn ─► │ Cs = 2 pF/side (cap_cmim), TG:       │──────►│ casc. NMOS pair,  │───►│ PMOS CS,   │──┬─► 2 pF
-         │ vin→bp (p1d), vout→bp (p2),          │◄──────│ PMOS loads, M2    │    │ NMOS load, │ voutn
+         │ vin→bp (p1d, NMOS gate-boosted),     │◄──────│ PMOS loads, M2    │    │ NMOS load, │ voutn
+         │ vout→bp (p2),                        │       │                   │    │            │  │
          │ reset out→x (p1e); PD: ties to vcm   │ vout  │ cross-coupled +   │    │ Miller RC  │──┤─► 2 pF
          └──────────────────────────────────────┘       │ k-net, trim[5:0]  │◄── ctl ── sc_cmfb ◄─┘
  ibias ─► bias_gen (pin cut-off, PD ties, start-up, constant-gm leg) ─► vbn vbp vbc vbref
@@ -104,7 +107,9 @@ everything that failed is on the pending list, and is not a sign-off.
 | `make mc` | 30 fixed mismatch seeds at typical: the offset row and the hold bench |
 | `make crossings` | once, outside CI: the block benches and the hold and loop benches at the crossing corners |
 | `make model CORNER=tt\|ss\|ff` | the real-number model's parameters from block runs, the model against the transistor hold bench |
-| `make sndr CORNER=tt\|ss\|ff` | the model on a 4096-sample sine near Nyquist with its noise; at tt also a 64-sample transistor record |
+| `make sndr CORNER=tt\|ss\|ff` | the model on a 4096-sample sine near Nyquist with its noise; at tt and ss_cold also a noiseless 64-sample transistor record (row tran_sndr) |
+| `make boost CORNER=tt\|ss\|ff` | the input switches' block bench: ron against level, peak device voltages, droop, turn-off margin |
+| `make icm` | once, outside CI: the transfer staircase with the input common mode 0.1 V above and below vcm (review finding T1) |
 | `make flow` | the sequencing logic through the kit's stock OpenROAD flow; its routed netlist against `design/wake_seq.spice` |
 
 ## Layout of the repository
@@ -118,7 +123,8 @@ everything that failed is on the pending list, and is not a sign-off.
 - `layout/`: the core's drawing script, the rule script, the finger merge of the extraction, the p/n
   asymmetry print and the plot of the layout.
 - `benches/`: one plain ngspice deck a bench (`dc_gain`, `hold`, `hold_core`, `loop`, `wake`, `pd`, `power`,
-  `offset`, `noise`, `transfer`, `startup`), shared includes, and `benches/blocks/` for the block benches.
+  `offset`, `noise`, `transfer`, `transfer_cm`, `startup`, `sndr_tran`), shared includes, and `benches/blocks/`
+  for the block benches (among them `flip_boost`, the input switches' bench in the sign-off run).
 - `scripts/`: product code: the trim-code search (`sweep_k.py`), the settling, wake, transfer and start-up
   measures, the model's block runs and its benches (`model_params.py`, `model.py`, `sndr.py`), the spectrum
   and the transistor record's reader, the raw-file reader, the results tables' generators.

@@ -18,7 +18,7 @@ table says otherwise.
 | pin | direction | level | notes |
 |---|---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V | one supply for the analog blocks and the logic |
-| vinp, vinn | input | common mode at vcm, each side ±0.2 V | sampled at the falling edge of clk |
+| vinp, vinn | input | common mode at vcm, each side ±0.2 V | sampled at the falling edge of clk; common-mode range in the integration notes |
 | voutp, voutn | output | common mode at vcm, each side ±0.2 V | voutp − voutn is the sampled vinp − vinn; drives 2 pF per side |
 | vcm | input | 0.6 V | reference for the top plates, the outputs and the common-mode loop |
 | ibias | input | 10 µA sunk | bias reference; rises towards vdd in power-down |
@@ -51,6 +51,13 @@ At the falling edge of clk the reset opens first (the sampling instant), the inp
 half a nanosecond later, and the flip switches then put each bottom plate on its output. The amplifier
 settles the output to the sampled input with the stored offset cancelled. The non-overlap of the phases
 comes from a latch of kit standard cells, so it holds at every corner.
+
+Each input switch is a transmission gate whose NMOS gate is boosted to its own source plus the supply by a
+0.5 pF capacitor, which is charged while the switch is off and in power-down. At the start of a track
+the gate first goes to vdd, as in a plain switch, while the bottom plate follows the input. A few
+nanoseconds later the capacitor lifts the gate with the input, so the switch's resistance hardly moves
+with the level. At the sampling instant the capacitor's bottom plate returns to vss, and the gate goes
+to vss when the input switches open.
 
 A switched-capacitor common-mode loop keeps the output common mode at vcm. In power-down every static
 branch is cut, the outputs and the top plates are tied to vcm, and the clock is gated at the first gate.
@@ -136,10 +143,17 @@ netlist, every instance of it.
 
 ## Integration notes
 
-- Drive each input from at most 500 Ω. The input switches add about 180 to 910 Ω at mid-rail over the
-  corners (the model bench's block run), and the sampling network's level-dependent time constant is the
-  IP's main distortion near Nyquist. The model puts the third harmonic of a full-scale 4.9 MHz input at
-  −63 dBc at tt and −41 dBc at ss_cold (sign-off run, sndr bench); inputs well below Nyquist see far less.
+- Drive each input from at most 500 Ω. The gate-boosted input switches add 93 to 141 Ω over the swing
+  and the corners, and their resistance's even part over the swing is under 2.5 Ω (row input_delta_r). A
+  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise above 84 dB at tt and
+  ss_cold (row tran_sndr), so near Nyquist the sampled noise, not the distortion, sets the SNDR.
+- Keep the input common mode at vcm. With it 0.1 V above or below vcm the held value stays within
+  0.0092 % of 0.8 V at every corner. The output common mode 45 ns into hold, however, moves by up to
+  0.41 V per volt of the input's offset (ss_cold, inputs above vcm; 0.10 to 0.17 V/V otherwise), against
+  1.3 to 3.1 mV with the inputs at vcm (make icm, 2026-12-26 01:07 to 01:14 UTC; design notes). Scaled
+  linearly from those runs, with the 3.1 mV at vcm added, the output common mode stays within the 10 mV
+  of the common-mode row for an input common mode from about vcm − 50 mV to vcm + 15 mV. That range is an
+  estimate and was not simulated at its ends.
 - Load each output with 2 pF. The hold loop's margins are judged with that load and with the flip
   capacitors, so a heavier load lowers them.
 - Take vcm from a low-impedance 0.6 V reference. It feeds the top-plate reset, the output ties and the
@@ -168,15 +182,16 @@ feedthrough.
 | wc, wp2 | crossover and second pole of the hold loop | fitted to a step of the hold's own size at the break, with the slew limit, over the error from 5 % to 0.05 % |
 | sr, ff | slew rate and feedthrough | the same large step |
 | td_p1e, td_p2, td_r | clk to sampling instant, clk to hold, clk rise to end of hold | phase_gen with its loads |
-| ron0, ron1, ron2 | input switch resistance against level | the flip array's switches at 0.4, 0.6 and 0.8 V |
+| ron0, ron1, ron2 | input switch resistance against level | the gate-boosted input switch at nine levels over 0.4 to 0.8 V (the boost bench), fitted |
 | noise | rms of the sampled noise | the noise bench's estimate |
 | t_bias | bias settling after wake | the plan's 250 ns budget |
 
 `make model CORNER=tt|ss|ff` runs those block simulations at the corner, the model and the transistor
 hold bench on the same stimulus, and prints the larger difference in settling error at 45 ns and at the
 time the transistor error last crosses 0.05 % of 0.8 V (row model_agreement). `make sndr` runs the model
-on a 4096-sample coherent sine near Nyquist with its noise (stretch row model_sndr). At tt the same bench
-also compares the model's linearity with a 64-sample transistor record of the whole circuit. The model's
+on a 4096-sample coherent sine near Nyquist with its noise (stretch row model_sndr). At tt and ss_cold the
+same bench also runs a noiseless 64-sample transistor record of the whole circuit (row tran_sndr) with the
+model on the same record beside it. The model's
 parameters are fitted to the hold step. Its loop does not reproduce the small-signal loop gain, whose
 crossover the loop bench gives.
 

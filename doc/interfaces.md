@@ -53,7 +53,7 @@ before the levels.
 | bias_gen | ibias | the pin, 10 µA sunk |
 | | vbn, vbp, vbc, vbref | bias gates (units below) |
 | flip_array | xp, xn | top plates = amplifier inputs |
-| | p1d, p2, p1e | input onto the bottom plate, bottom plate onto the output, unity-gain reset |
+| | p1d, p2, p1e | input onto the bottom plate, bottom plate onto the output, unity-gain reset; p1e's fall also starts the input switches' de-boost, p1d's rise their bootstrap's delay |
 | phase_gen | all outputs | full swing, each with its complement |
 
 ## Bias nets
@@ -89,7 +89,8 @@ The worst time from the release to the first sampling edge with pre low is 550 n
 ## Power-down ties
 
 Nothing floats in power-down.
-- flip_array, while pda: top plates, bottom plates and both outputs tied to vcm; every phase switch open.
+- flip_array, while pda: top plates, bottom plates and both outputs tied to vcm; every phase switch open;
+  each bootstrap capacitor charged across the supply and each boosted gate held at vss (p1d low).
 - sc_cmfb, while pre: ctl to vbref, outputs to vcm, refresh capacitors across vcm and vbref.
 - bias_gen, while pda: the ibias pin's series cut-off open, every bias tied to its off rail; the pin itself
   is never tied, only the gate node behind the cut-off (R7).
@@ -105,7 +106,7 @@ Nothing floats in power-down.
 | cs_stage | ≤ 2 × 400 µA; gm2 ≥ 2.8 mS a side at ss_cold; gain ≥ 34 dB over vcm ± 0.2 V at 1.08 V; Cc about 4 pF a side |
 | sc_cmfb | no static current; output CM within 10 mV of vcm |
 | bias_gen | ≤ 60 µA including ibias; every bias within 1 % at most 250 ns after release |
-| flip_array | Ron at ss_cold over 0.4 to 0.8 V: input ≤ 1 kΩ, flip ≤ 1 kΩ, reset ≤ 500 Ω; Cs = 2 pF a side |
+| flip_array | Ron over 0.4 to 0.8 V: input ≤ 300 Ω with its even part ΔR ≤ 12 Ω at every corner (E1), flip ≤ 1 kΩ and reset ≤ 500 Ω at ss_cold; no device voltage above 1.32 V (E5); the boosted gate below threshold ≥ 0.3 ns before p2 closes; Cs = 2 pF a side |
 | phase_gen | clk pin to p2 closing ≤ 2.5 ns; ≤ 100 µA average; ≤ 0.2 µA in power-down at ff_hot |
 
 ## Wire loads
