@@ -558,22 +558,23 @@ def plot_boost(runs: dict) -> tuple[str, str]:
     ar.set_ylabel("input switch ron (ohm)")
     ar.set_ylim(0, 320)
     ar.axhline(300, color="grey", lw=0.6, ls="--")
-    ar.set_title("Gate-boosted input switch: resistance against level (budget 300 ohm, dR at most 12 ohm)")
+    ar.set_title("Input switch resistance against level (budget 300 ohm; dR at most 12 ohm)")
     ar.legend(fontsize=8, loc="lower right")
     folder = run.folder("tt")
     try:
         rec = boost_measure.Record(need(os.path.join(folder, "flip_boost.raw"), f"run {run.name}"))
         t = rec.t
         w = (t >= 300e-9) & (t <= 400e-9)
-        for sig, lab, col in (("v(xfa.gp)", "boosted gate", "tab:red"), ("v(xfa.yp)", "capacitor top", "tab:orange"),
-                              ("v(xfa.xpb)", "capacitor bottom", "tab:purple"), ("v(vinp)", "input", "tab:blue"),
-                              ("v(xfa.bpp)", "bottom plate of Cs", "tab:green"), ("v(p2)", "p2", "grey")):
-            aw.plot((t[w] - 300e-9) * 1e9, rec.v(sig)[w], color=col, lw=1.0, label=lab)
+        for sig, lab, col, ls in (("v(xfa.yp)", "capacitor top", "tab:orange", "-"),
+                                  ("v(xfa.gp)", "boosted gate", "tab:red", "--"),
+                                  ("v(xfa.xpb)", "capacitor bottom", "tab:purple", "-"), ("v(vinp)", "input", "tab:blue", "-"),
+                                  ("v(xfa.bpp)", "bottom plate of Cs", "tab:green", "-"), ("v(p2)", "p2", "grey", ":")):
+            aw.plot((t[w] - 300e-9) * 1e9, rec.v(sig)[w], color=col, lw=1.0, ls=ls, label=lab)
     except (RawError, boost_measure.BoostError) as exc:
         raise PlotError(f"run {run.name}: {exc}") from exc
     aw.set_xlabel("time from the clk pin's rise (ns)")
     aw.set_ylabel("V")
-    aw.set_title("One 10 MS/s period at tt, p side: input 0.8 V, the bottom plate held at 0.4 V before the track")
+    aw.set_title("One period at tt, p side: input 0.8 V, bottom plate at 0.4 V before the track")
     aw.legend(fontsize=7, loc="upper right", ncol=2)
     for a in (ar, aw):
         a.grid(alpha=0.3)

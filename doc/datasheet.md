@@ -216,6 +216,7 @@ The plots are made by `doc/plots/make_plots.py` from the runs that `doc/plots/ca
 | hold and track loop gain | `doc/plots/loop_gain.png` |
 | wake-up with the bias nets | `doc/plots/wake.png` |
 | output offset over 30 mismatch seeds | `doc/plots/offset_histogram.png` |
+| input switch resistance against level, and one period of the bootstrap | `doc/plots/boost.png` |
 | the drawn core | `doc/pfa_stage_layout.png` |
 
 ## Open items
