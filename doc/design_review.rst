@@ -5,7 +5,7 @@ This is the project's one review table. It holds every fault found in the plan: 
 (R1 to R13), the second review's three cases, the review of the plan's additions (D1 to D5), and the
 review of its third additions (E1 to E5) with T1 from the review of the landed circuit. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named. A figure that meets a row is not a sign-off: only a
+Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named; the rows E1 to T1 name their own runs. A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
 
 .. list-table::
@@ -156,8 +156,8 @@ last line of SIGNOFF PASS is.
      - high
      - each input NMOS gate-boosted to its source plus vdd by a 0.5 pF cap_cmim; the budget is the even
        part dR at most 12 ohm at every corner, from a quadratic fit over 0.4 to 0.8 V
-     - own rows input_delta_r and input_ron (boost bench, CI_RUN): dR DR_FIGS ohm, ron at most RON_FIGS ohm at tt / ss_cold / ff_hot;
-       row tran_sndr: TRAN_FIGS dB at tt / ss_cold (37.28 dB at ss_cold on the plain gates of 4791b05, design notes)
+     - own rows input_delta_r and input_ron (boost bench, CI run on a clean clone of 72210ea, 2026-12-26 01:41 to 02:14 UTC): dR 1.13 / 2.434 / 0.69 ohm, ron at most 103.0 / 141.1 / 93.41 ohm at tt / ss_cold / ff_hot;
+       row tran_sndr: 90.68 / 84.01 dB at tt / ss_cold (37.28 dB at ss_cold on the plain gates of 4791b05, design notes)
    * - E2
      - the noise factor was taken at tt; ff_hot needs about five times less amplifier noise power
      - medium
@@ -172,19 +172,19 @@ last line of SIGNOFF PASS is.
      - CI near its 30 minutes; new benches and a second transistor record do not fit, and the record's
        0.5 ns step was checked only at 61 dB
      - medium
-     - single-thread budgets a bench: the boost bench BOOST_TIME at each corner (60 s budget); the record at
+     - single-thread budgets a bench: the boost bench 54 s of CPU at ss_cold (60 s budget; by hand, 2026-12-26 01:27 to 01:31 UTC; the other corners not timed alone); the record at
        ss_cold 500 s of CPU in 0.5 ns steps (600 s budget), its lead-in cut from 10 to 7 periods; the step checked once
      - the step check at ss_cold by hand on the sndr bench's deck (2026-12-26 00:40 to 00:55 UTC): 84.01 dB in
        0.5 ns steps against 85.39 dB in 0.25 ns, near 84 dB, since no record of this design lands near 72 dB;
-       CI's length: CI_LENGTH (design notes)
+       CI's length: 33.1 minutes on a clean clone of 72210ea (01:41:06 to 02:14:14 UTC) against 29.8 before (design notes)
    * - E5
      - a gate boosted at the start of a track sees 1.6 V to a drain that still holds the last output
      - high
      - the gate goes to vdd first, as a plain switch, and is boosted 3.4 to 9.2 ns later; the bottom plate of
        the bootstrap returns to vss at p1e's fall, before the gate goes to vss at p1d's fall
-     - own row switch_stress (boost bench, CI_RUN): STRESS_FIGS V at tt / ss_cold / ff_hot, missed at
+     - own row switch_stress (boost bench, CI run on a clean clone of 72210ea, 2026-12-26 01:41 to 02:14 UTC): 1.283 / 1.256 / 1.389 V at tt / ss_cold / ff_hot, missed at
        ff_hot after four attempts (pending list: rail overshoots of p1d and a 64 mV lag of the gate, no
-       longer the boost); own rows boost_margin MARGIN_FIGS ns and boost_droop DROOP_FIGS %
+       longer the boost); own rows boost_margin 0.638 / 0.898 / 0.512 ns and boost_droop 0.020 / 0.0026 / 0.33 %
    * - T1
      - nothing measures how far the input common mode may stray from vcm
      - medium

@@ -490,3 +490,20 @@ the switches of 4791b05, 2026-12-26, before 00:30 UTC).
 Cause: in hold the flipped capacitors carry the input's common-mode shift to the first stage's inputs,
 and the switched-capacitor loop's gain (about 25 dB) leaves part of it at the output. The datasheet's pin
 table states the measured range. More common-mode loop gain is not built (pending list).
+
+### CI took 33.1 minutes with the switches' bench and the second transistor record (CI run on a clean clone of 72210ea, 2026-12-26 01:41:06 to 02:14:14 UTC)
+The croft_hold spec check took 1349 s against 1133 s on 49e6532, its faults check 554 s, and pfa_core's
+spec check 348 s beside them. The additions are the boost bench at three corners (54 s of CPU at ss_cold,
+by hand) and the noiseless record at ss_cold (500 s of CPU in 0.5 ns steps, by hand). Every binding row
+holds at every corner. croft_hold ended SIGNOFF OPEN, its open items only the pending list's
+switch_stress and the listed fault miss, and pfa_core ended SIGNOFF PASS.
+wake_up is now 594.6 ns at every corner, where it was 694.6 ns at ss_cold before. We did not look into
+the cause.
+
+### dc_gain on the schematic core stopped at two points (signoff sim dc_gain --schematic, 2026-12-26 01:07 to 01:31 UTC)
+With pfa_stage as a schematic, the transient operating point (1 us in 10 ns steps since 349a030) stopped
+on "timestep too small" at ff_hot, -20 C, 1.2 V and at ff_hot, 27 C, 1.08 V. The other 25 points
+converged, and the least gain there was 74.92 dB (ff_hot, 85 C, 1.08 V). The row judges the extracted core, where all 27
+points converge (the CI run above), and the dc_gain bench has no flip_array in it, so the new switches
+do not bear on this. Not mended: the datasheet leaves the schematic cells of dc_gain and code_neighbours
+empty, and names the two points.
