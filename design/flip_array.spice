@@ -15,9 +15,9 @@ XCN4 xn bpn cap_cmim w=18.2u l=18.2u
 * g at vss. p1d rises: the gate to vdd through XB5 (a plain switch while the bottom plate follows the
 * input). bst rises a few ns later: the capacitor's bottom goes to the input and the gate to the input + vdd.
 * p1e falls (sampling): the bottom back to vss, the gate to vdd. p1d falls: the gate to vss.
-XMIPN vinp gp bpp vss sg13_lv_nmos w=8u l=0.13u ng=4   ; gate at its source + vdd: flat ron, 136 ohm at ss_cold
+XMIPN vinp gp bpp vss sg13_lv_nmos w=8u l=0.13u ng=4   ; gate at its source + vdd: flat ron, 141 ohm at most (ss_cold)
 XMIPP vinp p1db bpp vdd sg13_lv_pmos w=2u l=0.13u          ; small: its ron curves with the level (dR)
-XCBP yp xpb cap_cmim w=18.2u l=18.2u        ; 0.5 pF, over 10x the gate node; bottom plate on xpb
+XCBP yp xpb cap_cmim w=18.2u l=18.2u        ; 0.5 pF: the gate sits 0.89 to 0.92 vdd over its source; bottom plate on xpb
 XB3P yp gp vdd yp sg13_lv_pmos w=1u l=0.13u     ; charges the capacitor to vdd while the gate is low
 XB5P gp qp yp yp sg13_lv_pmos w=4u l=0.13u      ; capacitor top to the gate; its gate q follows xpb
 XBQ1P qp p1d xpb vss sg13_lv_nmos w=0.3u l=1.5u   ; q low at p1d: the gate to vdd first (E5), slowly: xpb dips less
@@ -25,7 +25,7 @@ XBQXP qp gp xpb vss sg13_lv_nmos w=0.5u l=0.13u    ; q follows xpb above vdd - V
 XBQPP qp p1d vdd vdd sg13_lv_pmos w=2u l=0.13u     ; q high while off: XB5 open; beats XBQX at p1d's fall
 XB1NP vinp bst xpb vss sg13_lv_nmos w=2u l=0.13u   ; the capacitor's bottom to the input: boost
 XB1PP vinp nbst xpb vdd sg13_lv_pmos w=2u l=0.13u  ; opens first when p1e falls, then XB1N, then XB4 closes
-XB4P xpb bstb vss vss sg13_lv_nmos w=1.5u l=0.13u
+XB4P xpb bstb vss vss sg13_lv_nmos w=1.5u l=0.13u  ; bottom to vss at p1e's fall: the gate follows it down to vdd
 XBG1P gp vdd kp vss sg13_lv_nmos w=4u l=0.13u     ; cascode: no device sees the boosted gate's full swing
 XBG2P kp p1db vss vss sg13_lv_nmos w=4u l=0.13u    ; gate to vss when p1d falls, from vdd since p1e's fall
 XBGKP kp p1db vdd vdd sg13_lv_pmos w=2u l=0.13u   ; holds k at vdd in track: XBG1 sees g - vdd
