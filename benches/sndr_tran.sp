@@ -19,8 +19,9 @@ vpd pd 0 pwl(0 {vdd} 30n {vdd} 31n 0)
 * wake = 7: fall 7 is the first whose hold is read after the release plus the longest wake-up of the
 * corners that run this record (694.6 ns at ss_cold; CI run of 49e6532), at 795 ns against 725 ns
 .param wake=7
-* 0.5 ns steps: the 64-sample record gave 61.05 dB at tt against 61.04 dB in 0.25 ns steps (by hand on the
-* deck of the CI run of 2026-12-25 19:48 UTC: 335 s alone); scripts/sndr.py --tran-step runs another step
+* 0.5 ns steps: with the gate-boosted switches the record at ss_cold gives 84.01 dB against 85.39 dB in
+* 0.25 ns steps (by hand on the sndr bench's deck, 2026-12-26 00:40 to 00:55 UTC); single-thread time at
+* ss_cold 500 s of CPU (571 s in 0.25 ns steps; budget 600 s); scripts/sndr.py --tran-step runs another step
 .param tran_step=0.5n
 .csparam tstep={tran_step}
 .csparam tstop={(wake+64)*100n}
