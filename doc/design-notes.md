@@ -499,6 +499,9 @@ holds at every corner. croft_hold ended SIGNOFF OPEN, its open items only the pe
 switch_stress and the listed fault miss, and pfa_core ended SIGNOFF PASS.
 wake_up is now 594.6 ns at every corner, where it was 694.6 ns at ss_cold before. We did not look into
 the cause.
+The CI run on a clean clone of 9d8a3e0 (02:19:54 to 02:53:21 UTC, 33.5 minutes; that commit adds only
+comments and documents to 72210ea) gave every figure of both configurations equal (values.csv compared
+with diff).
 
 ### dc_gain on the schematic core stopped at two points (signoff sim dc_gain --schematic, 2026-12-26 01:07 to 01:31 UTC)
 With pfa_stage as a schematic, the transient operating point (1 us in 10 ns steps since 349a030) stopped
