@@ -43,13 +43,18 @@ class BoostError(Exception):
 
 
 class Record:
+    """One raw file's plot; each signal is converted to an array once, on its first use."""
+
     def __init__(self, raw: str):
         plot = read_raw(raw)[0]
         self.plot = plot
         self.t = np.array([float(x) for x in plot.signal("time")])
+        self._arrays: dict[str, np.ndarray] = {}
 
     def v(self, name: str) -> np.ndarray:
-        return np.array([float(np.real(x)) for x in self.plot.signal(name)])
+        if name not in self._arrays:
+            self._arrays[name] = np.array([float(np.real(x)) for x in self.plot.signal(name)])
+        return self._arrays[name]
 
     def at(self, name: str, time: float) -> float:
         if not self.t[0] <= time <= self.t[-1]:
@@ -102,13 +107,10 @@ def node_signal(node: str, ports: list[str], nets: list[str], inst: str) -> str:
 def stress(rec: Record, ports, devs, nets, inst="xfa"):
     """Each device's peak |vgs|, |vgd|, |vds| over WINDOW."""
     w = (rec.t >= WINDOW[0]) & (rec.t <= WINDOW[1])
-    cache = {}
 
     def sig(node):
         s = node_signal(node, ports, nets, inst)
-        if s not in cache:
-            cache[s] = np.zeros(w.sum()) if s == "0" else rec.v(s)[w]
-        return cache[s]
+        return np.zeros(w.sum()) if s == "0" else rec.v(s)[w]
     rows = []
     for name, d, g, s in devs:
         vd, vg, vs = sig(d), sig(g), sig(s)
