@@ -53,8 +53,10 @@ set opp = $curplot
 setplot $res
 let tkel = {$opp}.tkel
 let kt2c = 2*1.380649e-23*tkel/2e-12
-noise v(voutp,voutn) vinp_src dec 20 1e3 1e10
+noise v(voutp,voutn) vinp_src dec 20 1e3 1e10 1000
 set np = $curplot
+* integrated noise by device, read by the post script
+write noise_hold.raw
 setplot $res
 let n_hold = {$np}.onoise_total^2
 destroy $np
@@ -64,8 +66,9 @@ alter vp1e dc = $&vddc
 alter vp1eb dc = 0
 alter vp1d dc = $&vddc
 alter vp1db dc = 0
-noise v(voutp,voutn) vinp_src dec 20 1e3 1e10
+noise v(voutp,voutn) vinp_src dec 20 1e3 1e10 1000
 set np = $curplot
+write noise_track.raw
 setplot $res
 let n_track = {$np}.onoise_total^2
 let total = sqrt(kt2c + n_track + n_hold)*1e6
