@@ -1,16 +1,17 @@
 .subckt cs_stage o1p o1n voutp voutn vbn pda pdab vdd vss
 
 * COMMON-SOURCE PMOS
-XP1 voutp o1p vs vdd sg13_lv_pmos w=240u l=0.5u ng=60   ; gm2 3.4..3.9 mS over the corners (track loop, R4); 4u fingers:
+XP1 voutp o1p vs vdd sg13_lv_pmos w=432u l=0.5u ng=108  ; gm2 6.5..7.3 mS over the corners: keeps the track loop's
+*                                                         second pole with Cd on the outputs (noise); 4u fingers:
 *                                                         one wide finger carried less than its share
-XP2 voutn o1n vs vdd sg13_lv_pmos w=240u l=0.5u ng=60
-XPC vs pda vdd vdd sg13_lv_pmos w=240u l=0.2u ng=60     ; PD cut-off of both sources: halves the CS leakage at ff_hot; 6..8 mV drop
+XP2 voutn o1n vs vdd sg13_lv_pmos w=432u l=0.5u ng=108
+XPC vs pda vdd vdd sg13_lv_pmos w=432u l=0.2u ng=108    ; PD cut-off of both sources: halves the CS leakage at ff_hot; 6..8 mV drop
 
-* CASCODED LOAD, 30 VBN UNITS A SIDE
-XK1 voutp vcas nlp vss sg13_lv_nmos w=40u l=0.13u ng=20  ; minimum L: also the output's PD cut-off to vss
-XK2 voutn vcas nln vss sg13_lv_nmos w=40u l=0.13u ng=20
-XL1 nlp vbn vss vss sg13_lv_nmos w=60u l=1u ng=30         ; 30 fingers of the unit: the pair's mismatch is stored in track
-XL2 nln vbn vss vss sg13_lv_nmos w=60u l=1u ng=30
+* CASCODED LOAD, 54 VBN UNITS A SIDE (0.47..0.53 mA)
+XK1 voutp vcas nlp vss sg13_lv_nmos w=72u l=0.13u ng=36  ; minimum L: also the output's PD cut-off to vss
+XK2 voutn vcas nln vss sg13_lv_nmos w=72u l=0.13u ng=36
+XL1 nlp vbn vss vss sg13_lv_nmos w=108u l=1u ng=54        ; 54 fingers of the unit: the pair's mismatch is stored in track
+XL2 nln vbn vss vss sg13_lv_nmos w=108u l=1u ng=54
 
 * CASCODE BIAS
 XB1 nb1 vbn nb1s vss sg13_lv_nmos w=2u l=1u
@@ -25,20 +26,27 @@ XQB nb1 pdab vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XQC vcas pda vss vss sg13_lv_nmos w=1u l=0.13u
 
 * MILLER COMPENSATION
-XCC1 voutp zp cap_cmim w=52u l=52u      ; 4.1 pF: noise (R9) at a 35..38 MHz hold crossover
-XCC2 voutn zn cap_cmim w=52u l=52u
-XRZ1 zp o1p vss rppd w=2u l=4u          ; 550 ohm: 360 gave 59 deg in track, 810 flattened the loop at ss_cold
-XRZ2 zn o1n vss rppd w=2u l=4u
+XCC1 voutp zp cap_cmim w=60.2u l=60.2u  ; 5.5 pF: the first stage's noise; 7 pF left the hold 0.1 % off at 45 ns (ss_cold)
+XCC2 voutn zn cap_cmim w=60.2u l=60.2u
+XRZ1 zp o1p vss rppd w=3.6u l=4.65u     ; 354 ohm: more adds noise and slows the hold (ss_cold), less costs track phase (ff_hot)
+XRZ2 zn o1n vss rppd w=3.6u l=4.65u
+
+* DIFFERENTIAL LOAD, 3.5 PF
+* The output stage's noise integrates to about kT/C of its output node whatever gm2 is. Between the
+* outputs Cd weighs as 7 pF a side in the differential mode alone, so the common-mode loop does not see it.
+* Two halves in opposite directions: each plate's parasitic falls on both outputs alike.
+XCD1 voutp voutn cap_cmim w=34.2u l=34.2u
+XCD2 voutn voutp cap_cmim w=34.2u l=34.2u
 
 * WIRE LOADS
-XW1 voutp vss cparasitic c=12f   ; 80 um from the CS drains past the loads to Cc, 2 via stacks
-XW2 voutn vss cparasitic c=12f   ; 80 um, 2 via stacks
-XW3 o1p vss cparasitic c=16f     ; 120 um along the 60 CS gate fingers to Rz, 2 via stacks
-XW4 o1n vss cparasitic c=16f     ; 120 um, 2 via stacks
+XW1 voutp vss cparasitic c=15f   ; 110 um from the CS drains past the loads to Cc and Cd, 2 via stacks
+XW2 voutn vss cparasitic c=15f   ; 110 um, 2 via stacks
+XW3 o1p vss cparasitic c=26f     ; 220 um along the 108 CS gate fingers to Rz, 2 via stacks
+XW4 o1n vss cparasitic c=26f     ; 220 um, 2 via stacks
 XW5 zp vss cparasitic c=4f       ; 20 um from Rz to Cc, 1 via stack
 XW6 zn vss cparasitic c=4f       ; 20 um, 1 via stack
-XW7 vcas vss cparasitic c=8f     ; 40 um along the cascode gates, 2 via stacks
-XW8 vbn vss cparasitic c=10f     ; 60 um along the load gates, 2 via stacks
-XW9 pda vss cparasitic c=10f     ; 60 um along the cut-off gates, 2 via stacks
+XW7 vcas vss cparasitic c=11f    ; 70 um along the cascode gates, 2 via stacks
+XW8 vbn vss cparasitic c=15f     ; 110 um along the load gates, 2 via stacks
+XW9 pda vss cparasitic c=15f     ; 110 um along the cut-off gates, 2 via stacks
 XW10 pdab vss cparasitic c=6f    ; 20 um, 2 via stacks
 .ends cs_stage
