@@ -71,6 +71,14 @@ set np = $curplot
 write noise_track.raw
 setplot $res
 let n_track = {$np}.onoise_total^2
+destroy $np
+* The top plates' noise in track, printed beside the estimate and not in it: the charge frozen at the
+* sampling instant follows the top plates, which the reset switch's own noise also reaches.
+noise v(xp,xn) vinp_src dec 20 1e3 1e10
+set np = $curplot
+setplot $res
+let p_trx = sqrt({$np}.onoise_total^2)*1e6
+echo "track noise at the top plates (not in the estimate): $&p_trx uVrms"
 let total = sqrt(kt2c + n_track + n_hold)*1e6
 let p_kt = sqrt(kt2c)*1e6
 let p_tr = sqrt(n_track)*1e6

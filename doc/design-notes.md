@@ -510,3 +510,62 @@ converged, and the least gain there was 74.92 dB (ff_hot, 85 C, 1.08 V). The row
 points converge (the CI run above), and the dc_gain bench has no flip_array in it, so the new switches
 do not bear on this. Not mended: the datasheet leaves the schematic cells of dc_gain and code_neighbours
 empty, and names the two points.
+
+## Sampled noise (this round)
+
+Scratch runs below are `signoff sim signoff/croft_hold.toml` (noise and loop at ff_hot, noise at tt, hold
+at ss_cold, power at ff_hot) on copies of b7aaed6 with only the blocks named changed, on the extracted
+core unless "schematic core" is said; "crossing" is the last time the hold's error is above 0.05 % of
+0.8 V at ss_cold, read from the hold bench's raw file (45 ns is the row; the plan asks for 35 ns).
+
+### The noise bench's contributors: the output stage held 63 % (signoff sim noise --corner tt, b7aaed6 with the contributors of 5e585c8, 2026-12-26 04:13 UTC)
+In hold (141.0 uVrms) cs_stage gave 63.2 % of the output noise power: its PMOS pair 31.9 %, the two
+zero resistors Rz 17.7 % (ngspice's rppd body noise), its NMOS loads 13.4 %. pfa_stage gave 30.3 %: the
+PMOS loads 12.9 %, M1 10.5 %. flip_array gave 6.6 %, mostly the flip switches. Track (125.8 uVrms) was
+alike. The noise was flat at about 9 nV/rtHz from 1 MHz to 100 MHz and fell above 150 MHz, well past the
+loop's 35 MHz crossover: past the crossover Cc ties o1 to the output, the output stage works as a diode,
+and its noise integrates to about kT/C of the output node, whatever gm2 is. The zero resistor's part
+goes as Rz * gm2 times the same kT/C.
+
+### sampled_noise, attempt 1: the output stage scaled, with a capacitor between the outputs (scratch runs, 2026-12-26 04:16 to 04:26 UTC)
+- cs_stage scaled by 2 (both PMOS, the loads, the cascodes, Rz / 2), nothing else: 200.7 / 197.0 / 228.3
+  uVrms at tt / ss_cold / ff_hot against 199.6 / 199.9 / 227.0. The margins rose (track 64.6 deg at
+  ff_hot), the noise did not: the output stage's noise is set by its node capacitance, not by gm2.
+- Then a cap_cmim pair between the outputs (Cd; differential only, so the common-mode loop does not see
+  it), with the stage scaled by k to hold the second pole: 48 points, k 1.5 / 2 / 2.5, Cd 0 to 3 pF, Rz's
+  length 2.5 to 6.5 um. The noise followed Cd and hardly k (Cd 2 pF: 157.2 / 157.3 / 157.3 uVrms at tt for
+  k 1.5 / 2 / 2.5 with the shortest Rz); k and Rz set the track loop's margin at ff_hot. Best with the
+  track margin at ff_hot above 58.5 deg: k 2.5, Cd 2 pF, 162.1 uVrms at tt and 194.1 at ff_hot (track
+  59.3 deg), with 2.74 mW at ff_hot. Still the first stage's part (74 uVrms in hold at tt with Cd 2 pF) was
+  as large as all the output stage's.
+
+### sampled_noise, attempt 2: Cc raised with the first stage as it is, merged (scratch runs, 2026-12-26 04:25 to 04:47 UTC; signoff sim on 2b8108d's parts, 04:56 to 05:00 UTC)
+The first stage's part goes as kT/Cc. With gm1 unchanged a larger Cc lowers the crossover:
+- Cc 7 to 10 pF with Cd 3 to 6 pF and k 1.8 or 2 (six points with the hold run): 116.3 to 135.6 uVrms at
+  tt, 146.3 to 166.2 at ff_hot, but the hold crossed 0.05 % at 43 to 75 ns at ss_cold, and five of the six
+  missed the row at 45 ns (0.104 to 1.31 %).
+- Cc 4.6 to 5.8 pF, Cd 3 to 4.5 pF, Rz 4 to 5.5 um long, k 1.8 (20 points): the crossing moved between 27 and
+  42 ns, not monotonically with any one size.
+Merged: k 1.8 (432 um PMOS, 54 load units, 0.47 to 0.53 mA a side), Cd 3.5 pF, Cc 5.5 pF, Rz 354 ohm
+(3.6/4.65 um; 343 ohm left the track margin at ff_hot at 59.02 deg, under the 59.09 of the CI run on b7aaed6). On this
+tree: 139.82 / 133.2 / 171.73 uVrms, crossing 34.3 ns, phase margins at ff_hot 68.7 (hold), 59.5
+(track), 66.1 (common mode) deg. The sign-off run's figures are in the results table.
+
+### sampled_noise, attempt 3: the first stage's current raised 1.5 times, not merged (scratch runs on the schematic core, 2026-12-26 04:48 to 04:52 UTC)
+The tail from 20 to 30 units, with M1's cascodes, M2's tail, the PMOS loads and their CMFB units 1.5
+times wider. M1 kept its gate area, since beta is at 0.8 (review finding E3), and M2 its width (its gate
+pole). On the schematic core, against the merged design on the same core (139.2 / 171.3 uVrms at tt /
+ff_hot, crossing 33.8 ns): 144.4 / 179.1 uVrms with Cc 5.5 pF, and 137.4 / 170.3 with Cc 7.1 pF, which
+crossed at 37.4 ns. The output common mode sat 45 to 79 mV off vcm in hold at ss_cold. Cause: M1 already
+runs near weak inversion (gm/ID about 17 /V), so 1.5 times the current gives about 1.3 times gm1, while
+the loads' gm grows 1.5 times, so the loads' share grows. Not merged.
+
+### Where the noise row stands after three attempts
+At ff_hot the estimate is 171.7 uVrms: 2kT/Cs 70.3, track 99.0, hold 121.3 uVrms. pfa_stage now gives 55 %
+of each phase (90 uVrms in hold), cs_stage 30 to 40 %, flip_array 15 % in hold, most of it the reset
+PMOS's leakage noise and the flip switches. 120 uVrms needs the amplifier's part to fall from 156.5 to
+about 97 uVrms, 2.6 times less power. The output stage's part goes as kT over its output capacitance at a
+fixed second pole, so halving it again means twice Cd and twice gm2: another 1 mA, over the power row.
+The first stage's part goes as kT/(beta * Cc) at a fixed crossover, so Cc must grow with gm1; at M1's
+current density gm1 grows only with M1's gate area, which lowers beta below 0.8, and a larger Cc also
+needs more sink current in cs_stage to slew. The row stays pending with its best figure.
