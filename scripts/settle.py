@@ -7,8 +7,10 @@ the sampling instant, and prints
     settle_err_pct = |v_out(t_fall + 45 ns) - v_out(end)| / 0.8 V * 100
 
 where v_out = v(voutp) - v(voutn) and v_out(end) is the settled value at the end of the stretched hold.
-It also prints, as plain text, the error at other times into hold (the slow tail, R11) and the track
-accuracy: the held value against the differential input at the sampling instant (R4).
+It also prints, as plain text, the error at other times into hold (the slow tail, R11), the time the
+error last falls below 0.05 % (the plan's 35 ns at ss_cold), how long the output slews (the longest
+stretch of a near-constant slope; the plan's 4 ns), and the track accuracy: the held value against the
+differential input at the sampling instant (R4).
 
 A missing, empty or garbled raw file, a missing signal, or a record too short to judge stops it with a
 message and exit status 2; nothing is printed as a figure then.
@@ -66,6 +68,48 @@ def settle_error_pct(t, vout, t_fall, after=HOLD_READ, full_scale=FULL_SCALE, mi
     return abs(interp(t, vout, t_fall + after) - settled) / full_scale * 100.0
 
 
+def last_crossing(t, vout, t_fall, limit_pct=0.05, within=MIN_STRETCH, full_scale=FULL_SCALE):
+    """Time after t_fall (s) at which the error against the settled end last falls below limit_pct % of
+    full scale, looked for within `within` of the sampling instant; 0 if it never exceeds it."""
+    settled = vout[-1]
+    last = None
+    for i in range(1, len(t)):
+        if t[i] <= t_fall or t[i] > t_fall + within:
+            continue
+        if abs(vout[i - 1] - settled) / full_scale * 100.0 > limit_pct >= abs(vout[i] - settled) / full_scale * 100.0:
+            e0 = abs(vout[i - 1] - settled) / full_scale * 100.0
+            e1 = abs(vout[i] - settled) / full_scale * 100.0
+            last = t[i - 1] + (t[i] - t[i - 1]) * (e0 - limit_pct) / (e0 - e1) - t_fall
+    return 0.0 if last is None else last
+
+
+def slewing(t, vout, t_fall, span=HOLD_READ, grid=0.25e-9, band=0.1, floor=0.3):
+    """How long the output slews in the first `span` of the hold: the slope of vout on a `grid` of times,
+    and the longest stretch whose slope stays between (1 - `band`) times its largest and its largest,
+    among stretches whose largest slope is at least `floor` of the peak. A slew-limited output keeps its
+    slope while it slews; a linear one changes it all the time. Returns (the largest slope of that
+    stretch in V/s, its length in s)."""
+    n = int(round(span / grid))
+    v = [interp(t, vout, t_fall + k * grid) for k in range(n + 1)]
+    slope = [abs(v[k + 1] - v[k]) / grid for k in range(n)]
+    peak = max(slope)
+    best = (0.0, 0.0)
+    for k in range(n):
+        ref = slope[k]
+        if ref < floor * peak:
+            continue
+        top = ref * (1 + 1e-3)    # the grid's rounding on a straight ramp
+        lo = hi = k
+        while lo > 0 and (1 - band) * ref <= slope[lo - 1] <= top:
+            lo -= 1
+        while hi < n - 1 and (1 - band) * ref <= slope[hi + 1] <= top:
+            hi += 1
+        length = (hi - lo + 1) * grid
+        if length > best[1]:
+            best = (ref, length)
+    return best
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n\n")[0])
     ap.add_argument("raw", nargs="?", help="raw file (default: $SIGNOFF_DIR/hold.raw)")
@@ -84,6 +128,8 @@ def main(argv=None) -> int:
         t_fall = last_falling_edge(t, clk)
         err = settle_error_pct(t, vout, t_fall)
         tails = {ns: settle_error_pct(t, vout, t_fall, after=ns * 1e-9) for ns in (20, 30, 45, 60, 100, 300)}
+        crossing = last_crossing(t, vout, t_fall)
+        slope_pk, slew_len = slewing(t, vout, t_fall)
         track = None
         try:
             vin = [p - n for p, n in zip(plot.signal(args.inp), plot.signal(args.inn))]
@@ -96,6 +142,8 @@ def main(argv=None) -> int:
     print(f"sampling instant (last clk fall): {t_fall * 1e9:.3f} ns; held value {vout[-1]:.6f} V")
     print("error against the stretched end, % of 0.8 V: "
           + ", ".join(f"{ns} ns: {e:.5f}" for ns, e in tails.items()))
+    print(f"last crossing of 0.05 % of 0.8 V: {crossing * 1e9:.2f} ns into hold")
+    print(f"slewing: the output's slope stays within 10 % of {slope_pk * 1e-6:.1f} V/us for {slew_len * 1e9:.2f} ns")
     if track is not None:
         print(f"track accuracy, held value minus input at the sampling instant: {track * 1e6:.1f} uV")
     else:

@@ -71,3 +71,33 @@ def test_short_hold_is_not_judged():
     vout = [p - n for p, n in zip(plot.signal("v(voutp)"), plot.signal("v(voutn)"))][: len(cut)]
     with pytest.raises(ValueError):
         settle.settle_error_pct(cut, vout, 50.1e-9)
+
+
+def test_crossing_and_slewing_of_a_known_slew():
+    plot = read_raw(os.path.join(CASES, "settle_slew.raw"))[0]
+    t = plot.signal("time")
+    vout = [p - n for p, n in zip(plot.signal("v(voutp)"), plot.signal("v(voutn)"))]
+    t_fall = settle.last_falling_edge(t, plot.signal("v(clk)"))
+    assert settle.last_crossing(t, vout, t_fall) == pytest.approx(79.08e-9, abs=0.1e-9)
+    slope, length = settle.slewing(t, vout, t_fall)
+    assert slope == pytest.approx(40e6, rel=0.01)
+    assert length == pytest.approx(11.05e-9, abs=0.3e-9)
+
+
+def test_a_linear_settle_hardly_slews():
+    plot = read_raw(os.path.join(CASES, "settle_exp.raw"))[0]
+    t = plot.signal("time")
+    vout = [p - n for p, n in zip(plot.signal("v(voutp)"), plot.signal("v(voutn)"))]
+    t_fall = settle.last_falling_edge(t, plot.signal("v(clk)"))
+    # error 100 (e^(-t/5 ns)) % of 0.8 V falls below 0.05 % at 5 ln(2000) ns
+    assert settle.last_crossing(t, vout, t_fall) == pytest.approx(5e-9 * math.log(2000), abs=0.1e-9)
+    _, length = settle.slewing(t, vout, t_fall)
+    assert length <= 1.0e-9
+
+
+def test_the_run_prints_crossing_and_slewing_as_plain_text():
+    res = run(os.path.join(CASES, "settle_slew.raw"))
+    assert res.returncode == 0, res.stderr
+    figures = [x for x in res.stdout.splitlines() if " = " in x]
+    assert len(figures) == 1 and figures[0].startswith("settle_err_pct = ")
+    assert "last crossing of 0.05 % of 0.8 V: 79.08 ns into hold" in res.stdout
