@@ -77,13 +77,19 @@ test: pytest rules extract flow
 # crossing corners, and the hold and loop benches at the two supply crossings
 CROSSINGS := ss_cold_hv ff_hot_lv ff_rc_wcs ss_rc_bcs
 .PHONY: crossings
+# every run goes on after a missed row (hold at ff_hot_lv misses cm_loop: pending list) and the target
+# fails at the end if any run failed
 crossings: extract
+	fail=0; \
 	for c in $(CROSSINGS); do for b in bias_wake bias_gm_temp flip_ron phase_tran amp_knet; do \
-	  signoff sim benches/crossings.toml $$b --corner $$c --schematic --out build/crossings/$$b.$$c || exit 1; \
-	done; done
+	  rm -rf build/crossings/$$b.$$c; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --schematic --out build/crossings/$$b.$$c || fail=1; \
+	done; done; \
 	for c in ss_cold_hv ff_hot_lv; do for b in hold loop; do \
-	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c || exit 1; \
-	done; done
+	  rm -rf build/crossings/$$b.$$c; \
+	  signoff sim benches/crossings.toml $$b --corner $$c --out build/crossings/$$b.$$c || fail=1; \
+	done; done; \
+	[ $$fail -eq 0 ]
 
 # the input common-mode range, once and outside CI (review finding T1): the transfer staircase with the
 # input common mode 0.1 V above and below vcm, at the three corners

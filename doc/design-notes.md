@@ -569,3 +569,13 @@ fixed second pole, so halving it again means twice Cd and twice gm2: another 1 m
 The first stage's part goes as kT/(beta * Cc) at a fixed crossover, so Cc must grow with gm1; at M1's
 current density gm1 grows only with M1's gate area, which lowers beta below 0.8, and a larger Cc also
 needs more sink current in cs_stage to slew. The row stays pending with its best figure.
+
+### Crossing corners again on the resized output stage (make crossings on 828908e, 2026-12-26 05:23 to 05:43 UTC; loop at ff_hot_lv by hand, 05:49 UTC)
+The block benches at the four crossings stayed within their budgets: Ron at most 917 / 458 ohm (flip /
+reset, ss with bcs passives), every bias within 1 % in at most 137 ns (ss with bcs passives), clk to p2
+at most 2.30 ns. The k-network bench still finds no 3 dB point (its gain rises with frequency, as before).
+Hold and loop: at ss_cold_hv 0.0015 % at 45 ns, cm_err 6.26 mV, margins 76.8 / 74.0 / 69.5 deg (hold /
+track / common mode); at ff_hot_lv 0.0063 %, cm_err 11.71 mV against the own row's 10 (11.88 mV before:
+pending list, crossing_cm_loop), margins 68.1 / 60.5 / 66.3 deg. The make target stopped at that missed
+row and never ran the loop bench at ff_hot_lv. Fix: it now runs every bench and fails at the end if any
+run failed.

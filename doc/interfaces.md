@@ -109,6 +109,11 @@ Nothing floats in power-down.
 | flip_array | Ron over 0.4 to 0.8 V: input ≤ 300 Ω with its even part ΔR ≤ 12 Ω at every corner (E1), flip ≤ 1 kΩ and reset ≤ 500 Ω at ss_cold; no device voltage above 1.32 V (E5); the boosted gate below threshold ≥ 0.3 ns before p2 closes; Cs = 2 pF a side |
 | phase_gen | clk pin to p2 closing ≤ 2.5 ns; ≤ 100 µA average; ≤ 0.2 µA in power-down at ff_hot |
 
+cs_stage now runs at 0.47 to 0.53 mA a side with Cc 5.5 pF and a 3.5 pF capacitor between its outputs,
+over the budget's 2 × 400 µA and 4 pF: the sampled-noise resize spent the power row's room on it, within
+the 2.2 mW design target at tt (Croft-Hold architecture, "Noise (the stretch row)"; design notes,
+"Sampled noise").
+
 ## Wire loads
 
 Each undrawn block carries, on the nets that leave it and on its inner nets on a gain or feedback path,
