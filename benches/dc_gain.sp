@@ -16,10 +16,11 @@ dc_gain: open-loop differential DC gain over a 0.8 Vpp output at the corner's tr
 btk tk 0 v = temper
 .control
 set noaskquit
-* operating point: ngspice's transient op alone (1 us in 10 ns steps from the supplies at full value);
+* operating point: ngspice's transient op alone (1 us in 5 ns steps from the supplies at full value);
 * Newton, gmin and source stepping failed at ss_cold and then left the fallback unable to start
-* (signoff run 1, 2026-12-25; Croft-Hold design notes)
-optran 0 0 0 10n 1u 0
+* (signoff run 1, 2026-12-25); 10 ns steps stopped at tt, -20 C, 1.32 V on the resized output stage
+* (Croft-Hold design notes)
+optran 0 0 0 5n 1u 0
 setplot new
 set res = $curplot
 let gmin_c = 1e30

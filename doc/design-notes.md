@@ -579,3 +579,13 @@ track / common mode); at ff_hot_lv 0.0063 %, cm_err 11.71 mV against the own row
 pending list, crossing_cm_loop), margins 68.1 / 60.5 / 66.3 deg. The make target stopped at that missed
 row and never ran the loop bench at ff_hot_lv. Fix: it now runs every bench and fails at the end if any
 run failed.
+
+### dc_gain stopped at one of 27 points on the resized output stage (signoff sim dc_gain at the nine points of three corners, 828908e, 2026-12-26 05:46 to 05:53 UTC)
+At tt, -20 C, 1.32 V the transient operating point of code 27 (the chosen code's lower neighbour) at
+-0.2 V output stopped on "timestep too small" at node ibr, and the retry with gmin stepping failed too;
+an ngspice error voids the run, so the row had no figure there. The same point in 5 ns steps, in 20 ns
+steps over 2 us, or with reltol 1e-4 converged, each by hand on that run's deck (99.79 dB). Over the 27
+points on scratch copies of this tree (05:57 to 06:02 UTC): 5 ns steps over 1 us converged at all 27
+(least gain 74.91 dB, ff_hot, 85 C, 1.08 V), 20 ns steps over 2 us stopped at ss_cold, -20 C, 1.2 V. Fix:
+the dc_gain bench takes its operating points in 5 ns steps. The trim search keeps 10 ns steps; its
+decks run a point that stops once more with other steps.
