@@ -589,3 +589,9 @@ points on scratch copies of this tree (05:57 to 06:02 UTC): 5 ns steps over 1 us
 (least gain 74.91 dB, ff_hot, 85 C, 1.08 V), 20 ns steps over 2 us stopped at ss_cold, -20 C, 1.2 V. Fix:
 the dc_gain bench takes its operating points in 5 ns steps. The trim search keeps 10 ns steps; its
 decks run a point that stops once more with other steps.
+
+### pytest failed on a clean clone: the noise cases' raw files were never committed (CI run on a clean clone of cbf43cd, 2026-12-26 06:07 to 06:14 UTC)
+Seven tests of the contributors' script failed with "raw file ... is missing". The generated run folders
+under tests/cases/ hold raw files, and .gitignore keeps every *.raw out except those directly in
+tests/cases/, so the working tree passed and the clone did not. Fix: .gitignore lets tests/cases/*/*.raw
+in, and the files are committed.
