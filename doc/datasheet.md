@@ -109,6 +109,36 @@ Extracted core: the CI run on a clean clone of 9d8a3e0 with the shared documents
 | hold_settling (drawn core alone) | ≤ 0.05 % of 0.8 V | 4.41e-05 | 0.0008937 | 6.782e-05 | – | – | – | – | met |
 <!-- results:end -->
 
+## Noise
+
+The sampled noise is an estimate from the noise bench (row sampled_noise, a stretch row: at most
+120 µVrms at every corner). ngspice has no periodic noise analysis, so the bench holds the phases static
+and runs two small-signal noise analyses of the amplifier with the flip array and the bias generator: one
+in hold (flip switches on) and one in track (reset and input switches on). Each integrates the
+differential output noise from 1 kHz to 10 GHz. The estimate adds, in power, 2kT/Cs for the input
+sampled onto 2 pF a side, the track part (what the capacitors store at the sampling instant) and the hold
+part (what the next stage samples).
+
+What the estimate leaves out, and which way each goes:
+- The phases are added as if independent. The amplifier's noise below about the sampling rate (flicker,
+  the leakage noise of the switches at the top plates) is stored in track and cancelled in hold, as its
+  offset is, but the estimate counts it twice. High.
+- The hold part runs to 10 GHz. A next stage that samples through its own switch sees less of it. High.
+- The track part is read at the outputs. The charge the capacitors keep follows the top plates, where the
+  input pair's gate noise and the reset switch's own noise also arrive, and there the same phase reads
+  more. The bench prints that reading beside the estimate, not in it. Low.
+- No mismatch, one operating point (the outputs at vcm), and no noise of the phase generator's edges
+  (jitter). Either way.
+
+How the noise is spent. Past the loop's crossover Cc ties each first-stage output to its output, so the
+output stage works as a diode and its noise integrates to about kT over its output node's capacitance,
+whatever its gm. A 3.5 pF capacitor between the outputs (differential only, so the common-mode loop does
+not see it) raises that capacitance, and the stage runs at 0.5 mA a side to keep the second pole where
+the track loop needs it. The first stage's part goes as kT/(beta Cc), so Cc is 5.5 pF. Further cuts cost
+more than the power row allows: see the design notes ("Sampled noise").
+
+CONTRIB_TABLE_PLACEHOLDER
+
 ## Trimming
 
 Each process corner has one k-network code, committed in `design/trim_codes.spice` and applied to the

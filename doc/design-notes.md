@@ -599,7 +599,7 @@ in, and the files are committed.
 ### The planted fault rz_shorted no longer applied (CI run on a clean clone of 523f197, 2026-12-26 06:14:39 to 06:54:10 UTC)
 The faults check stopped with "1 out of 1 hunk FAILED": the patch was written against the old compensation
 lines. Fix: the patch remade against the resized cs_stage, doing the same (Cc straight to o1, Rz and its
-wire loads gone). On a patched copy (signoff sim loop at the three corners, 06:58 UTC) phase_margin reads
+wire loads gone). On a patched copy (signoff sim loop at the three corners, 06:56 UTC) phase_margin reads
 54.17 / 51.66 / 54.64 deg and track_phase_margin 46.0 / 46.3 / 43.7 deg at tt / ss_cold / ff_hot, both
 under 55, so the fault is caught. The rest of that run: croft_hold's spec check ended open with
 switch_stress alone (pending), its other faults as before, and pfa_core ended SIGNOFF PASS.
