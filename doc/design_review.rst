@@ -161,13 +161,27 @@ last line of SIGNOFF PASS is.
    * - E2
      - the noise factor was taken at tt; ff_hot needs about five times less amplifier noise power
      - medium
-     - open: the noise issue that follows this one
-     - pending list (sampled_noise)
+     - the noise bench lists each phase's contributors; at ff_hot the amplifier's part fell from 214 to
+       156.5 uVrms (2.6 times less power still needed): the output stage's part by a 3.5 pF capacitor
+       between the outputs with the stage scaled by 1.8 (its noise is kT over its output capacitance, not
+       set by gm2), the first stage's by Cc 5.5 pF; three recorded attempts (design notes, "Sampled
+       noise"); the row stays pending
+     - noise bench at every corner (CI run on a clean clone of 523f197, 2026-12-26 06:14 to 06:54 UTC):
+       139.82 / 133.63 / 171.73 uVrms at tt / ss_cold / ff_hot against 199.6 / 199.9 / 227.0 before; parts
+       at ff_hot 2kT/Cs 70.3, track 99.0, hold 121.4 uVrms; pfa_stage now half of each phase
    * - E3
      - Cc scaled with gm1 costs beta and slewing; the power row is not closed at F = 5
      - medium
-     - open: the noise issue that follows this one
-     - pending list (sampled_noise)
+     - Cc raised alone to 5.5 pF, with gm1 and beta unchanged: the hold crosses 0.05 % at 34.3 ns at
+       ss_cold (7 to 10 pF crossed at 43 to 75 ns); the first stage's current raised 1.5 times at M1's
+       fixed gate area gave no less noise (attempt 3, not merged); active power 1.745 mW at tt against the
+       2.2 mW target; cs_stage's capacitors 9,600 um2. Missed: the output now slews for 8 ns at ss_cold
+       against the plan's 4 ns (3.5 ns before, by the same print on b7aaed6's hold run), at the first stage's current over Cc; with Cc at 4.1 pF the
+       output common mode ended 7 to 23 mV off vcm at ss_cold (scratch runs, design notes)
+     - the hold bench's crossing and slewing prints (CI run on a clean clone of 523f197): crossing 31.2 /
+       34.3 / 32.3 ns, slewing 6.75 / 8.0 / 5.5 ns at tt / ss_cold / ff_hot; rows active_power,
+       hold_settling, track_phase_margin 65.6 / 70.5 / 59.5 deg and cm_phase_margin 68.2 / 70.0 / 66.1 deg
+       in the same run; Cc at 4.1 pF: scratch runs, 2026-12-26 05:04 to 05:20 UTC
    * - E4
      - CI near its 30 minutes; new benches and a second transistor record do not fit, and the record's
        0.5 ns step was checked only at 61 dB

@@ -137,7 +137,23 @@ not see it) raises that capacitance, and the stage runs at 0.5 mA a side to keep
 the track loop needs it. The first stage's part goes as kT/(beta Cc), so Cc is 5.5 pF. Further cuts cost
 more than the power row allows: see the design notes ("Sampled noise").
 
-CONTRIB_TABLE_PLACEHOLDER
+The bench also lists each phase's largest contributors. At tt, in the CI run on a clean clone of 523f197
+(2026-12-26 06:14:39 to 06:54:10 UTC), the estimate is 139.82 µVrms: 2kT/Cs 64.37, track 82.91 and hold
+92.37 µVrms (133.63 at ss_cold, 171.73 at ff_hot: the stretch row is missed at every corner). Each row
+below is one device of a matched pair, and the pair gives twice its share.
+
+| contributor (one of a pair) | hold, µVrms | share | track, µVrms | share | largest sources |
+|---|---|---|---|---|---|
+| pfa_stage PMOS load (48u/1u) | 29.45 | 10.2 % | 25.69 | 9.6 % | channel 74 %, induced gate 17 % |
+| cs_stage PMOS common source (432u/0.5u) | 29.11 | 9.9 % | 27.68 | 11.2 % | channel 83 %, induced gate 16 % |
+| pfa_stage input device M1 (80u/1u) | 27.11 | 8.6 % | 23.55 | 8.1 % | channel 69 to 72 %, induced gate 16 to 22 % |
+| cs_stage zero resistor Rz (rppd, 354 Ω) | 24.47 | 7.0 % | 23.15 | 7.8 % | body 95 % |
+| cs_stage NMOS load (108u/1u) | 18.99 | 4.2 % | 18.07 | 4.8 % | channel 79 %, induced gate 20 % |
+| k-network PMOS (0.25u/0.5u) | 14.77 | 2.6 % | 12.04 | 2.1 % | flicker 61 to 66 % |
+| by block: pfa_stage / cs_stage / flip_array | 65.21 / 60.17 / 25.68 | 49.8 / 42.4 / 7.7 % | 56.21 / 57.14 / 20.53 | 46.0 / 47.5 / 6.1 % | |
+
+At the top plates the track phase reads 156.04 µVrms at tt (161.56 at ss_cold, 167.73 at ff_hot) in the
+same run, against 82.91 at the outputs.
 
 ## Trimming
 
@@ -181,7 +197,7 @@ netlist, every instance of it.
 
 - Drive each input from at most 500 Ω. The gate-boosted input switches add 93 to 141 Ω over the swing
   and the corners, and their resistance's even part over the swing is under 2.5 Ω (row input_delta_r). A
-  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise above 84 dB at tt and
+  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise above 80 dB at tt and
   ss_cold (row tran_sndr), so near Nyquist the sampled noise, not the distortion, sets the SNDR.
 - Keep the input common mode at vcm. With it 0.1 V above or below vcm the held value stays within
   0.0092 % of 0.8 V at every corner. The output common mode 45 ns into hold, however, moves by up to
@@ -259,12 +275,13 @@ The plots are made by `doc/plots/make_plots.py` from the runs that `doc/plots/ca
 
 The rows still pending, each with its reason and best figure, are printed by CI from `signoff/pending`.
 At the time of the run named in the results table they are the following:
-- the two stretch rows, both missed. The sampled noise limits the model's SNDR, since the input
-  switches' distortion near Nyquist is now far below it.
+- the two stretch rows. The sampled noise is missed at every corner (about 134 to 172 µVrms against
+  120; see "Noise"). The model's SNDR, which that noise limits, meets the 66 dB at tt and ss_cold and
+  misses it at ff_hot (64.4 dB).
 - the switch stress row at ff_hot, where p1d and two inner nodes of the bootstrap rise up to 69 mV above
   the 1.32 V supply;
 - the output common mode's range against the input common mode (see the integration notes);
 - the common-mode row at one crossing corner;
 - the planted fault on the first divider's power-down cut-off, which the power-down row does not catch
   (the dc_gain row catches it);
-- the full trim search, which runs outside CI.
+- the full trim search, which runs outside CI (run again on this design: the same codes).

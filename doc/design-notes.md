@@ -603,3 +603,25 @@ wire loads gone). On a patched copy (signoff sim loop at the three corners, 06:5
 54.17 / 51.66 / 54.64 deg and track_phase_margin 46.0 / 46.3 / 43.7 deg at tt / ss_cold / ff_hot, both
 under 55, so the fault is caught. The rest of that run: croft_hold's spec check ended open with
 switch_stress alone (pending), its other faults as before, and pfa_core ended SIGNOFF PASS.
+
+### The resize in the sign-off run (CI run on a clean clone of 523f197, 2026-12-26 06:14:39 to 06:54:10 UTC; the same design as 7112b82)
+Every binding row met at every corner; the figures, tt / ss_cold / ff_hot:
+- dc_gain least 76.12 / 77.08 / 74.91 dB, no neighbour latching; trim_margin 0.96 / 0.57 / 0.26 steps
+  (0.019 at ff_hot before);
+- hold_settling 2.3e-4 / 7.1e-4 / 3.3e-3 % (2.9e-5 / 8.3e-4 / 8.8e-5 before): the hold now rings once near
+  28 ns; crossing 31.2 / 34.3 / 32.3 ns, slewing 6.75 / 8.0 / 5.5 ns;
+- phase margins: hold 71.8 / 72.5 / 68.7, track 65.6 / 70.5 / 59.5 (59.09 at ff_hot before), common mode
+  68.2 / 70.0 / 66.1 deg (57.22 at ff_hot before);
+- active power 1.745 mW at tt (1.210 before), pd_current 0.553 uA at ff_hot (0.483 before: the wider
+  cs_stage leaks more, so the analog share of the plan's power-down target is missed by more);
+- wake_up 594.6 / 664.6 / 594.6 ns: at ss_cold the case whose outputs start at 0 V gets its first good
+  hold one period later than before;
+- model_agreement 0.0016 / 0.0045 / 0.0094 % against 0.01 (0.00096 / 0.0035 / 0.0009 before): at ff_hot
+  the model's two poles and slew limit follow the ringing hold less well, and this is now the thinnest
+  margin of the binding rows;
+- tran_sndr 94.97 / 80.83 dB (90.68 / 84.01 before), the third harmonic at ss_cold -82.0 dBc;
+- offset sigma 0.099 mV, sample accuracy 0.0023 %, cm_loop 1.25 / 2.05 / 3.06 mV.
+The stretch rows: sampled_noise 139.82 / 133.63 / 171.73 uVrms, model_sndr 66.19 / 66.57 / 64.40 dB (met
+at tt and ss_cold). The faults check stopped on rz_shorted's patch (entry above). pfa_stage keeps its
+sizes (attempt 3 was not merged), so layout/pfa_stage.py draws the same core and its extraction stands;
+pfa_core ended SIGNOFF PASS in the same run.
