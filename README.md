@@ -77,14 +77,12 @@ Run: the CI run on a clean clone of 9d8a3e0 with the shared documents beside it 
 | hold_settling (pfa_core) | ≤ 0.05 % of 0.8 V | 4.41e-05 | 0.0008937 | 6.782e-05 | core extracted; other blocks schematic | met |
 <!-- results:end -->
 
-Mismatch beyond the offset row (`make mc`, the hold bench at 30 fixed seeds at tt, run outside CI on the
-design of 6c2c09c with its tt code 28: `signoff sim signoff/croft_hold.toml hold --corner tt --samples 30
---out build/mc_hold`, 2026-12-25 17:11 to 17:45 UTC; its run folder was lost when the machine was shut
-down, and the figures below were read off its table before that): the worst seed's settling error 45 ns
-into hold is 0.0003526 % of 0.8 V (best 0.0000073 %, sigma 0.0000963 %, limit 0.05 %); the output common
-mode at the end of the stretched hold is off vcm by 0.30 to 13.34 mV over the seeds (sigma 4.09 mV), above
-the own cm_loop row's 10 mV for the worst seed (that row is judged at the nominal die); vocm ranges from
-0.5926 to 0.6133 V.
+Mismatch beyond the offset row (`make mc`, run outside CI on 7112b82, whose blocks equal this design's:
+`signoff sim signoff/croft_hold.toml offset hold --corner tt --samples 30 --out build/mc`, 2026-12-26
+06:57:16 to 07:25:57 UTC, beside a CI run): over the 30 fixed seeds the settling error 45 ns into hold is
+at most 0.00077 % of 0.8 V (limit 0.05 %); the output common mode at the end of the stretched hold is off
+vcm by 1.15 to 14.81 mV (sigma 3.63 mV), above the own cm_loop row's 10 mV for 4 of the 30 seeds (that row is
+judged at the nominal die; 13.34 mV on the design of 6c2c09c); the offset sigma is 0.0985 mV.
 
 ## Set up and test
 

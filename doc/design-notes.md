@@ -625,3 +625,10 @@ The stretch rows: sampled_noise 139.82 / 133.63 / 171.73 uVrms, model_sndr 66.19
 at tt and ss_cold). The faults check stopped on rz_shorted's patch (entry above). pfa_stage keeps its
 sizes (attempt 3 was not merged), so layout/pfa_stage.py draws the same core and its extraction stands;
 pfa_core ended SIGNOFF PASS in the same run.
+
+### Mismatch: 4 of 30 seeds leave the output common mode over 10 mV off vcm (make mc's runs on 7112b82, 2026-12-26 06:57 to 07:26 UTC)
+The hold bench at 30 fixed seeds at tt: settling error at most 0.00077 % at 45 ns, but the output common
+mode at the end of the stretched hold is 1.15 to 14.81 mV off vcm (sigma 3.63 mV), over the own cm_loop
+row's 10 mV for 4 seeds (13.34 mV at worst on 6c2c09c's design). The row is judged at the nominal die
+(1.25 mV at tt). Not mended in this round: the CMFB's ctl-to-vbref difference, which a seed's mismatch
+moves, passes to the output common mode (the crossing entry above has the same cause).
