@@ -630,5 +630,5 @@ pfa_core ended SIGNOFF PASS in the same run.
 The hold bench at 30 fixed seeds at tt: settling error at most 0.00077 % at 45 ns, but the output common
 mode at the end of the stretched hold is 1.15 to 14.81 mV off vcm (sigma 3.63 mV), over the own cm_loop
 row's 10 mV for 4 seeds (13.34 mV at worst on 6c2c09c's design). The row is judged at the nominal die
-(1.25 mV at tt). Not mended in this round: the CMFB's ctl-to-vbref difference, which a seed's mismatch
-moves, passes to the output common mode (the crossing entry above has the same cause).
+(1.25 mV at tt). Not looked into in this round, and not mended; the crossing entry above names one way
+the same row is missed (ctl against vbref), which was not checked on these seeds.
