@@ -559,6 +559,19 @@ ff_hot, crossing 33.8 ns): 144.4 / 179.1 uVrms with Cc 5.5 pF, and 137.4 / 170.3
 crossed at 37.4 ns. The output common mode sat 45 to 79 mV off vcm in hold at ss_cold. Cause: M1 already
 runs near weak inversion (gm/ID about 17 /V), so 1.5 times the current gives about 1.3 times gm1, while
 the loads' gm grows 1.5 times, so the loads' share grows. Not merged.
+The tail alone raised (26 and 30 units, nothing else; schematic core, Cc 5.5 pF, 2026-12-26 05:20 to
+05:23 UTC), to win back the slew rate: 139.7 / 169.0 and 140.6 / 168.8 uVrms at tt / ff_hot, slewing 5.75
+and 5.0 ns, but the output common mode 34 and 55 mV off vcm in hold at ss_cold and the track margin at
+ff_hot 57.2 and 55.8 deg: the loads' current comes through the CMFB's ctl units, which run out of range.
+Not merged.
+
+### The slewing budget: Cc 5.5 pF kept (scratch runs, 2026-12-26 05:04 to 05:20 UTC; the hold's slewing print of 828908e)
+The merged design slews for 8.0 ns at ss_cold against the plan's 4 ns (3.5 ns on b7aaed6): the slope
+holds at the first stage's current over Cc, 26.7 V/us, where cs_stage's sink would allow more. With Cc
+back at 4.1 pF the slewing fell to 3.5 to 6.75 ns, but the output common mode ended 7 to 14 mV (k 1.8, Cd
+1.5 to 2.5 pF) and 22 to 24 mV (k 2.4, Cd 2 to 3 pF) off vcm 45 ns into hold at ss_cold, against the own
+cm_loop row's 10 mV, and the noise rose to 157 to 173 uVrms at tt. Kept: Cc 5.5 pF, with the slewing
+budget missed and written in the review table (E3). The hold still crosses 0.05 % at 34.3 ns at ss_cold.
 
 ### Where the noise row stands after three attempts
 At ff_hot the estimate is 171.7 uVrms: 2kT/Cs 70.3, track 99.0, hold 121.3 uVrms. pfa_stage now gives 55 %
