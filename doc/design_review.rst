@@ -177,7 +177,7 @@ last line of SIGNOFF PASS is.
        fixed gate area gave no less noise (attempt 3, not merged); active power 1.745 mW at tt against the
        2.2 mW target; cs_stage's capacitors 9,600 um2. Missed: the output now slews for 8 ns at ss_cold
        against the plan's 4 ns (3.5 ns before, by the same print on b7aaed6's hold run), at the first stage's current over Cc; with Cc at 4.1 pF the
-       output common mode ended 7 to 23 mV off vcm at ss_cold (scratch runs, design notes)
+       output common mode ended 7 to 24 mV off vcm at ss_cold (scratch runs, design notes)
      - the hold bench's crossing and slewing prints (CI run on a clean clone of 523f197): crossing 31.2 /
        34.3 / 32.3 ns, slewing 6.75 / 8.0 / 5.5 ns at tt / ss_cold / ff_hot; rows active_power,
        hold_settling, track_phase_margin 65.6 / 70.5 / 59.5 deg and cm_phase_margin 68.2 / 70.0 / 66.1 deg

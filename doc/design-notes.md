@@ -568,9 +568,9 @@ Not merged.
 ### The slewing budget: Cc 5.5 pF kept (scratch runs, 2026-12-26 05:04 to 05:20 UTC; the hold's slewing print of 828908e)
 The merged design slews for 8.0 ns at ss_cold against the plan's 4 ns (3.5 ns on b7aaed6): the slope
 holds at the first stage's current over Cc, 26.7 V/us, where cs_stage's sink would allow more. With Cc
-back at 4.1 pF the slewing fell to 3.5 to 6.75 ns, but the output common mode ended 7 to 14 mV (k 1.8, Cd
-1.5 to 2.5 pF) and 22 to 24 mV (k 2.4, Cd 2 to 3 pF) off vcm 45 ns into hold at ss_cold, against the own
-cm_loop row's 10 mV, and the noise rose to 157 to 173 uVrms at tt. Kept: Cc 5.5 pF, with the slewing
+back at 4.1 pF the slewing fell to 3.5 to 6.75 ns, but the output common mode ended 7 to 20 mV (k 1.8, Cd
+1.5 to 3 pF) and 22 to 24 mV (k 2.4, Cd 2 to 3 pF) off vcm 45 ns into hold at ss_cold, against the own
+cm_loop row's 10 mV, and the noise rose to 153 to 177 uVrms at tt. Kept: Cc 5.5 pF, with the slewing
 budget missed and written in the review table (E3). The hold still crosses 0.05 % at 34.3 ns at ss_cold.
 
 ### Where the noise row stands after three attempts
