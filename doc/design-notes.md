@@ -548,7 +548,7 @@ The first stage's part goes as kT/Cc. With gm1 unchanged a larger Cc lowers the 
   42 ns, not monotonically with any one size.
 Merged: k 1.8 (432 um PMOS, 54 load units, 0.47 to 0.53 mA a side), Cd 3.5 pF, Cc 5.5 pF, Rz 354 ohm
 (3.6/4.65 um; 343 ohm left the track margin at ff_hot at 59.02 deg, under the 59.09 of the CI run on b7aaed6). On this
-tree: 139.82 / 133.2 / 171.73 uVrms, crossing 34.3 ns, phase margins at ff_hot 68.7 (hold), 59.5
+tree: 139.82 / 171.73 uVrms at tt / ff_hot (133.63 at ss_cold in the CI run), crossing 34.3 ns, phase margins at ff_hot 68.7 (hold), 59.5
 (track), 66.1 (common mode) deg. The sign-off run's figures are in the results table.
 
 ### sampled_noise, attempt 3: the first stage's current raised 1.5 times, not merged (scratch runs on the schematic core, 2026-12-26 04:48 to 04:52 UTC)
