@@ -645,3 +645,9 @@ mode at the end of the stretched hold is 1.15 to 14.81 mV off vcm (sigma 3.63 mV
 row's 10 mV for 4 seeds (13.34 mV at worst on 6c2c09c's design). The row is judged at the nominal die
 (1.25 mV at tt). Not looked into in this round, and not mended; the crossing entry above names one way
 the same row is missed (ctl against vbref), which was not checked on these seeds.
+
+### CI took 36.5 minutes with the resized output stage (CI run on a clean clone of 4a127b0, 2026-12-26 07:55:53 to 08:32:22 UTC, alone on the machine)
+croft_hold's spec check took 1380 s (1349 s on 72210ea), its faults check 724 s, and pfa_core's spec check
+370 s beside them; 33.1 to 34.6 minutes before. rc 0: croft_hold ended SIGNOFF OPEN with only the pending
+switch_stress and the listed fault miss open, pfa_core SIGNOFF PASS, and croft_hold's values.csv equals
+that of the run on 7112b82 (compared with diff). The commits after 4a127b0 change only these notes.
