@@ -77,7 +77,7 @@ destroy $np
 noise v(xp,xn) vinp_src dec 20 1e3 1e10
 set np = $curplot
 setplot $res
-let p_trx = sqrt({$np}.onoise_total^2)*1e6
+let p_trx = {$np}.onoise_total*1e6
 echo "track noise at the top plates (not in the estimate): $&p_trx uVrms"
 let total = sqrt(kt2c + n_track + n_hold)*1e6
 let p_kt = sqrt(kt2c)*1e6

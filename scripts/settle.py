@@ -71,15 +71,11 @@ def settle_error_pct(t, vout, t_fall, after=HOLD_READ, full_scale=FULL_SCALE, mi
 def last_crossing(t, vout, t_fall, limit_pct=0.05, within=MIN_STRETCH, full_scale=FULL_SCALE):
     """Time after t_fall (s) at which the error against the settled end last falls below limit_pct % of
     full scale, looked for within `within` of the sampling instant; 0 if it never exceeds it."""
-    settled = vout[-1]
+    err = [abs(v - vout[-1]) / full_scale * 100.0 for v in vout]
     last = None
     for i in range(1, len(t)):
-        if t[i] <= t_fall or t[i] > t_fall + within:
-            continue
-        if abs(vout[i - 1] - settled) / full_scale * 100.0 > limit_pct >= abs(vout[i] - settled) / full_scale * 100.0:
-            e0 = abs(vout[i - 1] - settled) / full_scale * 100.0
-            e1 = abs(vout[i] - settled) / full_scale * 100.0
-            last = t[i - 1] + (t[i] - t[i - 1]) * (e0 - limit_pct) / (e0 - e1) - t_fall
+        if t_fall < t[i] <= t_fall + within and err[i - 1] > limit_pct >= err[i]:
+            last = t[i - 1] + (t[i] - t[i - 1]) * (err[i - 1] - limit_pct) / (err[i - 1] - err[i]) - t_fall
     return 0.0 if last is None else last
 
 
@@ -129,7 +125,7 @@ def main(argv=None) -> int:
         err = settle_error_pct(t, vout, t_fall)
         tails = {ns: settle_error_pct(t, vout, t_fall, after=ns * 1e-9) for ns in (20, 30, 45, 60, 100, 300)}
         crossing = last_crossing(t, vout, t_fall)
-        slope_pk, slew_len = slewing(t, vout, t_fall)
+        slew_rate, slew_len = slewing(t, vout, t_fall)
         track = None
         try:
             vin = [p - n for p, n in zip(plot.signal(args.inp), plot.signal(args.inn))]
@@ -143,7 +139,7 @@ def main(argv=None) -> int:
     print("error against the stretched end, % of 0.8 V: "
           + ", ".join(f"{ns} ns: {e:.5f}" for ns, e in tails.items()))
     print(f"last crossing of 0.05 % of 0.8 V: {crossing * 1e9:.2f} ns into hold")
-    print(f"slewing: the output's slope stays within 10 % of {slope_pk * 1e-6:.1f} V/us for {slew_len * 1e9:.2f} ns")
+    print(f"slewing: the output's slope stays within 10 % of {slew_rate * 1e-6:.1f} V/us for {slew_len * 1e9:.2f} ns")
     if track is not None:
         print(f"track accuracy, held value minus input at the sampling instant: {track * 1e6:.1f} uV")
     else:
