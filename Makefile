@@ -41,36 +41,49 @@ corners: extract
 mc: extract
 	signoff sim $(CONFIG) offset hold --corner tt --samples 30 --out build/mc
 
-# the drawn core (pfa_stage): its GDS under build/, and the project's own rule script on it
-# TMPDIR of its own: the kit's PCell library writes and deletes a fixed file name in the temporary folder,
-# so two layout runs at once (the planted faults' copies) removed each other's file
-layout:
-	mkdir -p build/tmp
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/pfa_stage.py build/gds/pfa_stage.gds
+# the drawn blocks (pfa_stage, cs_stage, flip_array): their GDS under build/, one script each, and the
+# project's own rule script on each. A TMPDIR a block: the kit's PCell library writes and deletes a fixed
+# file name in the temporary folder, so two layout runs at once (the planted faults' copies) removed each
+# other's file
+DRAWN := pfa_stage cs_stage flip_array
+.PHONY: $(addprefix layout-,$(DRAWN))
+layout: $(addprefix layout-,$(DRAWN))
+$(addprefix layout-,$(DRAWN)): layout-%:
+	mkdir -p build/tmp/$*
+	TMPDIR=$(CURDIR)/build/tmp/$* $(PYTHON_EXE) layout/$*.py build/gds/$*.gds
 
 rules: layout
-	TMPDIR=$(CURDIR)/build/tmp $(PYTHON_EXE) layout/rules.py build/gds/pfa_stage.gds
+	for c in $(DRAWN); do TMPDIR=$(CURDIR)/build/tmp/$$c $(PYTHON_EXE) layout/rules.py build/gds/$$c.gds || exit 1; done
 
-# the core's extraction (capacitance only) with its parallel fingers merged: what the models run simulates
+# each drawn block's extraction (capacitance only, by its own configuration) with its parallel fingers
+# merged: what the models run simulates; then the wiring capacitance of each p/n pair (printed, not judged)
 extract: layout
 	signoff extract $(CORE) pfa_stage
-	python3 layout/merge_fingers.py build/extracted/pfa_stage.spice build/extracted/pfa_stage.merged.spice
+	signoff extract signoff/cs_core.toml cs_stage
+	signoff extract signoff/flip_core.toml flip_array
+	for c in $(DRAWN); do \
+	  python3 layout/merge_fingers.py build/extracted/$$c.spice build/extracted/$$c.merged.spice || exit 1; \
+	  python3 layout/pair_caps.py build/extracted/$$c.spice || exit 1; \
+	done
 
-# DRC, LVS, extraction of the core and the hold bench on it at every corner
-pex: layout
-	signoff run $(CORE)
+# the drawn blocks' configurations: DRC, LVS, extraction of each block and its one row at every corner
+# (pfa_core and flip_core: hold settling; cs_core: the hold loop's phase margin)
+CORES := $(CORE) signoff/cs_core.toml signoff/flip_core.toml
+pex: extract
+	fail=0; for c in $(CORES); do signoff run $$c || fail=1; done; [ $$fail -eq 0 ]
 
 pytest:
 	python3 -m pytest -q tests
 
-# what CI runs. The drawn core's run goes beside the whole circuit's, whose faults check keeps only two
-# simulations going for nine minutes (one after the other, CI took 31.8 minutes on a clean clone of 3753482);
-# its log is printed when both have ended, and either run's failure fails the target
+# what CI runs. The drawn blocks' runs go one after another beside the whole circuit's, whose faults check
+# keeps only two simulations going for nine minutes; their log is printed when all have ended, and any
+# run's failure fails the target
 test: pytest rules extract flow
-	signoff run $(CORE) > build/pfa_core.run.log 2>&1 & core=$$!; \
+	( fail=0; for c in $(CORES); do echo "== signoff run $$c, run beside signoff run $(CONFIG) =="; \
+	  signoff run $$c || fail=1; done; exit $$fail ) > build/cores.run.log 2>&1 & cores=$$!; \
 	signoff run $(CONFIG); whole=$$?; \
-	wait $$core; drawn=$$?; \
-	echo "== signoff run $(CORE), run beside the one above =="; cat build/pfa_core.run.log; \
+	wait $$cores; drawn=$$?; \
+	cat build/cores.run.log; \
 	[ $$whole -eq 0 ] && [ $$drawn -eq 0 ]
 
 # corner crossings, once and outside CI (benches/crossings.toml): each block's short bench at the four

@@ -37,16 +37,4 @@ XRZ2 zn o1n vss rppd w=3.6u l=4.65u
 * Two halves in opposite directions: each plate's parasitic falls on both outputs alike.
 XCD1 voutp voutn cap_cmim w=34.2u l=34.2u
 XCD2 voutn voutp cap_cmim w=34.2u l=34.2u
-
-* WIRE LOADS
-XW1 voutp vss cparasitic c=15f   ; 110 um from the CS drains past the loads to Cc and Cd, 2 via stacks
-XW2 voutn vss cparasitic c=15f   ; 110 um, 2 via stacks
-XW3 o1p vss cparasitic c=26f     ; 220 um along the 108 CS gate fingers to Rz, 2 via stacks
-XW4 o1n vss cparasitic c=26f     ; 220 um, 2 via stacks
-XW5 zp vss cparasitic c=4f       ; 20 um from Rz to Cc, 1 via stack
-XW6 zn vss cparasitic c=4f       ; 20 um, 1 via stack
-XW7 vcas vss cparasitic c=11f    ; 70 um along the cascode gates, 2 via stacks
-XW8 vbn vss cparasitic c=15f     ; 110 um along the load gates, 2 via stacks
-XW9 pda vss cparasitic c=15f     ; 110 um along the cut-off gates, 2 via stacks
-XW10 pdab vss cparasitic c=6f    ; 20 um, 2 via stacks
 .ends cs_stage

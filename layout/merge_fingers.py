@@ -1,10 +1,12 @@
-"""Merges the parallel fingers of the core's Magic extraction into one device each, for the models run.
+"""Merges the parallel fingers of a drawn block's Magic extraction into one device each, for the models run.
 
 Magic writes every finger of a multi-finger transistor as its own instance (564 for pfa_stage), which made
 each transient of the whole circuit about three times slower than the schematic's 130 devices. Fingers
 with the same model, the same four nets (drain and source taken in either order) and the same length are
 one device of the schematic: they become one instance with the widths, junction areas and perimeters
-summed and ng the number of fingers. Every capacitor and every other line is kept as it is.
+summed and ng the number of fingers. Every capacitor, the kit's MIM capacitors and poly resistors
+(cap_cmim, rppd, rhigh, rsil instances), the extraction's 1e15 ohm ties of floating nodes (Rfloat) and
+every comment is kept as it is.
 
 Usage: python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
 A line that is neither a comment, a .subckt/.ends line, a capacitor nor a kit MOS instance stops it
@@ -17,6 +19,7 @@ import sys
 
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
+PASSIVE = ("cap_cmim", "rppd", "rhigh", "rsil")
 
 
 class NetlistError(Exception):
@@ -43,8 +46,16 @@ def merge(lines: list[str]) -> tuple[list[str], int, int]:
         if tok[0][0] in "Cc" and len(tok) >= 4:
             out.append(line)
             continue
+        # the extraction's tie of a floating node (a poly resistor's body under its own wiring) to ground
+        if tok[0].lower().startswith("rfloat") and len(tok) == 4 and value(tok[3]) >= 1e12:
+            out.append(line)
+            continue
+        pos = [t for t in tok[1:] if "=" not in t]      # nets, then the model
+        if tok[0][0] in "Xx" and pos and pos[-1] in PASSIVE:
+            out.append(line)
+            continue
         if tok[0][0] not in "Xx" or len(tok) < 7 or not MOS.match(tok[5]):
-            raise NetlistError(f"not a capacitor or a kit MOS instance: {line!r}")
+            raise NetlistError(f"not a capacitor, a kit MIM capacitor or resistor, or a kit MOS instance: {line!r}")
         seen += 1
         d, g, s, b, model = tok[1:6]
         try:

@@ -1,19 +1,34 @@
-"""Prints each p/n pair's wiring capacitance in the extracted core (Magic's coupling capacitors, summed
-over every other net) and the difference in %, then the couplings whose mirror image differs most.
-Usage: signoff extract signoff/pfa_core.toml pfa_stage; python3 layout/pair_caps.py [EXTRACTED.spice]"""
+"""Prints each p/n pair's wiring capacitance in an extracted drawn block (Magic's coupling capacitors,
+summed over every other net) and the difference in %, then the couplings whose mirror image differs most.
+The block is named by the netlist's .subckt line; each drawn block has its table of twin nets below.
+Usage: signoff extract CONFIG CELL; python3 layout/pair_caps.py [build/extracted/CELL.spice]"""
 import re
 import sys
 
 NET = sys.argv[1] if len(sys.argv) > 1 else "build/extracted/pfa_stage.spice"
-# side A (xp side, left of the axis) to side B
-PAIRS = [("xp", "xn"), ("o1n", "o1p"), ("c1n", "c1p"), ("ga", "gb"), ("n1a", "n1b"), ("p2a", "p2b"),
-         ("sba", "sbb")] + [("ka%d" % i, "kb%d" % i) for i in (1, 2, 3)] + [("da%d" % i, "db%d" % i) for i in range(6)]
+# each drawn block's twin nets, side A (left of the axis) to side B
+PAIRS = {
+    "pfa_stage": [("xp", "xn"), ("o1n", "o1p"), ("c1n", "c1p"), ("ga", "gb"), ("n1a", "n1b"), ("p2a", "p2b"),
+                  ("sba", "sbb")] + [("ka%d" % i, "kb%d" % i) for i in (1, 2, 3)]
+                 + [("da%d" % i, "db%d" % i) for i in range(6)],
+    "cs_stage": [("o1p", "o1n"), ("voutp", "voutn"), ("zp", "zn"), ("nlp", "nln")],
+    "flip_array": [("vinp", "vinn"), ("xp", "xn"), ("voutp", "voutn"), ("bpp", "bpn"), ("gp", "gn"), ("yp", "yn"),
+                   ("xpb", "xnb"), ("qp", "qn"), ("kp", "kn")],
+}
+try:
+    LINES = open(NET).read().splitlines()
+except OSError as e:
+    sys.exit("cannot read %s (%s)" % (NET, e))
+CELL = next((l.split()[1] for l in LINES if l.lower().startswith(".subckt")), None)
+if CELL not in PAIRS:
+    sys.exit("%s: no table of twin nets for cell %s" % (NET, CELL))
+PAIRS = PAIRS[CELL]
 TWIN = {a: b for a, b in PAIRS}
 TWIN.update({b: a for a, b in PAIRS})
 UNIT = {"f": 1e-15, "a": 1e-18, "p": 1e-12}
 
 total, cap = {}, {}
-for line in open(NET):
+for line in LINES:
     f = line.split()
     if len(f) == 4 and f[0].startswith("C"):
         m = re.match(r"([0-9.eE+-]+)([fap]?)F?$", f[3])

@@ -56,3 +56,22 @@ def test_netlist_without_transistors_fails(tmp_path):
     bad = tmp_path / "empty.spice"
     bad.write_text(".subckt core a b\n.ends core\n")
     assert run(str(bad), str(tmp_path / "out.spice")).returncode == 2
+
+
+def test_mim_capacitors_and_poly_resistors_are_kept_as_they_are():
+    with open(os.path.join(ROOT, "tests", "cases", "extracted_passives.spice")) as fh:
+        res, seen, n = merge_fingers.merge(fh.read().splitlines())
+    assert (seen, n) == (2, 1)
+    assert "X30 voutp zp cap_cmim l=60.2u w=60.2u" in res
+    assert "X70 zp o1p vss rppd l=4.65u w=3.6u b=0" in res
+    assert "Rfloat0 net_46_4_124_17 0 1e15" in res
+    pmos = [l for l in res if l.startswith("XM")][0].split()
+    assert pmos[1:5] == ["vdd", "o1p", "voutp", "vdd"] and "ng=2" in pmos   # drain and source in name order
+
+
+def test_a_resistor_of_another_kind_fails(tmp_path):
+    bad = tmp_path / "bad.spice"
+    bad.write_text(".subckt core a b\nX1 a b vss nokit_res w=1u l=2u\n.ends core\n")
+    res = run(str(bad), str(tmp_path / "out.spice"))
+    assert res.returncode == 2
+    assert "not a capacitor" in res.stderr
