@@ -1,4 +1,5 @@
-"""Writes doc/pfa_stage_layout.png, a picture of build/gds/pfa_stage.gds (klayout -zz -r, or $PYTHON_EXE)."""
+"""Writes doc/pfa_stage_layout.png, a picture of build/gds/pfa_stage.gds (klayout -zz -r, or $PYTHON_EXE); the
+other drawn blocks' with GDS=build/gds/CELL.gds PNG=doc/CELL_layout.png (cs_stage and flip_array at PX=700)."""
 import os
 import sys
 
