@@ -1,8 +1,8 @@
 hold_core: hold settling 45 ns into hold with the drawn pfa_stage extracted, 10 MS/s, 0.8 Vpp differential, 2 pF per side
-.include design/cs_stage.spice
+.include build/extracted/cs_stage.merged.spice
 .include design/sc_cmfb.spice
 .include design/bias_gen.spice
-.include design/flip_array.spice
+.include build/extracted/flip_array.merged.spice
 .include design/wake_seq.spice
 .include design/phase_gen.spice
 .include design/pfb_amp.spice

@@ -90,27 +90,4 @@ XTOPP voutp pdab vcm vdd sg13_lv_pmos w=2u l=0.2u
 XTONN voutn pda  vcm vss sg13_lv_nmos w=2u l=0.4u
 XTONP voutn pdab vcm vdd sg13_lv_pmos w=2u l=0.2u
 
-* WIRE LOADS
-XW1 xp vss cparasitic c=5f       ; 30 um from the top plates to the reset switch and the edge, 1 via stack
-XW2 xn vss cparasitic c=5f       ; 30 um, 1 via stack
-XW3 bpp vss cparasitic c=8f      ; 40 um across the capacitor row to the switches, 2 via stacks
-XW4 bpn vss cparasitic c=8f      ; 40 um, 2 via stacks
-XW5 voutp vss cparasitic c=8f    ; 60 um along the flip and reset switches, 1 via stack
-XW6 voutn vss cparasitic c=8f    ; 60 um, 1 via stack
-XW7 vinp vss cparasitic c=4f     ; 20 um, 1 via stack
-XW8 vinn vss cparasitic c=4f     ; 20 um, 1 via stack
-XW9 p1e vss cparasitic c=10f     ; 80 um along both reset switches, 1 via stack
-XW10 p1eb vss cparasitic c=10f   ; 80 um, 1 via stack
-XW11 p1d vss cparasitic c=10f    ; 80 um, 1 via stack
-XW12 p1db vss cparasitic c=10f   ; 80 um, 1 via stack
-XW13 p2 vss cparasitic c=10f     ; 80 um, 1 via stack
-XW14 p2b vss cparasitic c=10f    ; 80 um, 1 via stack
-XW15 vcm vss cparasitic c=12f    ; 100 um along the ties, 1 via stack
-XW16 pda vss cparasitic c=12f    ; 100 um, 1 via stack
-XW17 pdab vss cparasitic c=12f   ; 100 um, 1 via stack
-XW18 gp vss cparasitic c=3f      ; 10 um from the bootstrap to the input switch, 1 via stack
-XW19 gn vss cparasitic c=3f      ; 10 um, 1 via stack
-XW20 bst vss cparasitic c=8f     ; 60 um across the axis to both bootstraps, 1 via stack
-XW21 nbst vss cparasitic c=8f    ; 60 um, 1 via stack
-XW22 bstb vss cparasitic c=8f    ; 60 um, 1 via stack
 .ends flip_array

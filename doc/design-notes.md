@@ -651,3 +651,27 @@ croft_hold's spec check took 1380 s (1349 s on 72210ea), its faults check 724 s,
 370 s beside them; 33.1 to 34.6 minutes before. rc 0: croft_hold ended SIGNOFF OPEN with only the pending
 switch_stress and the listed fault miss open, pfa_core SIGNOFF PASS, and croft_hold's values.csv equals
 that of the run on 7112b82 (compared with diff). The commits after 4a127b0 change only these notes.
+
+## Drawn output stage and sampling array (this round)
+
+### cs_stage drawn: three first-cut faults (signoff run signoff/cs_core.toml on the working tree, 2026-12-26 09:20 to 09:38 UTC)
+- DRC V2.b, 3 errors: Metal2 straps of one net from the rows above and below landed 0.26 um apart, each with
+  its own Via2. Fix: one via and a Metal2 bridge between the two straps.
+- LVS, the bias PMOS well on a net of its own: the Metal1 from the well's tie ring to the vdd column stopped
+  short of the ring. Fix: the Metal1 reaches the ring.
+- LVS, XK 36 um a side against the schematic's 72 um: the cascode units were drawn with two fingers instead of
+  four. Fix: four-finger units (9 a side).
+With these mended, cs_core ended SIGNOFF PASS: phase margin 71.77 / 72.56 / 68.65 deg at tt / ss_cold /
+ff_hot with cs_stage extracted (72.75 / 73.69 / 69.54 with every block a schematic; 71.95 / 72.74 / 68.79
+with pfa_stage extracted and cs_stage a schematic without wire loads), 128.6 x 192.1 um (24708 um2, 0.04
+mm2 allowed), 1221 fF of wiring. The loop bench took 16 / 30 / 16 s of CPU a corner (budget 120 s).
+The p/n pairs' wiring (layout/pair_caps.py on the extraction): o1 0.69 %, vout 0.67 %, z 0.00 %, the
+cascode nodes nlp/nln 3.44 % apart.
+
+### The planted fault rz_shorted would not reach the drawn stage (reading of the patch, 2026-12-26 09:35 UTC)
+With cs_stage simulated from its extraction, a patch of the schematic alone changes nothing that the rows
+simulate, and the old patch no longer applied (it removed the wire loads XW5/XW6, which the drawn stage has
+lost). Fix: the patch shorts Rz in both the schematic and layout/cs_stage.py (the resistor's two pins joined
+on Metal1, no resistor), with `build = "make extract"`. On a patched copy (signoff sim loop at tt and
+ff_hot, 2026-12-26 09:38 UTC) phase_margin read 54.24 / 54.69 deg and track_phase_margin 46.12 / 43.79 deg,
+under 55: caught.
