@@ -76,6 +76,15 @@ XMRPP voutp p1eb xp vdd sg13_lv_pmos w=48u l=0.2u ng=12  ;   charges largely can
 XMRNN voutn p1e  xn vss sg13_lv_nmos w=28u l=0.4u ng=8
 XMRNP voutn p1eb xn vdd sg13_lv_pmos w=48u l=0.2u ng=12
 
+* NEUTRALISING REPLICAS OF THE RESET SWITCHES, ALWAYS OFF, EACH FROM ONE SIDE'S PLATES TO THE OTHER SIDE'S OUTPUT
+* The reset switches' finger metal couples xp to voutp by 6.3 fF (extracted), in parallel with Cs in hold:
+* the held value came out low by that ratio, 0.31 %. A drawn copy of each switch, off, couples xp to voutn by as much
+* (6.15 fF extracted), so in the differential mode the two cancel (Croft-Hold design notes)
+XMXPN voutn vss  xp vss sg13_lv_nmos w=28u l=0.4u ng=8   ; XMRPN's copy, gate tied off
+XMXPP voutn vdd  xp vdd sg13_lv_pmos w=48u l=0.2u ng=12  ; XMRPP's copy
+XMXNN voutp vss  xn vss sg13_lv_nmos w=28u l=0.4u ng=8   ; XMRNN's copy, xn to voutp
+XMXNP voutp vdd  xn vdd sg13_lv_pmos w=48u l=0.2u ng=12  ; XMRNP's copy
+
 * POWER-DOWN TIES TO VCM
 XTXPN xp    pda  vcm vss sg13_lv_nmos w=4u l=0.4u        ; plates: two ties in series, so twice the outputs'
 XTXPP xp    pdab vcm vdd sg13_lv_pmos w=4u l=0.2u

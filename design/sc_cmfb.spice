@@ -3,11 +3,12 @@
 * SENSE CAPACITORS
 XCSP voutp ctl cap_cmim w=11.5u l=11.5u   ; 0.2 pF: small beside 2 pF, large beside ctl's 30 fF
 XCSN voutn ctl cap_cmim w=11.5u l=11.5u
-XCT ctl vss cap_cmim w=16.3u l=16.3u       ; 0.4 pF: the hold CM loop had 51.5 deg at ff_hot without it
+XCT ctl vss cap_cmim w=20u l=20u           ; 0.6 pF: the hold CM loop had 51.5 deg at ff_hot without it, the track
+*                                            one 54.0 deg at 0.4 pF beside Cr 0.4 pF
 
 * REFRESH CAPACITORS
-XCRP rpa rpb cap_cmim w=8.2u l=8.2u       ; 0.1 pF = Csense/2: a third of a CM error removed a cycle
-XCRN rna rnb cap_cmim w=8.2u l=8.2u
+XCRP rpa rpb cap_cmim w=16.3u l=16.3u     ; 0.4 pF = 2 Csense: two thirds of a CM error removed a cycle
+XCRN rna rnb cap_cmim w=16.3u l=16.3u     ; (0.1 pF left 16 mV of the wake's CM excursion at ss_cold)
 
 * SHARE (P1E)
 XS1N voutp p1e rpa vss sg13_lv_nmos w=0.5u l=0.13u

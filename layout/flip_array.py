@@ -26,6 +26,7 @@ TWIN.update({b: a for a, b in list(TWIN.items())})
 P1 = [  # PMOS halves of the switches: x and bp on the top bars, towards the array
     ("XTXPP", "XTXNP", "pmos", 4, 0.2, 1, "xp", "pdab", "vcm"),
     ("XMRPP", "XMRNP", "pmos", 48, 0.2, 12, "xp", "p1eb", "voutp"),
+    ("XMXPP", "XMXNP", "pmos", 48, 0.2, 12, "xp", "vdd", "voutn"),     # the reset switch's off replica
     ("XTOPP", "XTONP", "pmos", 2, 0.2, 1, "vcm", "pdab", "voutp"),
     ("XMFPP", "XMFNP", "pmos", 24, 0.2, 6, "bpp", "p2b", "voutp"),
     ("XTBPP", "XTBNP", "pmos", 4, 0.2, 1, "bpp", "pdab", "vcm"),
@@ -33,6 +34,7 @@ P1 = [  # PMOS halves of the switches: x and bp on the top bars, towards the arr
 N1 = [  # NMOS halves: outputs up, into the PMOS outputs' channel; x and bp down
     ("XTXPN", "XTXNN", "nmos", 4, 0.4, 1, "vcm", "pda", "xp"),
     ("XMRPN", "XMRNN", "nmos", 28, 0.4, 8, "voutp", "p1e", "xp"),
+    ("XMXPN", "XMXNN", "nmos", 28, 0.4, 8, "voutn", "vss", "xp"),
     ("XTOPN", "XTONN", "nmos", 2, 0.4, 1, "voutp", "pda", "vcm"),
     ("XMFPN", "XMFNN", "nmos", 14, 0.4, 4, "voutp", "p2", "bpp"),
     ("XTBPN", "XTBNN", "nmos", 4, 0.4, 1, "vcm", "pda", "bpp"),

@@ -675,3 +675,47 @@ lost). Fix: the patch shorts Rz in both the schematic and layout/cs_stage.py (th
 on Metal1, no resistor), with `build = "make extract"`. On a patched copy (signoff sim loop at tt and
 ff_hot, 2026-12-26 09:38 UTC) phase_margin read 54.24 / 54.69 deg and track_phase_margin 46.12 / 43.79 deg,
 under 55: caught.
+
+### flip_array drawn: first-cut faults (the helper's signoff runs of signoff/flip_core.toml, 2026-12-26 before 09:56 UTC)
+- LVS, bpn, gn and vinn open, and DRC V3.c1, 3 errors: the n side's Metal4 links landed on lanes that the p
+  side's twins held. Fix: a twin pair shares a lane only where the p net stays left of the axis and the n
+  net right of it; otherwise each takes a lane of its own.
+- The bottom plates' wiring 12.5 % apart (bpp against bpn, layout/pair_caps.py). Fix: each bottom-plate net
+  on Metal4 columns of its own, and the array channel's lanes in a fixed order, vss between bpp and bpn:
+  0.8 % apart.
+With these mended, flip_core ended SIGNOFF PASS (hold 0.000213 / 0.000668 / 0.00389 % at tt / ss_cold /
+ff_hot with the array extracted, 0.000186 / 0.000454 / 0.00301 % with it a schematic), 124.6 x 181.2 um
+(22582 um2), 629.9 fF of wiring. Left as found: vinp/vinn 7.2 % apart (the input lines, before the
+switches), and gp/gn carries 14.3 fF of wiring against the 3 fF the boost's schematic load had assumed;
+the boost bench was not run on the extracted array.
+
+### The held value 0.15 % low: the reset switches' finger metal in parallel with Cs (signoff sim transfer --corner tt on f03a362 with its extraction, 2026-12-26 10:14 to 10:17 UTC)
+sample_accuracy read 0.153 % of 0.8 V (limit 0.05) with flip_array extracted. The extraction couples xp to
+voutp (and xn to voutn) by 6.3 fF, nearly all the Metal1 of the reset switches' interleaved source and
+drain fingers. In hold that capacitance lies beside Cs in the feedback path but held no charge in track
+(the switch shorted it), so the held value is Cs / (Cs + 6.3 fF), 0.31 % of itself low. Fix: a drawn copy
+of each reset switch, gate tied off, from xp to voutn (and xn to voutp), beside the real ones: it couples
+6.15 fF the other way, and in the differential mode the two cancel. sample_accuracy 0.0019 % (signoff sim
+transfer --corner tt on the working tree, 10:10 to 10:13 UTC); flip_core SIGNOFF PASS with the copies
+(signoff run, 10:04 to 10:08 UTC): hold 5.36e-5 / 0.000506 / 0.00464 %, 22657 um2.
+
+### cm_loop 16.2 mV at ss_cold with the three blocks drawn (signoff sim hold --corner ss_cold on the working tree, 2026-12-26 10:05 to 10:07 UTC)
+With cs_stage a schematic the row read 1.55 mV at ss_cold; with cs_stage (and then flip_array) extracted,
+16.9 and 16.2 mV. A trace of the same deck (10:08 to 10:10 UTC): cs_stage is off through the wake's
+preset, the first stage's outputs sit split (0.5 and 1.05 V), and the weak preset ties do not hold the
+outputs at vcm at ss_cold (output CM 0.50 to 0.69 V). When pre falls the output stage turns on against
+that split, the output CM overshoots to 0.75 V and then to 0.29 V, ctl follows it down to 0.28 V, and the output CM
+stays near 0.33 V through the first hold. The SC CMFB then removes
+a third of the CM error each cycle (Cr 0.1 pF against Csense 0.2 pF), and 6.5 cycles remain before the
+stretched hold. Tried on that deck, changing one part each (10:10 to 10:23 UTC, ss_cold, cm_err_mv):
+- Cr 0.2 pF: 5.37. Cr 0.3 pF: 3.66. Cr 0.4 pF: 0.55.
+- preset ties 4 times wider (8u / 16u): 7.11; with Cr 0.2 pF as well: 7.30. The excursion's path is
+  sensitive, and wider ties did not shorten it.
+- Cr 0.4 pF with ctl's capacitor Ct 0.6 pF: 0.94; with Ct 0.8 pF: 4.55.
+A wider Cr also lies in parallel with Csense in track and raises the track CM loop's gain: its phase margin
+at ff_hot (the loop bench's common-mode injection with the track switches set, by hand) read 60.3 / 57.8 /
+55.7 / 54.0 deg at Cr 0.1 / 0.2 / 0.3 / 0.4 pF, 55.6 deg with Ct 0.6 pF and 56.9 deg with Ct 0.8 pF. No row
+judges the track CM loop; 55 deg is the floor the other loops keep. Fix: Cr 0.4 pF and Ct 0.6 pF. On the
+working tree with all three blocks extracted (signoff sim hold and loop at the three corners, 10:19 to
+10:24 UTC): cm_loop 0.83 / 0.94 / 2.11 mV, hold 3.15e-5 / 0.000804 / 0.00448 %, phase_margin 71.83 /
+71.69 / 68.94 deg, track_phase_margin 65.57 / 69.44 / 59.28 deg, cm_phase_margin 69.19 / 70.59 / 67.42 deg.
