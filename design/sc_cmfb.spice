@@ -36,10 +36,11 @@ XE4 rnb pre vbref vss sg13_lv_nmos w=0.5u l=0.13u
 
 * PRESET: CTL TO VBREF, OUTPUTS TO VCM
 XP0 ctl pre vbref vss sg13_lv_nmos w=1u l=0.13u
-XP1N voutp pre vcm vss sg13_lv_nmos w=2u l=0.13u     ; wide: holds the output against the amplifier while the bias settles
-XP1P voutp preb vcm vdd sg13_lv_pmos w=4u l=0.13u
-XP2N voutn pre vcm vss sg13_lv_nmos w=2u l=0.13u
-XP2P voutn preb vcm vdd sg13_lv_pmos w=4u l=0.13u
+XP1N voutp pre vcm vss sg13_lv_nmos w=8u l=0.13u     ; wide: holds the outputs at vcm against o1 through Cc while the bias
+*                                                        settles (2u/4u: at ss_cold the output CM fell to 0.3 V after pre and stuck)
+XP1P voutp preb vcm vdd sg13_lv_pmos w=16u l=0.13u
+XP2N voutn pre vcm vss sg13_lv_nmos w=8u l=0.13u
+XP2P voutn preb vcm vdd sg13_lv_pmos w=16u l=0.13u
 
 * WIRE LOADS
 XW1 voutp vss cparasitic c=6f    ; 40 um to the sense, share and preset switches, 1 via stack

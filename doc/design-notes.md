@@ -719,3 +719,25 @@ judges the track CM loop; 55 deg is the floor the other loops keep. Fix: Cr 0.4 
 working tree with all three blocks extracted (signoff sim hold and loop at the three corners, 10:19 to
 10:24 UTC): cm_loop 0.83 / 0.94 / 2.11 mV, hold 3.15e-5 / 0.000804 / 0.00448 %, phase_margin 71.83 /
 71.69 / 68.94 deg, track_phase_margin 65.57 / 69.44 / 59.28 deg, cm_phase_margin 69.19 / 70.59 / 67.42 deg.
+
+### wake_up 964.6 ns and tran_sndr 35.1 dB at ss_cold: the output common mode stuck near 0.3 V after the preset (CI run on a clean clone of 38daf8b, 2026-12-26 10:24:52 to 11:26:05 UTC)
+With the three blocks extracted, the first hold that settles after the release of power-down came at
+964.6 ns at ss_cold (594.6 ns at tt and ff_hot; limit 1000 ns), and the transistor record's first sample
+(750 ns, after its 7-period lead-in) was 46 mV off, the rest within 12.6 mV of a smooth phase error:
+tran_sndr 35.14 dB against 70. The record's trace: the output CM sits at 0.30 to 0.33 V from 530 to
+740 ns, with the held differential output near zero. Traces of the hold bench at ss_cold (10:08 to 11:34
+UTC) show how it gets there. During the preset cs_stage is off, the first stage's outputs wander (both to
+0.06 V, or split 0.2 / 1.0 V) and pull the outputs through Cc, which the 2u / 4u preset ties do not hold at
+vcm (0.38 to 0.69 V); when pre falls the output stage turns on from there, the output CM overshoots to
+0.95 V, ctl drives the first stage's loads hard, and the output CM falls to 0.3 V. There the top plates
+sit at the output in track and lower in hold, the input pair at -20 C is nearly off, and the CM loop has no
+gain until the SC refresh has moved ctl over several cycles. Tried on the hold deck at ss_cold (cm_err_mv,
+and whether the output CM stuck):
+- an equaliser across o1p and o1n while pre (1u / 2u): 19.90, stuck; 10u / 20u: 44.14, stuck (the
+  cross-coupled pair holds o1 apart against the small one).
+- preset ties 4 times wider (8u / 16u): 2.43, not stuck: the output CM overshoots to 1.08 V and comes back
+  without falling under 0.57 V; 8 times (16u / 32u): 3.25, not stuck; 4 times with the 10u / 20u
+  equaliser: 2.29, not stuck.
+Fix: the preset ties 8u / 16u. On the working tree (signoff sim wake hold at the three corners, 11:27 to
+11:38 UTC): wake_up 594.6 ns at every corner, cm_loop 0.82 / 2.43 / 2.11 mV, hold 4.7e-5 / 0.00088 /
+0.0045 %.
