@@ -1,4 +1,5 @@
-// Real-number model of Croft-Hold: track with the offset stored, sample, a two-pole hold loop with a slew limit.
+// Real-number model of Croft-Hold: track with the offset stored, sample, a three-pole, one-zero hold loop with a slew
+// limit.
 `timescale 1ns / 1ps
 
 module croft_hold (
@@ -20,6 +21,9 @@ module croft_hold (
   real beta   = 0.974;     // feedback factor in hold
   real wc     = 2.581e8;   // hold-loop crossover, rad/s: fitted to the hold configuration's large step
   real wp2    = 1.389e9;   // hold-loop second pole, rad/s: fitted with wc
+  real wp3    = 1.0e10;    // hold-loop third pole, rad/s, and
+  real wz     = 1.0e10;    //   zero (the output stage's nulling resistor), both fitted with wc; wz = wp3 leaves
+                           //   the two-pole loop, as these defaults do
   real sr     = 4.26e7;    // differential slew rate, V/s
   real ff     = 0.0867;    // share of the hold's step fed through to the output at once
   real wt     = 2.581e8;   // track (unity-gain reset) loop, rad/s
@@ -42,6 +46,8 @@ module croft_hold (
     void'($value$plusargs("beta=%f", beta));
     void'($value$plusargs("wc=%f", wc));
     void'($value$plusargs("wp2=%f", wp2));
+    void'($value$plusargs("wp3=%f", wp3));
+    void'($value$plusargs("wz=%f", wz));
     void'($value$plusargs("sr=%f", sr));
     void'($value$plusargs("ff=%f", ff));
     void'($value$plusargs("wt=%f", wt));
@@ -104,39 +110,90 @@ module croft_hold (
 
   always @(negedge p1e) if (!pd) vs = vbp - vbn + noise * $dist_normal(seed, 0, 1000000) / 1.0e6;
 
-  // HOLD LOOP: L(s) = a0*beta / ((1 + s/w1)(1 + s/wp2)), w1 = wc/(a0*beta); the dominant node a
-  // (a' = w1*(a0*beta*(vs - vo) - a)) slews at sr at most; the output follows it through wp2
-  // (vo' = wp2*(a - vo)). Unclipped, the step is exact: x(t+h) = xs + F*(x(t) - xs), F = exp(M*h).
-  real a, vo;         // dominant node and differential output, V
-  real w1, h, m11, m12, m21, m22, f11, f12, f21, f22, vss_a, e2, ds, ramp;
-  real t11, t12, t21, t22, u11, u12, u21, u22;
-  initial begin vbp = 0.0; vbn = 0.0; vs = 0.0; a = 0.0; vo = 0.0; end
+  // HOLD LOOP: L(s) = a0*beta*(1 + s/wz) / ((1 + s/w1)(1 + s/wp2)(1 + s/wp3)), w1 = wc/(a0*beta). The dominant
+  // node a (a' = w1*(a0*beta*(vs - vo) - a)) slews at sr at most; b follows it through wp2 (b' = wp2*(a - b)); the
+  // output follows b and, through the zero, b's slope (vo' = wp3*(b + b'/wz - vo)). With x = (a, b, vo) each step is
+  // exact: unclipped, x(t+h) = xs + F*(x(t) - xs), F = exp(M*h), xs the steady state; slewing (a' = +-sr),
+  // x(t+h) = Fs*x(t) +- sr*gs, Fs = exp(Ms*h), gs what a unit ramp of a adds in one step.
+  real a, b, vo;      // dominant node, second-pole node and differential output, V
+  real w1, h, ds, ramp, vss_a, da, db, dv, a_n, b_n;
+  real m [0:3][0:3];  // the matrix whose exponential expm() takes: M*h (or Ms*h) with the ramp's column
+  real ex [0:3][0:3]; // exp(m)
+  real f [0:2][0:2];  // F, linear
+  real fs [0:2][0:2]; // Fs, slewing
+  real gs [0:2];
+  initial begin vbp = 0.0; vbn = 0.0; vs = 0.0; a = 0.0; b = 0.0; vo = 0.0; end
 
-  // exp(M*h) of the 2x2 hold matrix, by its Taylor series (|M*h| is about 0.1)
+  // ex = exp(m): m halved until its row norm is below 0.05, 12 Taylor terms, squared back
   task automatic expm();
-    integer k;
-    f11 = 1.0; f12 = 0.0; f21 = 0.0; f22 = 1.0;
-    t11 = 1.0; t12 = 0.0; t21 = 0.0; t22 = 1.0;
-    for (k = 1; k <= 16; k++) begin
-      u11 = (t11 * m11 + t12 * m21) * h / k;  u12 = (t11 * m12 + t12 * m22) * h / k;
-      u21 = (t21 * m11 + t22 * m21) * h / k;  u22 = (t21 * m12 + t22 * m22) * h / k;
-      t11 = u11; t12 = u12; t21 = u21; t22 = u22;
-      f11 = f11 + t11; f12 = f12 + t12; f21 = f21 + t21; f22 = f22 + t22;
+    real p [0:3][0:3];
+    real t [0:3][0:3];
+    real u [0:3][0:3];
+    real nrm, rs, acc;
+    integer i, j, k, n, s;
+    nrm = 0.0;
+    for (i = 0; i < 4; i++) begin
+      rs = 0.0;
+      for (j = 0; j < 4; j++) rs = rs + ((m[i][j] < 0.0) ? -m[i][j] : m[i][j]);
+      if (rs > nrm) nrm = rs;
+    end
+    s = 0;
+    while (nrm > 0.05) begin nrm = nrm / 2.0; s++; end
+    for (i = 0; i < 4; i++) for (j = 0; j < 4; j++) begin
+      p[i][j] = m[i][j] / (2.0 ** s);
+      ex[i][j] = (i == j) ? 1.0 : 0.0;
+      t[i][j] = ex[i][j];
+    end
+    for (n = 1; n <= 12; n++) begin
+      for (i = 0; i < 4; i++) for (j = 0; j < 4; j++) begin
+        acc = 0.0;
+        for (k = 0; k < 4; k++) acc = acc + t[i][k] * p[k][j];
+        u[i][j] = acc / n;
+      end
+      for (i = 0; i < 4; i++) for (j = 0; j < 4; j++) begin t[i][j] = u[i][j]; ex[i][j] = ex[i][j] + u[i][j]; end
+    end
+    repeat (s) begin
+      for (i = 0; i < 4; i++) for (j = 0; j < 4; j++) begin
+        acc = 0.0;
+        for (k = 0; k < 4; k++) acc = acc + ex[i][k] * ex[k][j];
+        u[i][j] = acc;
+      end
+      for (i = 0; i < 4; i++) for (j = 0; j < 4; j++) ex[i][j] = u[i][j];
     end
   endtask
 
-  initial begin
+  // rows b and vo of M*h, shared by the linear and the slewing matrix
+  task automatic rows_b_vo();
+    integer j;
+    for (j = 0; j < 4; j++) begin m[1][j] = 0.0; m[2][j] = 0.0; m[3][j] = 0.0; end
+    m[1][0] = wp2 * h;                    m[1][1] = -wp2 * h;                 // b' = wp2*(a - b)
+    m[2][0] = wp3 * wp2 / wz * h;         m[2][1] = wp3 * (1.0 - wp2 / wz) * h;
+    m[2][2] = -wp3 * h;                                                     // vo' = wp3*(b + b'/wz - vo)
+  endtask
+
+  initial begin : loop_matrices
+    integer i, j;
     #0;
     h   = dt * 1.0e-9;
     w1  = wc / (a0 * beta);
-    m11 = -w1;  m12 = -wc;
-    m21 = wp2;  m22 = -wp2;
+    rows_b_vo();                          // linear: a' = -w1*a - wc*vo (+ the input, in xs)
+    m[0][0] = -w1 * h;  m[0][1] = 0.0;  m[0][2] = -wc * h;  m[0][3] = 0.0;
     expm();
-    e2  = $exp(-wp2 * h);
+    for (i = 0; i < 3; i++) for (j = 0; j < 3; j++) f[i][j] = ex[i][j];
+    rows_b_vo();                          // slewing: a' = 1 through the constant fourth state
+    m[0][0] = 0.0;  m[0][1] = 0.0;  m[0][2] = 0.0;  m[0][3] = h;
+    expm();
+    for (i = 0; i < 3; i++) begin
+      for (j = 0; j < 3; j++) fs[i][j] = ex[i][j];
+      gs[i] = ex[i][3];
+    end
   end
 
-  // hold starts: the flip's charge sharing feeds part of the step straight to the output
-  always @(posedge p2) if (bias_ok && !pd) vo = vo + ff * (vs - vo);
+  // hold starts: the flip's charge sharing feeds part of the step straight to the output (and b behind it)
+  always @(posedge p2) if (bias_ok && !pd) begin
+    vo = vo + ff * (vs - vo);
+    b  = b + ff * (vs - b);
+  end
 
   initial bias_ok = 1'b0;
   always begin
@@ -146,23 +203,29 @@ module croft_hold (
     vbn = vinn + (vbn - vinn) * $exp(-h / tau_s(vinn));
     if (pd) begin
       a  = 0.0;               // outputs and top plates tied to vcm
+      b  = 0.0;
       vo = 0.0;
       vs = 0.0;
     end else if (p2 && bias_ok) begin
       ds = w1 * (a0 * beta * (vs - vo) - a);
       if (ds > sr || ds < -sr) begin
-        ramp = (ds > 0.0) ? sr : -sr;   // slewing: a ramps, vo follows through wp2
-        vo = a + ramp * h - ramp / wp2 + (vo - a + ramp / wp2) * e2;
-        a  = a + ramp * h;
+        ramp = (ds > 0.0) ? sr : -sr;   // slewing: a ramps, b and vo follow it
+        a_n = fs[0][0] * a + fs[0][1] * b + fs[0][2] * vo + ramp * gs[0];
+        b_n = fs[1][0] * a + fs[1][1] * b + fs[1][2] * vo + ramp * gs[1];
+        vo  = fs[2][0] * a + fs[2][1] * b + fs[2][2] * vo + ramp * gs[2];
       end else begin
-        vss_a = a0 * beta * vs / (1.0 + a0 * beta);   // steady state: a = vo = vss_a
-        ds = f11 * (a - vss_a) + f12 * (vo - vss_a);
-        vo = vss_a + f21 * (a - vss_a) + f22 * (vo - vss_a);
-        a  = vss_a + ds;
+        vss_a = a0 * beta * vs / (1.0 + a0 * beta);   // steady state: a = b = vo = vss_a
+        da = a - vss_a;  db = b - vss_a;  dv = vo - vss_a;
+        a_n = vss_a + f[0][0] * da + f[0][1] * db + f[0][2] * dv;
+        b_n = vss_a + f[1][0] * da + f[1][1] * db + f[1][2] * dv;
+        vo  = vss_a + f[2][0] * da + f[2][1] * db + f[2][2] * dv;
       end
+      a = a_n;
+      b = b_n;
     end else if (p1e && bias_ok) begin
       vo = vo * $exp(-wt * h);  // unity-gain reset: back to vcm, the offset stored on the top plates
       a  = vo;
+      b  = vo;
     end
   end
 

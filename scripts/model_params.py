@@ -10,14 +10,17 @@ another's results. The block runs:
          scripts/boost.py): ron at nine levels over 0.4 to 0.8 V, both sides, fitted as
          ron0 + ron1*u + ron2*u^2 with u the level less vcm;
   step   the hold configuration of the loop bench (benches/hold_loop.inc) with a step at the break: a small
-         step gives the feedback factor (beta = step / output change) and the two-pole loop (wc, wp2)
-         fitted to its settling from 3 % down to 0.01 % of the step; a large one, sized as the hold's own
-         step (0.4 V times beta at the amplifier's input), gives the slew rate (the steepest output slope);
+         step gives the feedback factor (beta = step / output change); a large one, sized as the hold's own
+         step (0.4 V times beta at the amplifier's input), gives the slew rate (the mean slope from 20 % to
+         50 % of the change), the feedthrough, and the hold loop (wc, wp2, wp3, wz) fitted to its settling
+         from 5 % down to 0.05 % of the step;
   gain   pfb_amp open loop at the committed code and 0 V output (the trim search's deck): a0;
   noise  the noise bench's estimate (benches/noise.sp): the rms of the model's sampled noise.
-The fitted wc and wp2 are those of the two-pole loop whose closed-loop settling matches the measured one
-where the row is read; the crossover of the measured loop gain is printed beside them. The reset loop of
-track (wt) takes wc: the reset has settled long before each sampling instant.
+The fitted wc, wp2, wp3 and wz are those of the loop (a dominant pole, two more, one zero: the Miller-RC
+output stage's second pole, Rz's zero and the pole of Rz with the first stage's output) whose closed-loop
+settling matches the measured one where the row is read; at tt the zero lands on one of the two upper
+poles and the loop is two-pole, at ff_hot the three lie apart (design notes). The reset loop of track (wt)
+takes wc: the reset has settled long before each sampling instant.
 """
 from __future__ import annotations
 
@@ -243,52 +246,94 @@ def _rising(t: np.ndarray, frac: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return m[keep], t[keep]
 
 
-def hold_errors(t: np.ndarray, wc: np.ndarray, wp2: np.ndarray, sr: float, ff: float, a0beta: float) -> np.ndarray:
-    """The model's hold equations (model/croft_hold.sv, HOLD LOOP, same step and update) after a unit step
-    from rest, for arrays of wc and wp2 at once: the error against the settled value at the times t (s,
-    ascending, from the step), one row per (wc, wp2). sr is in units of the step per second."""
-    h = 0.05e-9
+H_STEP = 0.05e-9     # s, the model's integration step (model/croft_hold.sv, dt)
+EXPM_NORM = 0.05     # exp(M h): M h halved until its row norm is below this, then 12 Taylor terms, then squared back
+
+
+def expm(m: np.ndarray) -> np.ndarray:
+    """exp of each square matrix of m (shape (..., n, n)) as the model's expm task computes it: halved s times
+    until its largest row sum of magnitudes is below EXPM_NORM, a Taylor series of 12 terms, squared s times."""
+    norm = np.abs(m).sum(axis=-1).max(axis=-1)
+    s = np.zeros(norm.shape, dtype=int)
+    while True:
+        big = norm / 2.0 ** s > EXPM_NORM
+        if not big.any():
+            break
+        s += big
+    ms = m / (2.0 ** s)[..., None, None]
+    eye = np.broadcast_to(np.eye(m.shape[-1]), m.shape)
+    e, term = eye.copy(), eye.copy()
+    for k in range(1, 13):
+        term = term @ ms / k
+        e = e + term
+    for i in range(int(s.max(initial=0))):
+        e = np.where((i < s)[..., None, None], e @ e, e)
+    return e
+
+
+def loop_matrices(wc: np.ndarray, wp2: np.ndarray, wp3: np.ndarray, wz: np.ndarray, a0beta: float,
+                  h: float = H_STEP) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
+    """The hold loop's one-step matrices (model/croft_hold.sv, HOLD LOOP) for arrays of its parameters, states
+    x = (a, b, vo): F = exp(M h) of the linear loop, x' = M (x - xs); and while a slews, Fs = exp(Ms h), b and vo
+    following a, with gs the change that a unit ramp of a makes in one step (x(t + h) = Fs x + ramp gs)."""
     w1 = wc / a0beta
-    m = [[-w1, -wc], [wp2, -wp2]]
-    # exp(M h) by its Taylor series, element-wise over the arrays
-    f = [[np.ones_like(wc), np.zeros_like(wc)], [np.zeros_like(wc), np.ones_like(wc)]]
-    tk = [[np.ones_like(wc), np.zeros_like(wc)], [np.zeros_like(wc), np.ones_like(wc)]]
-    for k in range(1, 17):
-        tk = [[(tk[i][0] * m[0][j] + tk[i][1] * m[1][j]) * h / k for j in range(2)] for i in range(2)]
-        f = [[f[i][j] + tk[i][j] for j in range(2)] for i in range(2)]
-    e2 = np.exp(-wp2 * h)
+    k = wp2 / wz
+    z = np.zeros_like(wc)
+    one = np.ones_like(wc)
+    rows_b = [wp2, -wp2, z, z]                  # b' = wp2 (a - b)
+    rows_vo = [wp3 * k, wp3 * (1 - k), -wp3, z]  # vo' = wp3 (b + b'/wz - vo)
+    m = np.stack([np.stack(r, axis=-1) for r in ([-w1, z, -wc, z], rows_b, rows_vo, [z, z, z, z])], axis=-2)
+    ms = np.stack([np.stack(r, axis=-1) for r in ([z, z, z, one], rows_b, rows_vo, [z, z, z, z])], axis=-2)
+    f = expm(m * h)[..., :3, :3]
+    es = expm(ms * h)
+    return f, es[..., :3, :3], es[..., :3, 3]
+
+
+def hold_errors(t: np.ndarray, wc: np.ndarray, wp2: np.ndarray, wp3: np.ndarray, wz: np.ndarray, sr: float,
+                ff: float, a0beta: float) -> np.ndarray:
+    """The model's hold equations (model/croft_hold.sv, HOLD LOOP, same step and update) after a unit step
+    from rest, for arrays of wc, wp2, wp3 and wz at once: the error against the settled value at the times t
+    (s, ascending, from the step), one column per parameter set. sr is in units of the step per second."""
+    wc, wp2, wp3, wz = (np.asarray(x, dtype=float) for x in np.broadcast_arrays(wc, wp2, wp3, wz))
+    h = H_STEP
+    f, fs, gs = loop_matrices(wc, wp2, wp3, wz, a0beta, h)
+    w1 = wc / a0beta
     vss = a0beta / (1.0 + a0beta)
-    a = np.zeros_like(wc)
-    vo = np.full_like(wc, ff)
+    x = np.zeros(wc.shape + (3,))
+    x[..., 1:] = ff                 # the flip's feedthrough: b and vo jump, a starts from rest
     n = int(np.ceil(t[-1] / h)) + 1
-    out = np.empty((len(t), len(wc)))
+    out = np.empty((len(t),) + wc.shape)
     grid = np.arange(n + 1) * h
     j = 0
-    prev = vo.copy()
     for i in range(1, n + 1):
-        ds = w1 * (a0beta * (1.0 - vo) - a)
+        ds = w1 * (a0beta * (1.0 - x[..., 2]) - x[..., 0])
         ramp = np.clip(ds, -sr, sr)
-        slewing = ds != ramp
-        vo_s = a + ramp * h - ramp / wp2 + (vo - a + ramp / wp2) * e2
-        a_s = a + ramp * h
-        da, dv = a - vss, vo - vss
-        a_l = vss + f[0][0] * da + f[0][1] * dv
-        vo_l = vss + f[1][0] * da + f[1][1] * dv
-        prev = vo
-        vo = np.where(slewing, vo_s, vo_l)
-        a = np.where(slewing, a_s, a_l)
+        slewing = (ds != ramp)[..., None]
+        x_s = np.einsum("...ij,...j->...i", fs, x) + ramp[..., None] * gs
+        x_l = vss + np.einsum("...ij,...j->...i", f, x - vss)
+        prev = x[..., 2]
+        x = np.where(slewing, x_s, x_l)
         while j < len(t) and t[j] <= grid[i]:
-            x = (t[j] - grid[i - 1]) / h
-            out[j] = vss - (prev + x * (vo - prev))
+            r = (t[j] - grid[i - 1]) / h
+            out[j] = vss - (prev + r * (x[..., 2] - prev))
             j += 1
     return out / vss
 
 
-def fit_hold(t: np.ndarray, err: np.ndarray, sr: float, ff: float, a0beta: float) -> tuple[float, float, float]:
-    """wc and wp2 of the model's hold loop (with its slew limit and feedthrough) whose error matches err
-    (relative to the step, t from the step) from the first time |err| is below FIT_HI to the last time it
-    is above FIT_LO, by least squares on the error relative to its own size (floored at FIT_LO, so an
-    overshoot through zero is weighed fairly); returns wc, wp2 and the rms misfit in that measure."""
+FIT_NAMES = ("wc", "wp2", "wp3", "wz")
+FIT_RATIO_MAX = 100.0    # wp2, wp3 and wz lie between wc and this many times wc
+N_STARTS = 12            # the coarse grid's best points, each refined by Levenberg-Marquardt
+LM_ITERS = 40
+
+
+def fit_hold(t: np.ndarray, err: np.ndarray, sr: float, ff: float, a0beta: float) -> tuple[float, ...]:
+    """wc, wp2, wp3 and wz of the model's hold loop (with its slew limit and feedthrough) whose error matches
+    err (relative to the step, t from the step) from the first time |err| is below FIT_HI to the last time
+    it is above FIT_LO, by least squares on the error relative to its own size (floored at FIT_LO, so an
+    overshoot through zero is weighed fairly). wp2, wp3 and wz lie between wc and FIT_RATIO_MAX wc, wp2 no
+    higher than wp3 (the two poles are interchangeable). A coarse grid; its N_STARTS best points refined
+    together by Levenberg-Marquardt in the logarithms of (wc, wp2/wc, wp3/wp2, wz/wc); returns wc, wp2, wp3,
+    wz and the rms misfit in that measure."""
     small = np.where(np.abs(err) < FIT_HI)[0]
     above = np.where(np.abs(err) > FIT_LO)[0]
     if len(small) == 0 or len(above) == 0 or above[-1] <= small[0] + 10:
@@ -297,25 +342,68 @@ def fit_hold(t: np.ndarray, err: np.ndarray, sr: float, ff: float, a0beta: float
     ts, es = t[sel][::10], err[sel][::10]
     w = 1.0 / (np.abs(es) + FIT_LO)
     slope = -np.polyfit(ts, np.log(np.abs(es) + FIT_LO), 1)[0]
-    best = None
-    with np.errstate(all="ignore"):
-        for span, n in ((4.0, 61), (1.3, 61), (1.05, 41)):
-            wc_c = best[1] if best else slope
-            p2_c = best[2] if best else 5 * slope
-            wcs, p2s = np.meshgrid(wc_c * np.geomspace(1 / span, span, n),
-                                   p2_c * np.geomspace(1 / (span * span), span * span, n))
-            wcs, p2s = wcs.ravel(), p2s.ravel()
-            keep = p2s >= wcs
-            wcs, p2s = wcs[keep], p2s[keep]
-            m = hold_errors(ts, wcs, p2s, sr, ff, a0beta)
-            cost = np.mean(((m - es[:, None]) * w[:, None]) ** 2, axis=0)
-            cost[~np.isfinite(cost)] = np.inf
-            i = int(np.argmin(cost))
-            if best is None or cost[i] < best[0]:
-                best = (float(cost[i]), float(wcs[i]), float(p2s[i]))
-    if best is None or not math.isfinite(best[0]):
+    umax = math.log(FIT_RATIO_MAX)
+
+    def clip(u: np.ndarray) -> np.ndarray:
+        """u = log(wc, wp2/wc, wp3/wp2, wz/wc) held inside the bounds."""
+        u = u.copy()
+        u[:, 1] = np.clip(u[:, 1], 0.0, umax)
+        u[:, 2] = np.clip(u[:, 2], 0.0, umax - u[:, 1])
+        u[:, 3] = np.clip(u[:, 3], 0.0, umax)
+        return u
+
+    def residuals(u: np.ndarray) -> np.ndarray:
+        """The weighted misfit at each sample (rows) of each parameter set (columns) of u."""
+        wc = np.exp(u[:, 0])
+        wp2 = wc * np.exp(u[:, 1])
+        out = np.empty((len(ts), len(u)))
+        for i in range(0, len(u), 2000):
+            b = slice(i, i + 2000)
+            with np.errstate(all="ignore"):
+                m = hold_errors(ts, wc[b], wp2[b], wp2[b] * np.exp(u[b, 2]), wc[b] * np.exp(u[b, 3]), sr, ff,
+                                a0beta)
+            out[:, b] = (m - es[:, None]) * w[:, None]
+        out[~np.isfinite(out)] = 1e3
+        return out
+
+    axes = (np.log(slope * np.geomspace(1 / 3, 3, 13)), np.linspace(0.0, math.log(10.0), 9),
+            np.linspace(0.0, math.log(30.0), 9), np.linspace(0.0, math.log(30.0), 9))
+    u = clip(np.stack([g.ravel() for g in np.meshgrid(*axes, indexing="ij")], axis=1))
+    cost = np.mean(residuals(u) ** 2, axis=0)
+    u = u[np.argsort(cost)[:N_STARTS]]
+    r = residuals(u)
+    cost = np.mean(r ** 2, axis=0)
+    lam = np.full(len(u), 1e-2)
+    eps = 1e-4
+    for _ in range(LM_ITERS):
+        k = len(u)
+        # the Jacobian by forward differences, every start at once
+        du = np.repeat(u, 4, axis=0) + eps * np.tile(np.eye(4), (k, 1))
+        jac = (residuals(du).reshape(len(ts), k, 4) - r[:, :, None]) / eps
+        a = np.einsum("nki,nkj->kij", jac, jac)
+        g = np.einsum("nki,nk->ki", jac, r)
+        # three damping factors tried at once; the best that lowers the cost is taken
+        trials = []
+        for f in (0.1, 1.0, 10.0):
+            d = a + (lam * f)[:, None, None] * np.eye(4) * (np.einsum("kii->ki", a)[:, :, None] + 1e-12)
+            trials.append(clip(u - np.linalg.solve(d, g[:, :, None])[:, :, 0]))
+        rt = residuals(np.concatenate(trials))
+        ct = np.mean(rt ** 2, axis=0).reshape(3, k)
+        best = np.argmin(ct, axis=0)
+        better = ct[best, np.arange(k)] < cost
+        idx = best * k + np.arange(k)
+        u = np.where(better[:, None], np.concatenate(trials)[idx], u)
+        r = np.where(better[None, :], rt[:, idx], r)
+        cost = np.where(better, ct[best, np.arange(k)], cost)
+        lam = np.where(better, lam * np.array([0.1, 1.0, 10.0])[best] / 3.0, lam * 10.0)
+        if np.all(lam > 1e6):
+            break
+    i = int(np.argmin(cost))
+    if not math.isfinite(cost[i]):
         raise ModelError("step: no hold loop of the model fits the large step's settling")
-    return best[1], best[2], math.sqrt(best[0])
+    wc = math.exp(u[i, 0])
+    wp2 = wc * math.exp(u[i, 1])
+    return wc, wp2, wp2 * math.exp(u[i, 2]), wc * math.exp(u[i, 3]), math.sqrt(cost[i])
 
 
 def step_change(t: np.ndarray, vo: np.ndarray) -> tuple[float, float]:
@@ -348,8 +436,8 @@ def loop_from_steps(steps: dict, a0: float) -> dict:
     sr = 0.3 * abs(dl) / (t50 - t20)
     # feedthrough: the share of the change reached 0.3 ns after the step, before the loop acts
     ff = float(np.interp(0.3e-9, tt, frac))
-    wc, wp2, misfit = fit_hold(tt, 1.0 - frac, sr / abs(dl), ff, a0 * beta)
-    return {"beta": beta, "wc": wc, "wp2": wp2, "fit_rms": misfit, "sr": sr, "ff": ff}
+    wc, wp2, wp3, wz, misfit = fit_hold(tt, 1.0 - frac, sr / abs(dl), ff, a0 * beta)
+    return {"beta": beta, "wc": wc, "wp2": wp2, "wp3": wp3, "wz": wz, "fit_rms": misfit, "sr": sr, "ff": ff}
 
 
 def gain_run(e: dict) -> dict:
@@ -391,7 +479,7 @@ def block_runs(e: dict, noise: bool = True, workers: int = WORKERS) -> dict:
 
 
 MODEL_SOURCES = ["model/drive.sv", "model/croft_hold.sv", "rtl/wake_seq.sv"]
-PLUSARGS = ["a0", "beta", "wc", "wp2", "sr", "ff", "wt", "td_p1e", "td_p2", "td_r", "ron0", "ron1", "ron2", "noise"]
+PLUSARGS = ["a0", "beta", "wc", "wp2", "wp3", "wz", "sr", "ff", "wt", "td_p1e", "td_p2", "td_r", "ron0", "ron1", "ron2", "noise"]
 
 
 def run_model(workdir: str, params: dict, mode: str, out: str, extra: list[str] | None = None,
@@ -424,7 +512,9 @@ def print_params(params: dict) -> None:
     print(f"  a0 {params['a0']:.4g} (code {params.get('code')}), beta {params['beta']:.4f}, "
           f"wc {params['wc']:.4g} rad/s ({params['wc'] / 2 / math.pi / 1e6:.2f} MHz), "
           f"wp2 {params['wp2']:.4g} rad/s ({params['wp2'] / 2 / math.pi / 1e6:.1f} MHz), "
-          f"fit rms {params['fit_rms']:.3f} of the error, feedthrough {params['ff']:.4f}")
+          f"wp3 {params['wp3']:.4g} rad/s ({params['wp3'] / 2 / math.pi / 1e6:.1f} MHz), "
+          f"wz {params['wz']:.4g} rad/s ({params['wz'] / 2 / math.pi / 1e6:.1f} MHz), "
+          f"fit rms {params['fit_rms']:.4f} of the error, feedthrough {params['ff']:.4f}")
     print(f"  slew rate {params['sr'] / 1e6:.2f} V/us, td_p1e {params['td_p1e']:.3f} ns, td_p2 {params['td_p2']:.3f} ns, "
           f"td_r {params['td_r']:.3f} ns")
     print(f"  input switch ron {params['ron0']:.1f} + {params['ron1']:.1f} u + {params['ron2']:.1f} u^2 Ohm"

@@ -10,26 +10,62 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import model  # noqa: E402
 import model_params as mp  # noqa: E402
 
-TT = {"a0": 2.658e4, "beta": 0.974, "wc": 2.581e8, "wp2": 1.389e9, "sr": 4.26e7, "ff": 0.0867, "wt": 2.581e8,
-      "td_p1e": 0.474, "td_p2": 1.69, "td_r": 0.367, "ron0": 280.0, "ron1": 258.0, "ron2": -1185.0}
+TT = {"a0": 2.658e4, "beta": 0.974, "wc": 2.581e8, "wp2": 1.389e9, "wp3": 1e10, "wz": 1e10, "sr": 4.26e7,
+      "ff": 0.0867, "wt": 2.581e8, "td_p1e": 0.474, "td_p2": 1.69, "td_r": 0.367, "ron0": 280.0, "ron1": 258.0,
+      "ron2": -1185.0}
+# a loop with its zero and third pole apart, as fitted at ff_hot from the extracted blocks
+FF = dict(TT, wc=2.1e8, wp2=4.4e8, wp3=6e9, wz=1.6e9, sr=3.33e7, ff=0.026, a0=2.06e4, beta=0.924)
+
+
+def errors(t, p, sr, ff, l0):
+    return mp.hold_errors(t, *(np.array([p[k]]) for k in mp.FIT_NAMES), sr, ff, l0)[:, 0]
+
+
+def two_pole_of(fit):
+    """The fitted loop's crossover and second pole when its zero cancels one of its two upper poles."""
+    wc, wp2, wp3, wz = fit
+    if abs(wz / wp3 - 1) < 0.01:
+        return wc, wp2
+    assert abs(wz / wp2 - 1) < 0.01, "the zero cancels neither pole"
+    return wc, wp3
+
+
+def test_a_zero_on_either_upper_pole_leaves_the_two_pole_loop():
+    t = np.arange(1, 3000) * 0.01e-9
+    two = errors(t, {"wc": 2.6e8, "wp2": 1.4e9, "wp3": 5e9, "wz": 5e9}, 1e8, 0.09, 2.6e4)
+    other = errors(t, {"wc": 2.6e8, "wp2": 5e9, "wp3": 1.4e9, "wz": 5e9}, 1e8, 0.09, 2.6e4)
+    assert np.max(np.abs(two - other)) < 1e-9
 
 
 def test_fit_recovers_known_loop():
     t = np.arange(1, 4000) * 0.01e-9
     wc, wp2, sr, ff, l0 = 2.6e8, 1.4e9, 0.4e8 / 0.4, 0.09, 2.6e4
-    err = mp.hold_errors(t, np.array([wc]), np.array([wp2]), sr, ff, l0)[:, 0]
-    fwc, fwp2, misfit = mp.fit_hold(t, err, sr, ff, l0)
+    err = errors(t, {"wc": wc, "wp2": wp2, "wp3": 1e10, "wz": 1e10}, sr, ff, l0)
+    *fit, misfit = mp.fit_hold(t, err, sr, ff, l0)
+    fwc, fwp2 = two_pole_of(fit)
     assert abs(fwc / wc - 1) < 0.01
     assert abs(fwp2 / wp2 - 1) < 0.05
     assert misfit < 0.01
 
 
+def test_fit_recovers_a_loop_with_a_zero():
+    t = np.arange(1, 4000) * 0.01e-9
+    sr, l0 = FF["sr"] / 0.4, FF["a0"] * FF["beta"]
+    err = errors(t, FF, sr, FF["ff"], l0)
+    fwc, fwp2, fwp3, fwz, misfit = mp.fit_hold(t, err, sr, FF["ff"], l0)
+    assert abs(fwc / FF["wc"] - 1) < 0.01 and abs(fwp2 / FF["wp2"] - 1) < 0.02
+    assert misfit < 0.002
+    # the zero stays apart from both upper poles: not a two-pole loop in disguise
+    assert 1.5 * fwp2 < fwz < fwp3 / 1.5
+
+
 def test_fit_handles_an_overshoot():
     t = np.arange(1, 4000) * 0.01e-9
     wc, wp2 = 2.7e8, 8.7e8          # wp2 < 4 wc: complex poles, the error crosses zero
-    err = mp.hold_errors(t, np.array([wc]), np.array([wp2]), 1.15e8, 0.09, 2e4)[:, 0]
+    err = errors(t, {"wc": wc, "wp2": wp2, "wp3": 1e10, "wz": 1e10}, 1.15e8, 0.09, 2e4)
     assert err.min() < 0
-    fwc, fwp2, _ = mp.fit_hold(t, err, 1.15e8, 0.09, 2e4)
+    *fit, _ = mp.fit_hold(t, err, 1.15e8, 0.09, 2e4)
+    fwc, fwp2 = two_pole_of(fit)
     assert abs(fwc / wc - 1) < 0.02 and abs(fwp2 / wp2 - 1) < 0.05
 
 
@@ -39,14 +75,14 @@ def test_fit_refuses_a_record_that_does_not_settle():
         mp.fit_hold(t, np.full_like(t, 0.5), 1e8, 0.1, 2e4)
 
 
-def test_python_hold_equations_match_the_icarus_model(tmp_path):
+@pytest.mark.parametrize("params", [TT, FF], ids=["two_pole", "zero_and_third_pole"])
+def test_python_hold_equations_match_the_icarus_model(tmp_path, params):
     """The fit's replica of the hold loop and the SystemVerilog model give the same settling (same step)."""
-    tm, em = model.model_hold(str(tmp_path), TT)
+    tm, em = model.model_hold(str(tmp_path), params)
     # the model's hold: step of 0.4 V from its reset level, starting td_p2 after the clk fall
-    sel = (tm > TT["td_p2"] + 3) & (tm < 40)
-    t_rel = (tm[sel] - TT["td_p2"]) * 1e-9
-    err = mp.hold_errors(t_rel, np.array([TT["wc"]]), np.array([TT["wp2"]]), TT["sr"] / 0.4, TT["ff"],
-                         TT["a0"] * TT["beta"])[:, 0] * 0.4
+    sel = (tm > params["td_p2"] + 3) & (tm < 40)
+    t_rel = (tm[sel] - params["td_p2"]) * 1e-9
+    err = errors(t_rel, params, params["sr"] / 0.4, params["ff"], params["a0"] * params["beta"]) * 0.4
     big = np.abs(em[sel]) > 1e-4
     rel = np.abs(err[big] + em[sel][big]) / np.abs(em[sel][big])
     # the model's p2 edge lies between its 0.05 ns steps, the replica's on one: a tenth of a step apart

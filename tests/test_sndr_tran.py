@@ -184,9 +184,9 @@ DECK_TEXT = open(os.path.join(ROOT, "benches", "sndr_tran.sp")).read()
 WAKE = sndr_tran.lead_in(DECK_TEXT)
 FALL0 = 50.1e-9     # the deck's clk pulse crosses half its swing 0.1 ns into its 0.2 ns fall
 H3 = 0.4 * 10 ** (-60 / 20)
-PARAMS = {"a0": 2.658e4, "code": 28, "beta": 0.974, "wc": 2.581e8, "wp2": 1.389e9, "fit_rms": 0.01, "sr": 4.26e7,
-          "ff": 0.0867, "wt": 2.581e8, "td_p1e": 0.474, "td_p2": 1.69, "td_r": 0.367, "ron0": 280.0, "ron1": 258.0,
-          "ron2": -1185.0, "noise": 197.5e-6}
+PARAMS = {"a0": 2.658e4, "code": 28, "beta": 0.974, "wc": 2.581e8, "wp2": 1.389e9, "wp3": 1e10, "wz": 1e10,
+          "fit_rms": 0.01, "sr": 4.26e7, "ff": 0.0867, "wt": 2.581e8, "td_p1e": 0.474, "td_p2": 1.69, "td_r": 0.367,
+          "ron0": 280.0, "ron1": 258.0, "ron2": -1185.0, "noise": 197.5e-6}
 
 
 def test_the_deck_gives_its_lead_in_and_step_once():

@@ -741,3 +741,29 @@ and whether the output CM stuck):
 Fix: the preset ties 8u / 16u. On the working tree (signoff sim wake hold at the three corners, 11:27 to
 11:38 UTC): wake_up 594.6 ns at every corner, cm_loop 0.82 / 2.43 / 2.11 mV, hold 4.7e-5 / 0.00088 /
 0.0045 %.
+
+### model_agreement missed at ff_hot with the blocks extracted: the hold loop is not two-pole there (CI run on a clean clone of 38daf8b, model bench 10:46 to 10:53 UTC; step runs by hand and offline fits, 2026-12-26 11:10 to 11:40 UTC)
+Seen: 0.0013 / 0.0062 / 0.0119 % of 0.8 V at tt / ss_cold / ff_hot (0.0094 at ff_hot before cs_stage and
+flip_array were drawn). At t* = 33.34 ns the transistors' error was 400 uV and the model's 304.8 uV. The
+two-pole fit to the large step (the small step gives beta only) left an rms misfit of 0.055 of the error at
+ff_hot (0.017 / 0.012 at tt / ss_cold): the fitted loop undershoots more at 21 ns (-0.97 % of the step
+against the block run's -0.93 %) and settles sooner after it (-0.124 % against -0.139 % at 31 ns).
+Cause: at ff_hot the large step settles like a loop with a further pole and a zero apart from each other,
+as a Miller output stage with a nulling resistor has (the second pole, Rz's zero, Rz's pole with o1); at tt
+the zero sits on a pole and the loop is two-pole. The extraction adds no singularity of its own: step runs at
+ff_hot on copies of the CI run's netlist with one part of cs_stage's extraction removed at a time (zp/zn to
+substrate, the o1-to-vout wiring, the devices' junction areas) gave a two-pole misfit of 0.054 / 0.060 /
+0.055, and with cs_stage and flip_array both schematics 0.045. The shape was there before and the margin thin
+(0.0094 %); the drawn blocks moved the response enough to miss. Also seen, not the cause: at ff_hot the step
+bench's output keeps drifting after the step, linearly, by 5.2e-7 of the step a ns (both step sizes alike;
+the hold bench shows no such drift). Taking the settled value as a line through the last 50 ns left the
+two-pole figure at 0.0107 % (offline, on the CI run's records). The drift's source was not traced.
+Fix: the model's hold loop has a third pole and a zero, a0 beta (1 + s/wz) / ((1 + s/w1)(1 + s/wp2)(1 +
+s/wp3)), fitted with wc and wp2 to the same large step (Levenberg-Marquardt from the 12 best points of a
+coarse grid, wp2, wp3 and wz between wc and 100 wc). With wz on wp3 it is the old loop (the same hold
+record in Icarus at the tt defaults), and with wz on wp2 the old loop with wp3 as its second pole. Fits: rms 0.0017 / 0.0086 / 0.0022 (wz on wp2 at tt; 82 MHz, 206 MHz, zero at 106 MHz at ss_cold;
+71 MHz, 1.19 GHz, zero at 269 MHz at ff_hot). model_agreement 0.00151 / 0.00657 / 0.00499 % (signoff sim
+model --corner tt,ss_cold,ff_hot, 11:44:19 to 11:53:58 UTC); at t* the model gives 387.9 / -347.5 / 360.1 uV
+against the transistors' +-400 uV. What is left is the block run's own distance from the hold bench: the
+large step's record, moved by td_p2, reads 387.0 / -344.6 / 352.2 uV at the same t* (offline, on the CI
+run's records): a model that followed the block run exactly would be 13 / 55 / 48 uV off.
