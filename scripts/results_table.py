@@ -1,12 +1,14 @@
 """Writes the README's results table from a finished `signoff run` (generated text between the markers
 <!-- results:begin --> and <!-- results:end -->; the table's first line names this generator and the run).
 
-Reads, for each configuration (croft_hold, the whole circuit; pfa_core, the drawn core), its
-build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which netlist) and
-spec/table.md (each row's limit and status), and the pending list. For each row of the specification and
-the project's own rows it prints the limit, the worst figure at each corner, the netlist it came from
-(schematic or extracted core) and the status that signoff gave (met, or pending with the pending list's
-reason). A configuration whose run is missing stops it.
+Reads, for each configuration (croft_hold, the whole circuit; pfa_core, cs_core and flip_core, the drawn
+blocks), its build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which
+netlist) and spec/table.md (each row's limit and status), and the pending list. For each row of the
+specification and the project's own rows it prints the limit, the worst figure at each corner, the
+netlists it came from (which drawn blocks were simulated from their extraction: read from the first line
+of each netlist the run kept, and from the extractions the configuration's bench decks include
+themselves) and the status that signoff gave (met, or pending with the pending list's reason). A
+configuration whose run is missing stops it.
 Usage: python3 scripts/results_table.py RUN_LABEL [README.md]
 """
 from __future__ import annotations
@@ -16,7 +18,9 @@ import os
 import re
 import sys
 
-CONFIGS = ("croft_hold", "pfa_core")
+CONFIGS = ("croft_hold", "pfa_core", "cs_core", "flip_core")
+DRAWN = ("pfa_stage", "cs_stage", "flip_array")
+INCLUDED = re.compile(r"^\.include\s+build/extracted/(\w+)\.merged\.spice", re.M)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
@@ -33,7 +37,7 @@ def load_limits(name):
 
 def load_run(out):
     """Figures {row: {corner: [values]}}, netlists {row: set}, statuses {about: status}, the verdict and
-    the source of the pfa_stage netlist (None where the run left no such netlist) of one run."""
+    the drawn blocks' netlists in words (drawn_netlists) of one run."""
     values = os.path.join(out, "values.csv")
     if not os.path.isfile(values):
         raise FileNotFoundError(f"{values} is missing: run signoff first")
@@ -60,17 +64,38 @@ def load_run(out):
         import json
         with open(report) as fh:
             verdict = str(json.load(fh).get("verdict", "unknown"))
-    # which pfa_stage the run simulated: the first line of the netlist signoff used names its source
-    core = None
-    path = os.path.join(os.path.dirname(out), "netlists", "pfa_stage.spice")
-    if os.path.isfile(path):
-        with open(path) as fh:
-            first = fh.readline()
-        if "extracted by the project" in first:
-            core = "core extracted, fingers merged; other blocks schematic"
-        elif "extracted" in first:
-            core = "core extracted; other blocks schematic"
-    return figures, netlists, status, verdict, core
+    return figures, netlists, status, verdict, drawn_netlists(out)
+
+
+def drawn_netlists(out):
+    """Which drawn blocks a run simulated from their extraction, in words; None where it kept no netlist of
+    any. A netlist that the run kept names its source on its first two lines (the project's merge of
+    parallel fingers, then the extractor); a bench deck of the configuration may include another drawn
+    block's merged extraction itself."""
+    run = os.path.dirname(out)
+    name = os.path.basename(run)
+    found = {}
+    for cell in DRAWN:
+        path = os.path.join(run, "netlists", f"{cell}.spice")
+        if os.path.isfile(path):
+            with open(path) as fh:
+                head = fh.readline() + fh.readline()
+            if "extracted" in head:
+                found[cell] = "fingers merged" if "merge_fingers" in head or "by the project" in head else "as extracted"
+    if not found:
+        return None
+    import tomllib
+    conf = f"signoff/{name}.toml"
+    if os.path.isfile(conf):
+        with open(conf, "rb") as fh:
+            decks = [b.get("deck") for b in tomllib.load(fh).get("bench", []) if b.get("deck")]
+        for deck in decks:
+            if os.path.isfile(deck):
+                with open(deck) as fh:
+                    for cell in INCLUDED.findall(fh.read()):
+                        found.setdefault(cell, "fingers merged, the bench's include")
+    words = [f"{c} ({found[c]})" for c in DRAWN if c in found]
+    return "extracted: " + ", ".join(words) + "; other blocks schematic"
 
 
 def main(argv=None) -> int:

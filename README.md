@@ -7,8 +7,9 @@ hold; it powers down between rows and is holding again within 1 us of wake-up. I
 Miller amplifier whose first stage (a cascoded NMOS pair) has its output conductance partly cancelled by
 positive feedback: a cross-coupled pair, driven through a trimmed geometric-ratio MOS attenuator (the
 k-network, six static trim pins), adds the last few dB of DC gain where the first stage is weakest. The
-first stage with its k-network is drawn (a common-centroid layout from the kit's device cells), and every
-figure below is simulated with its extracted netlist. The sequencing logic is synthesisable SystemVerilog
+first stage with its k-network, the output stage and the sampling array with its switches are drawn
+(common-centroid layouts from the kit's device cells), and every figure below is simulated with the three
+blocks' extracted netlists. The sequencing logic is synthesisable SystemVerilog
 taken through the kit's stock OpenROAD flow, and a real-number SystemVerilog model of the whole circuit
 takes its parameters from block simulations. The input switches are transmission gates whose NMOS gate is
 boosted to its source plus the supply, so their resistance hardly moves over the swing and the whole
@@ -31,12 +32,14 @@ circuit's distortion near Nyquist is far below its sampled noise. The datasheet 
 ## Results
 
 From the sign-off runs named in the table's first line: `signoff run signoff/croft_hold.toml` (every row
-of the whole circuit, with the core's extraction) and `signoff run signoff/pfa_core.toml` (the drawn core:
-DRC, LVS, extraction and hold settling on it), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V,
--20 C) and ff_hot (ff, 1.32 V, 85 C). Each cell is the worst figure at that corner; the netlist column says
-which netlists the run simulated: in both configurations pfa_stage is its layout's extraction and the
-other five blocks are schematics with estimated wire loads (signoff's status words "on the schematic"
-refer to those). "Pending" rows are listed in `signoff/pending` with their reason, and are not signed
+of the whole circuit, with the three drawn blocks' extractions) and one configuration a drawn block, each
+with DRC, LVS, extraction and its own row on it: `signoff/pfa_core.toml` (the first stage: hold settling),
+`signoff/cs_core.toml` (the output stage: the hold loop's phase margin) and `signoff/flip_core.toml` (the
+sampling array: hold settling), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot
+(ff, 1.32 V, 85 C). Each cell is the worst figure at that corner; the netlist column says which netlists
+the run simulated: pfa_stage, cs_stage and flip_array from their layouts' extraction, the other three
+blocks (bias_gen, sc_cmfb, phase_gen) schematics with estimated wire loads (signoff's status words "on the
+schematic" refer to those). "Pending" rows are listed in `signoff/pending` with their reason, and are not signed
 off.
 
 <!-- results:begin -->
@@ -88,9 +91,10 @@ judged at the nominal die; 13.34 mV on the design of 6c2c09c); the offset sigma 
 
 ```
 bash .ci/run          # installs what it uses, prints signoff/pending, then runs: make test
-make test             # pytest, the layout and its rule script, the extraction, then
-                      # signoff run signoff/croft_hold.toml with signoff run signoff/pfa_core.toml
-                      # beside it (its log printed after)
+make test             # pytest, the three layouts and the rule script on each, their extraction,
+                      # the logic flow, then signoff run signoff/croft_hold.toml with the drawn
+                      # blocks' runs (pfa_core, cs_core, flip_core) one after another beside it
+                      # (their log printed after)
 ```
 
 The project needs `signoff`, the sign-off command of this machine (`signoff help`), with ngspice 45,
@@ -101,10 +105,10 @@ everything that failed is on the pending list, and is not a sign-off.
 
 | command | what it does |
 |---|---|
-| `make layout` | draws the core, `build/gds/pfa_stage.gds` (layout/pfa_stage.py) |
-| `make rules` | the project's own rule script on that GDS: LU.b and the wide-metal spacing rules |
-| `make extract` | the core's extraction (signoff extract, capacitance only), parallel fingers merged |
-| `make pex` | DRC, LVS, extraction and the extracted hold bench of the core (`signoff/pfa_core.toml`) |
+| `make layout` | draws the three blocks, `build/gds/{pfa_stage,cs_stage,flip_array}.gds` (one script each in `layout/`) |
+| `make rules` | the project's own rule script on each GDS: LU.b and the wide-metal spacing rules |
+| `make extract` | each drawn block's extraction (signoff extract, capacitance only), parallel fingers merged, and each p/n pair's wiring printed |
+| `make pex` | DRC, LVS, extraction and the extracted bench of each drawn block (`signoff/pfa_core.toml`, `cs_core.toml`, `flip_core.toml`) |
 | `make sim` | the whole circuit at typical, the hold bench |
 | `make corners` | every row at every corner (`signoff/croft_hold.toml`) |
 | `make sweep-k CORNER=tt\|ss\|ff` | the trim-code search of one process; writes `design/trim_codes.spice` |
@@ -120,19 +124,21 @@ everything that failed is on the pending list, and is not a sign-off.
 
 - `design/`: one block a file (`pfa_stage`, `cs_stage`, `sc_cmfb`, `bias_gen`, `flip_array`, `phase_gen`),
   the levels `pfb_amp` and `croft_hold`, the generated `trim_codes.spice` and the generated `wake_seq.spice`
-  (the routed sequencing logic, every instance). Undrawn blocks and the levels carry estimated wire loads.
+  (the routed sequencing logic, every instance). Undrawn blocks and the levels carry estimated wire loads; the drawn blocks (pfa_stage, cs_stage,
+  flip_array) carry none, their extraction stands in.
 - `rtl/`: the sequencing logic, `wake_seq.sv`; `flow/`: its stock-flow configuration, the flow script and
   the netlist writer; `tb/`: the logic's self-checking bench around the model and its reset test.
 - `model/`: the real-number SystemVerilog model of the whole circuit and its stimulus module.
-- `layout/`: the core's drawing script, the rule script, the finger merge of the extraction, the p/n
-  asymmetry print and the plot of the layout.
-- `benches/`: one plain ngspice deck a bench (`dc_gain`, `hold`, `hold_core`, `loop`, `wake`, `pd`, `power`,
+- `layout/`: the drawing script of each drawn block, the rule script, the finger merge of the extraction,
+  the p/n asymmetry print and the plot of a layout.
+- `benches/`: one plain ngspice deck a bench (`dc_gain`, `hold`, `hold_core`, `hold_flip`, `loop`, `loop_cs`, `wake`, `pd`, `power`,
   `offset`, `noise`, `transfer`, `transfer_cm`, `startup`, `sndr_tran`), shared includes, and `benches/blocks/`
   for the block benches (among them `flip_boost`, the input switches' bench in the sign-off run).
 - `scripts/`: product code: the trim-code search (`sweep_k.py`), the settling, wake, transfer and start-up
   measures, the model's block runs and its benches (`model_params.py`, `model.py`, `sndr.py`), the spectrum
   and the transistor record's reader, the raw-file reader, the results tables' generators.
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes; `tests/faults/` the planted faults.
-- `signoff/`: the two configurations, the equal copies of the locked limits, the pending list.
+- `signoff/`: the four configurations (croft_hold, pfa_core, cs_core, flip_core), the equal copies of the
+  locked limits, the pending list.
 - `doc/`: the datasheet (`datasheet.md`) with its plots and their script (`doc/plots/`), the ports and
-  interfaces, the design notes, the review table (`design_review.rst`), the plot of the core's layout.
+  interfaces, the design notes, the review table (`design_review.rst`), the plots of the three layouts.

@@ -9,9 +9,9 @@ of the release of power-down.
 The amplifier is a two-stage Miller amplifier. Its first stage is a cascoded NMOS pair with PMOS current
 loads, and a cross-coupled pair cancels part of that stage's output conductance. The cross-coupled pair
 is driven through a geometric-ratio MOS attenuator (the k-network) whose first divider is set by six
-static trim pins, so each process corner gets its own code. The first stage with its k-network is drawn
-in common-centroid form, and every figure on this page is simulated with its extracted netlist unless the
-table says otherwise.
+static trim pins, so each process corner gets its own code. The first stage with its k-network, the output
+stage and the sampling array with its switches are drawn in common-centroid form, and every figure on
+this page is simulated with the three blocks' extracted netlists unless the table says otherwise.
 
 ## Pins
 
@@ -65,9 +65,10 @@ branch is cut, the outputs and the top plates are tied to vcm, and the clock is 
 ## Results
 
 The table gives each row of the specification and the project's own rows with its limit and the worst
-figure at each corner. The first three figure columns are from the sign-off run, where pfa_stage is its
-layout's extraction and the other blocks are schematics with estimated wire loads. The next three are
-from the same benches with pfa_stage as a schematic. The model column gives the model's own settling
+figure at each corner. The first three figure columns are from the sign-off runs, and the netlist column
+names the blocks those runs simulated from their layouts' extraction (pfa_stage, cs_stage and flip_array
+in the whole circuit's run); the other blocks are schematics with estimated wire loads. The next three
+are from the same benches with every block a schematic. The model column gives the model's own settling
 error 45 ns into hold (tt / ss_cold / ff_hot). Rows marked pending are listed with their reasons in
 `signoff/pending`. The logic rows have no analog corner and are shown under tt.
 
@@ -209,14 +210,34 @@ netlist, every instance of it.
 - Load each output with 2 pF. The hold loop's margins are judged with that load and with the flip
   capacitors, so a heavier load lowers them.
 - Take vcm from a low-impedance 0.6 V reference. It feeds the top-plate reset, the output ties and the
-  common-mode loop. During the preset after a wake the IP draws about 0.1 mA from it for a few hundred
-  nanoseconds: the bench's 1 kΩ source then sags by about 0.1 V (wake bench at tt, 2026-12-25 11:19 UTC),
-  which a vcm shared by many columns must absorb.
+  common-mode loop. Around the end of the preset after a wake the IP draws up to about 0.12 mA from it for
+  about 200 ns: the bench's 1 kΩ source then sags by up to 0.12 V (wake bench at tt, case ph300, signoff
+  sim wake on the design of fd7689e, 2026-12-26 11:27 to 11:38 UTC), which a vcm shared by many columns
+  must absorb.
 - Sink 10 µA at ibias from a mirror. The pin rises towards vdd in power-down, so the mirror must tolerate
   that.
 - The trim code is a process-corner setting (see "Trimming"). Tie the pins to static levels.
 - Release pd at any point of the clock. The IP synchronises it, and its first hold comes after the wake
   sequence above. A short power-down runs the whole wake sequence again.
+
+## Layout
+
+Three blocks are drawn from the kit's device cells by one script each (`make layout`), each symmetric
+about a vertical axis; their extracted netlists (capacitance only, parallel fingers merged) stand in
+for their schematics in every row. The rest (bias_gen, sc_cmfb, phase_gen and the routed sequencing
+logic) are schematics with estimated wire loads.
+
+| block | drawn as | size (µm) | area (µm²) |
+|---|---|---|---|
+| pfa_stage | the input pair in common centroid, its cascodes, loads, cross-coupled pair and k-network | 109.6 × 103.3 | 11320 |
+| cs_stage | the two common-source PMOS interdigitated in one n-well, the cascoded loads beneath, Cc and Rz of each side mirrored | 128.6 × 192.1 | 24708 |
+| flip_array | the 4 + 4 Cs units in one common-centroid array ringed by dummies, the switches and the bootstraps beneath, mirrored | 124.6 × 181.8 | 22657 |
+
+The sizes are printed by the drawing scripts (`make layout` on the design of fd7689e); the plots are
+`doc/pfa_stage_layout.png`, `doc/cs_stage_layout.png` and `doc/flip_array_layout.png`. In the sampling
+array, an off copy of each reset switch runs from one side's top plates to the other side's output: the
+reset switches' own finger metal couples each top plate to its output by 6.3 fF, which in hold lies beside
+Cs, and the copy's equal coupling to the other output cancels it in the differential mode (design notes).
 
 ## The model
 
@@ -224,14 +245,22 @@ netlist, every instance of it.
 contains the sequencing RTL itself, so its wake-up and power-down behave as the circuit's do. In track the
 output resets to vcm and each bottom plate follows its input through the source resistance and the input
 switch's level-dependent resistance. The held value is taken when the reset opens, plus a seeded sample
-of the sampled noise. In hold the output follows a two-pole loop with a slew limit and an initial
-feedthrough.
+of the sampled noise. In hold the output follows a loop of three poles and one zero with a slew limit and
+an initial feedthrough:
+
+    L(s) = a0 beta (1 + s/wz) / ((1 + s/w1) (1 + s/wp2) (1 + s/wp3)),   w1 = wc / (a0 beta)
+    a' = w1 (a0 beta (vs - vo) - a), at most sr in size;   b' = wp2 (a - b);   vo' = wp3 (b + b'/wz - vo)
+
+The dominant node a slews; b and the output vo follow it through two upper poles and a zero, which stand
+for the Miller output stage's second pole, its nulling resistor's zero and that resistor's pole with the
+first stage's output. With wz equal to wp2 or wp3 the pair cancels and the loop is two-pole, as the fit
+finds at tt; at ss_cold and ff_hot the three lie apart (design notes).
 
 | parameter | meaning | from which block run |
 |---|---|---|
 | a0 | open-loop DC gain | pfb_amp open loop at the committed code, 0 V output |
 | beta | feedback factor in hold | a 2 mV step at the break of the hold configuration |
-| wc, wp2 | crossover and second pole of the hold loop | fitted to a step of the hold's own size at the break, with the slew limit, over the error from 5 % to 0.05 % |
+| wc, wp2, wp3, wz | crossover, second and third poles and the zero of the hold loop | fitted together to a step of the hold's own size at the break, with the slew limit, over the error from 5 % to 0.05 % (wp2, wp3 and wz between wc and 100 wc) |
 | sr, ff | slew rate and feedthrough | the same large step |
 | td_p1e, td_p2, td_r | clk to sampling instant, clk to hold, clk rise to end of hold | phase_gen with its loads |
 | ron0, ron1, ron2 | input switch resistance against level | the gate-boosted input switch at nine levels over 0.4 to 0.8 V (the boost bench), fitted |
@@ -244,8 +273,8 @@ time the transistor error last crosses 0.05 % of 0.8 V (row model_agreement). `m
 on a 4096-sample coherent sine near Nyquist with its noise (stretch row model_sndr). At tt and ss_cold the
 same bench also runs a noiseless 64-sample transistor record of the whole circuit (row tran_sndr) with the
 model on the same record beside it. The model's
-parameters are fitted to the hold step. Its loop does not reproduce the small-signal loop gain, whose
-crossover the loop bench gives.
+parameters are fitted to the hold step, never to the hold bench that the row compares with. Its loop does
+not reproduce the small-signal loop gain, whose crossover the loop bench gives.
 
 ## The sequencing logic
 
@@ -264,12 +293,14 @@ The plots are made by `doc/plots/make_plots.py` from the runs that `doc/plots/ca
 |---|---|
 | DC gain against trim code at 27 °C, each process | `doc/plots/gain_vs_code.png` |
 | DC gain against output level at the chosen code | `doc/plots/gain_vs_level.png` |
-| hold settling, schematic, extracted core and model | `doc/plots/hold_settling.png` |
+| hold settling, schematic, extracted blocks and model | `doc/plots/hold_settling.png` |
 | hold and track loop gain | `doc/plots/loop_gain.png` |
 | wake-up with the bias nets | `doc/plots/wake.png` |
 | output offset over 30 mismatch seeds | `doc/plots/offset_histogram.png` |
 | input switch resistance against level, and one period of the bootstrap | `doc/plots/boost.png` |
-| the drawn core | `doc/pfa_stage_layout.png` |
+| the drawn first stage | `doc/pfa_stage_layout.png` |
+| the drawn output stage | `doc/cs_stage_layout.png` |
+| the drawn sampling array | `doc/flip_array_layout.png` |
 
 ## Open items
 

@@ -9,6 +9,7 @@ README's results table, each with its run.
 
 `croft_hold` holds `phase_gen`, `bias_gen`, `flip_array` and the amplifier level `pfb_amp`, which holds
 `pfa_stage`, `cs_stage` and `sc_cmfb`. Both levels carry the wire loads of the nets between their blocks.
+pfa_stage, cs_stage and flip_array are drawn: the whole circuit simulates their extracted netlists.
 The leaves are not included by the levels: signoff supplies them, and a deck run by hand includes them
 before the levels.
 
