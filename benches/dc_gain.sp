@@ -11,15 +11,29 @@ dc_gain: open-loop differential DC gain over a 0.8 Vpp output at the corner's tr
 .include design/trim_codes.spice
 .include benches/ibias.inc
 .include benches/openloop.inc
+* sc_cmfb's refresh-capacitor plates held at their p2 values (rpa, rna at vcm; rpb, rnb at vbref) through
+* switches closed for every .op and .ac, as ctl is held in benches/openloop.inc, and opened for the
+* transient below. With p1e, p2 and pre low only off switches touch the plates: the transient op left
+* them where the supply step put them, still drifting, and at ss_cold, 85 C, 1.08 V it stopped on NaN
+* (Croft-Hold design notes). Buffered copies, so that charging the plates does not pull on vbref.
+* Node names of design/sc_cmfb.spice: if sc_cmfb is drawn, check them in its extraction.
+bpla pla 0 v = v(vcm)
+bplb plb 0 v = v(vbref)
+vplsw plsw 0 dc 1
+spla xamp.xcm.rpa pla plsw 0 sctl
+splna xamp.xcm.rna pla plsw 0 sctl
+splb xamp.xcm.rpb plb plsw 0 sctl
+splnb xamp.xcm.rnb plb plsw 0 sctl
 .csparam code={trim_code}
 .csparam vddc={vdd}
 btk tk 0 v = temper
 .control
 set noaskquit
-* operating point: ngspice's transient op alone (1 us in 5 ns steps from the supplies at full value);
-* Newton, gmin and source stepping failed at ss_cold and then left the fallback unable to start
-* (signoff run 1, 2026-12-25); 10 ns steps stopped at tt, -20 C, 1.32 V on the resized output stage
-* (Croft-Hold design notes)
+* operating point: ngspice's transient op alone (1 us in 5 ns steps from the supplies at full value,
+* every node starting at 0 on each op); Newton, gmin and source stepping failed at ss_cold and then left
+* the fallback unable to start (signoff run 1, 2026-12-25); 10 ns steps stopped at tt, -20 C, 1.32 V on
+* the resized output stage, 5 ns steps at ss_cold, 85 C, 1.08 V with the plates above floating (Croft-Hold
+* design notes)
 optran 0 0 0 5n 1u 0
 setplot new
 set res = $curplot
@@ -119,6 +133,8 @@ let op_ctl = v(xamp.ctl)
 let nominal = (abs(v(tk) - 27) lt 0.5) & (abs(vddc - 1.2) lt 0.01)
 echo ".op at code $&c, level 0: output CM $&op_cm V, o1 CM $&op_o1 V, ctl $&op_ctl V"
 if nominal gt 0
+*   the plates' switches open from the start, so the transient begins as before they were added
+  alter vplsw dc = 0
   tran 1n 2u
   let cm_t = 0.5*(v(voutp) + v(voutn))
   let o1_t = 0.5*(v(xamp.o1p) + v(xamp.o1n))

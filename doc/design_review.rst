@@ -204,6 +204,7 @@ last line of SIGNOFF PASS is.
      - medium
      - the transfer staircase with the input common mode 0.1 V above and below vcm (make icm, benches/transfer_cm.sp);
        the datasheet states the range
-     - make icm (2026-12-26 01:07 to 01:14 UTC): held value within 0.0092 % of 0.8 V at every corner; output
-       common mode 45 ns into hold up to 41.1 mV off vcm (ss_cold, +0.1 V), so about vcm - 50 mV to vcm + 15 mV
-       keeps it within 10 mV (a linear estimate; pending list, input_cm_range)
+     - make icm's command with the three blocks drawn (clone of fd7689e, 2026-12-26 12:10 to 12:28 UTC): held
+       value within 0.0103 % of 0.8 V at tt and ff_hot and 0.039 % at ss_cold (0.0092 % at worst before the
+       blocks were drawn); output common mode 45 ns into hold up to 31.0 mV off vcm (ss_cold, +0.1 V), so about
+       vcm - 70 mV to vcm + 30 mV keeps it within 10 mV (a linear estimate; pending list, input_cm_range)

@@ -80,12 +80,13 @@ Run: the CI run on a clean clone of 7112b82 with the shared documents beside it 
 | hold_settling (pfa_core) | ≤ 0.05 % of 0.8 V | 0.0003115 | 0.0007834 | 0.004029 | core extracted; other blocks schematic | met |
 <!-- results:end -->
 
-Mismatch beyond the offset row (`make mc`, run outside CI on 7112b82, whose blocks equal this design's:
-`signoff sim signoff/croft_hold.toml offset hold --corner tt --samples 30 --out build/mc`, 2026-12-26
-06:57:16 to 07:25:57 UTC, beside a CI run): over the 30 fixed seeds the settling error 45 ns into hold is
-at most 0.00077 % of 0.8 V (limit 0.05 %); the output common mode at the end of the stretched hold is off
-vcm by 1.15 to 14.81 mV (sigma 3.63 mV), above the own cm_loop row's 10 mV for 4 of the 30 seeds (that row is
-judged at the nominal die; 13.34 mV on the design of 6c2c09c); the offset sigma is 0.0985 mV.
+Mismatch beyond the offset row (`make mc`'s command, run outside CI on a clone of fd7689e, whose circuits
+equal this design's: `signoff sim signoff/croft_hold.toml offset hold --corner tt --samples 30 --out
+build/mc`, 2026-12-26 11:38:43 to 12:11:54 UTC, beside other runs): over the 30 fixed seeds the settling
+error 45 ns into hold is at most 0.00069 % of 0.8 V (limit 0.05 %); the output common mode at the end of
+the stretched hold is off vcm by 0.03 to 12.06 mV (sigma 3.21 mV), above the own cm_loop row's 10 mV for
+3 of the 30 seeds (10.74, 11.43 and 12.06 mV; that row is judged at the nominal die); the offset sigma is
+0.0835 mV.
 
 ## Set up and test
 

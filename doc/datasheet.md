@@ -201,12 +201,13 @@ netlist, every instance of it.
   full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise above 80 dB at tt and
   ss_cold (row tran_sndr), so near Nyquist the sampled noise, not the distortion, sets the SNDR.
 - Keep the input common mode at vcm. With it 0.1 V above or below vcm the held value stays within
-  0.0092 % of 0.8 V at every corner. The output common mode 45 ns into hold, however, moves by up to
-  0.41 V per volt of the input's offset (ss_cold, inputs above vcm; 0.10 to 0.17 V/V otherwise), against
-  1.3 to 3.1 mV with the inputs at vcm (make icm, 2026-12-26 01:07 to 01:14 UTC; design notes). Scaled
-  linearly from those runs, with the 3.1 mV at vcm added, the output common mode stays within the 10 mV
-  of the common-mode row for an input common mode from about vcm − 50 mV to vcm + 15 mV. That range is an
-  estimate and was not simulated at its ends.
+  0.0103 % of 0.8 V at tt and ff_hot and within 0.039 % at ss_cold (inputs below vcm). The output common
+  mode 45 ns into hold, however, moves by up to 0.31 V per volt of the input's offset (ss_cold, inputs above
+  vcm; 0.13 to 0.21 V/V otherwise), against 0.8 to 2.4 mV with the inputs at vcm (make icm's command and
+  the hold bench on the design of fd7689e, 2026-12-26 11:27 to 12:28 UTC; design notes). Scaled linearly
+  from those runs, the output common mode stays within the 10 mV of the common-mode row for an input
+  common mode from about vcm − 70 mV to vcm + 30 mV. That range is an estimate and was not simulated at its
+  ends.
 - Load each output with 2 pF. The hold loop's margins are judged with that load and with the flip
   capacitors, so a heavier load lowers them.
 - Take vcm from a low-impedance 0.6 V reference. It feeds the top-plate reset, the output ties and the

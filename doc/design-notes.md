@@ -767,3 +767,29 @@ model --corner tt,ss_cold,ff_hot, 11:44:19 to 11:53:58 UTC); at t* the model giv
 against the transistors' +-400 uV. What is left is the block run's own distance from the hold bench: the
 large step's record, moved by td_p2, reads 387.0 / -344.6 / 352.2 uV at the same t* (offline, on the CI
 run's records): a model that followed the block run exactly would be 13 / 55 / 48 uV off.
+
+### dc_gain stopped at one of 27 points with the three blocks extracted: sc_cmfb's refresh plates floated (CI run, ss_cold, 85 C, 1.08 V; scratch decks 2026-12-26 11:20 to 12:31 UTC; signoff sim dc_gain 12:31:49 to 12:34:05 UTC)
+Seen: code 9 at -0.1 V stopped on "Transient op failed, timestep too small ... trouble with node ibr" with
+every node NaN; the gmin retry and the point's .ac stopped the same way. ibr is only the first node in
+ngspice's list, which is why a clamp there, `rshunt=1e12` and 1e9-ohm floating-node ties did not help; the
+p2 source's dc value set high did nothing either, as the transient op takes each source's value at t = 0
+(the pulse's low level). Each op starts from every node at 0, whatever ran before (repeated ops and ops
+after an .ac give the same result), and Newton's method diverges even from a settled op (nodes at -183 V),
+so neither continuation from the last level nor a DC sweep of the level is available. On the failing deck
+the op ended correctly at 300 to 495 ns and stopped at 500 ns and longer, in a settled circuit; 1, 4 or
+6 ns steps, or trapezoidal integration, converged. The only nodes still moving there were sc_cmfb's
+refresh-capacitor plates rpa, rna, rpb, rnb (7 uV per 5 ns, at 0.3 V): with p1e, p2 and pre low only off
+switches touch them. Cause: the floating plates leave the transient op without a settled state, and the
+step at which that ends in NaN moves with the step size and method, so the earlier fixes by step only moved
+the stop. Fix: the dc_gain bench holds the plates at their p2 values (rpa, rna at vcm; rpb, rnb at vbref,
+buffered) through ideal switches, closed for every .op and .ac and open for the R3 transient, as ctl is
+held. (p2 itself held high also converged, but at ss_cold, -20 C, 1.08 V the weak p2 switches had not
+charged the plates in 1 us: output CM 13 uV and gain 0.0006 dB off a 3 us op.) 27 points in each of four
+settings (5 ns over 1 us, 4 ns over 1 us, 10 ns over 1 us, 20 ns over 2 us): the old bench stopped at 3 of
+108 (5 ns: ss_cold, 85 C, 1.08 V; 4 ns: ss_cold, 27 C, 1.32 V; 10 ns: tt, 85 C, 1.2 V), the new one at none.
+signoff sim dc_gain at the 27 points: every run ends, least gain 76.179 / 77.111 / 74.996 dB at tt /
+ss_cold / ff_hot (all at 85 C, 1.08 V), no neighbour latching; the 728 levels that converged in the CI run
+print the same gains but for the last digit at three (1e-5), the failed level gives 79.7713 dB (as its
+mirror at +0.1 V), and every other line is unchanged. CPU time about 34 s a deck before and after. Not
+traced: where in ngspice the NaN is born. The plates are named inside design/sc_cmfb.spice: a drawn
+sc_cmfb must keep the names rpa, rna, rpb, rnb (check them in its extraction).
