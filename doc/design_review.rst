@@ -5,7 +5,7 @@ This is the project's one review table. It holds every fault found in the plan: 
 (R1 to R13), the second review's three cases, the review of the plan's additions (D1 to D5), and the
 review of its third additions (E1 to E5) with T1 from the review of the landed circuit. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
-Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named; the rows E1 to T1 name their own runs. A figure that meets a row is not a sign-off: only a
+Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named; the rows E1 to T1 name their own runs, and R5, case 1, E1, E4 and E5 add figures with the three blocks drawn and extracted (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC). A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
 
 .. list-table::
@@ -50,9 +50,11 @@ last line of SIGNOFF PASS is.
      - power-down state of the common-mode loop contradictory; slow common-mode recovery; a stuck state
        with the outputs near a rail
      - high
-     - ties to vcm in power-down, preset for K = 3 cycles with cs_stage off
+     - ties to vcm in power-down, preset for K = 3 cycles with cs_stage off; the preset ties 8u / 16u (at
+       2u / 4u, with the blocks drawn, the output common mode stuck near 0.3 V after the preset at ss_cold:
+       wake_up 964.6 ns, design notes)
      - row wake_up from a true power-down operating point at five clk phases and with the outputs forced
-       to 0 V and to vdd, every corner: 594.6 / 694.6 / 594.6 ns (tt / ss_cold / ff_hot)
+       to 0 V and to vdd, every corner: 594.6 / 594.6 / 594.6 ns (tt / ss_cold / ff_hot, the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC)
    * - R6
      - the code beside latching is chosen; mismatch pushes a die over the edge
      - high
@@ -106,7 +108,8 @@ last line of SIGNOFF PASS is.
      - a common-mode loop with two inversions runs to a rail
      - high
      - ctl drives NMOS units whose current a PMOS diode mirrors into the loads (three inversions)
-     - own row cm_loop; row cm_phase_margin: cm_loop 1.084 / 0.7758 / 2.706 mV, cm_phase_margin 60.29 / 63.39 / 57.19 deg
+     - own row cm_loop; row cm_phase_margin: cm_loop 0.816 / 2.427 / 2.111 mV, cm_phase_margin 69.18 / 70.58 / 67.41 deg
+       (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC; sc_cmfb's Cr 0.4 pF and Ct 0.6 pF since the blocks were drawn, design notes)
    * - case 2
      - the trim rule ignores three sigma of mismatch
      - high
@@ -157,7 +160,9 @@ last line of SIGNOFF PASS is.
      - each input NMOS gate-boosted to its source plus vdd by a 0.5 pF cap_cmim; the budget is the even
        part dR at most 12 ohm at every corner, from a quadratic fit over 0.4 to 0.8 V
      - own rows input_delta_r and input_ron (boost bench, CI run on a clean clone of 72210ea, 2026-12-26 01:41 to 02:14 UTC): dR 1.13 / 2.434 / 0.69 ohm, ron at most 103.0 / 141.1 / 93.41 ohm at tt / ss_cold / ff_hot;
-       row tran_sndr: 90.68 / 84.01 dB at tt / ss_cold (37.28 dB at ss_cold on the plain gates of 4791b05, design notes)
+       row tran_sndr: 90.68 / 84.01 dB at tt / ss_cold (37.28 dB at ss_cold on the plain gates of 4791b05, design notes);
+       with the blocks drawn dR 1.133 / 2.491 / 0.69 ohm, ron at most 106.0 / 147.7 / 94.94 ohm, tran_sndr 93.28 / 75.70 dB
+       (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC)
    * - E2
      - the noise factor was taken at tt; ff_hot needs about five times less amplifier noise power
      - medium
@@ -187,10 +192,16 @@ last line of SIGNOFF PASS is.
        0.5 ns step was checked only at 61 dB
      - medium
      - single-thread budgets a bench: the boost bench 54 s of CPU at ss_cold (60 s budget; by hand, 2026-12-26 01:27 to 01:31 UTC; the other corners not timed alone); the record at
-       ss_cold 500 s of CPU in 0.5 ns steps (600 s budget), its lead-in cut from 10 to 7 periods; the step checked once
+       ss_cold 500 s of CPU in 0.5 ns steps (600 s budget), its lead-in cut from 10 to 7 periods; the step checked once;
+       cs_core's loop bench 16 / 30 / 16 s of CPU at tt / ss_cold / ff_hot (120 s budget; 2026-12-26 09:37:38 to
+       09:38:08 UTC) and flip_core's hold bench 152 / 156 / 151 s (300 s budget; 09:40:49 to 09:43:27 UTC, before the
+       reset switches' copies were added), each corner alone on one thread. Missed: CI's aim of about 30 minutes
      - the step check at ss_cold by hand on the sndr bench's deck (2026-12-26 00:40 to 00:55 UTC): 84.01 dB in
        0.5 ns steps against 85.39 dB in 0.25 ns, near 84 dB, since no record of this design lands near 72 dB;
-       CI's length: 33.1 minutes on a clean clone of 72210ea (01:41:06 to 02:14:14 UTC) against 29.8 before (design notes)
+       CI's length: 33.1 minutes on a clean clone of 72210ea (01:41:06 to 02:14:14 UTC) against 29.8 before, 36.5 on
+       4a127b0 with the resized output stage, and 47.3 minutes with the three blocks drawn (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC, with
+       lowest-priority runs beside it from 13:08 UTC): croft_hold's spec check 1783 s, its faults check 952 s, the wake
+       bench the longest path (945 to 1019 s a corner); not measured between the two blocks' landing (design notes)
    * - E5
      - a gate boosted at the start of a track sees 1.6 V to a drain that still holds the last output
      - high
@@ -198,7 +209,10 @@ last line of SIGNOFF PASS is.
        the bootstrap returns to vss at p1e's fall, before the gate goes to vss at p1d's fall
      - own row switch_stress (boost bench, CI run on a clean clone of 72210ea, 2026-12-26 01:41 to 02:14 UTC): 1.283 / 1.256 / 1.389 V at tt / ss_cold / ff_hot, missed at
        ff_hot after four attempts (pending list: rail overshoots of p1d and a 64 mV lag of the gate, no
-       longer the boost); own rows boost_margin 0.638 / 0.898 / 0.512 ns and boost_droop 0.020 / 0.0026 / 0.33 %
+       longer the boost); with flip_array drawn 1.423 / 1.434 / 1.379 V, missed at every corner (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC):
+       its extracted delays let kp fall about 0.15 ns before the bootstrap's bottom plate leaves the input
+       (XBG1P's drain-source at tt and ss_cold; pending list, design notes); own rows boost_margin 0.621 / 0.879 /
+       0.505 ns and boost_droop 0.018 / 0.0024 / 0.30 % in the same run
    * - T1
      - nothing measures how far the input common mode may stray from vcm
      - medium

@@ -138,23 +138,23 @@ not see it) raises that capacitance, and the stage runs at 0.5 mA a side to keep
 the track loop needs it. The first stage's part goes as kT/(beta Cc), so Cc is 5.5 pF. Further cuts cost
 more than the power row allows: see the design notes ("Sampled noise").
 
-The bench also lists each phase's largest contributors. At tt, in the CI run on a clean clone of 523f197
-(2026-12-26 06:14:39 to 06:54:10 UTC), the estimate is 139.82 µVrms: 2kT/Cs 64.37, track 82.91 and hold
-92.37 µVrms (133.63 at ss_cold, 171.73 at ff_hot: the stretch row is missed at every corner). Each row
-below is one device of a matched pair, and the pair gives twice its share.
+The bench also lists each phase's largest contributors. At tt, in the CI run on a clean clone of 5a25a53
+(2026-12-26 12:37:00 to 13:24:18 UTC, the three blocks extracted), the estimate is 139.64 µVrms: 2kT/Cs
+64.37, track 82.19 and hold 92.74 µVrms (133.41 at ss_cold, 175.18 at ff_hot: the stretch row is missed at
+every corner). Each row below is one device of a matched pair, and the pair gives twice its share.
 
 | contributor (one of a pair) | hold, µVrms | share | track, µVrms | share | largest sources |
 |---|---|---|---|---|---|
-| pfa_stage PMOS load (48u/1u) | 29.45 | 10.2 % | 25.69 | 9.6 % | channel 74 %, induced gate 17 % |
-| cs_stage PMOS common source (432u/0.5u) | 29.11 | 9.9 % | 27.68 | 11.2 % | channel 83 %, induced gate 16 % |
-| pfa_stage input device M1 (80u/1u) | 27.11 | 8.6 % | 23.55 | 8.1 % | channel 69 to 72 %, induced gate 16 to 22 % |
-| cs_stage zero resistor Rz (rppd, 354 Ω) | 24.47 | 7.0 % | 23.15 | 7.8 % | body 95 % |
-| cs_stage NMOS load (108u/1u) | 18.99 | 4.2 % | 18.07 | 4.8 % | channel 79 %, induced gate 20 % |
-| k-network PMOS (0.25u/0.5u) | 14.77 | 2.6 % | 12.04 | 2.1 % | flicker 61 to 66 % |
-| by block: pfa_stage / cs_stage / flip_array | 65.21 / 60.17 / 25.68 | 49.8 / 42.4 / 7.7 % | 56.21 / 57.14 / 20.53 | 46.0 / 47.5 / 6.1 % | |
+| pfa_stage PMOS load (48u/1u) | 30.01 | 10.5 % | 25.62 | 9.7 % | channel 74 to 75 %, induced gate 17 to 18 % |
+| cs_stage PMOS common source (432u/0.5u) | 28.60 | 9.5 % | 27.17 | 10.9 % | channel 83 %, induced gate 16 % |
+| pfa_stage input device M1 (80u/1u) | 27.61 | 8.9 % | 23.46 | 8.2 % | channel 69 to 73 %, induced gate 16 to 22 % |
+| cs_stage zero resistor Rz (rppd, 354 Ω) | 24.33 | 6.9 % | 23.00 | 7.8 % | body 95 % |
+| cs_stage NMOS load (108u/1u) | 18.57 | 4.0 % | 17.65 | 4.6 % | channel 79 %, induced gate 20 % |
+| k-network PMOS (0.25u/0.5u) | 15.23 | 2.7 % | 12.03 | 2.1 % | flicker 62 to 66 % |
+| by block: pfa_stage / cs_stage / flip_array | 66.55 / 59.33 / 25.51 | 51.5 / 40.9 / 7.6 % | 56.04 / 56.29 / 20.43 | 46.5 / 46.9 / 6.2 % | |
 
-At the top plates the track phase reads 156.04 µVrms at tt (161.56 at ss_cold, 167.73 at ff_hot) in the
-same run, against 82.91 at the outputs.
+At the top plates the track phase reads 141.46 µVrms at tt (143.56 at ss_cold, 154.81 at ff_hot) in the
+same run, against 82.19 at the outputs.
 
 ## Trimming
 
@@ -196,10 +196,11 @@ netlist, every instance of it.
 
 ## Integration notes
 
-- Drive each input from at most 500 Ω. The gate-boosted input switches add 93 to 141 Ω over the swing
+- Drive each input from at most 500 Ω. The gate-boosted input switches add 95 to 148 Ω over the swing
   and the corners, and their resistance's even part over the swing is under 2.5 Ω (row input_delta_r). A
-  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise above 80 dB at tt and
-  ss_cold (row tran_sndr), so near Nyquist the sampled noise, not the distortion, sets the SNDR.
+  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise of 93.3 dB at tt and
+  75.7 dB at ss_cold (row tran_sndr, the CI run on 5a25a53), so near Nyquist the sampled noise, not the
+  distortion, sets the SNDR.
 - Keep the input common mode at vcm. With it 0.1 V above or below vcm the held value stays within
   0.0103 % of 0.8 V at tt and ff_hot and within 0.039 % at ss_cold (inputs below vcm). The output common
   mode 45 ns into hold, however, moves by up to 0.31 V per volt of the input's offset (ss_cold, inputs above

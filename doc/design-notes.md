@@ -793,3 +793,39 @@ print the same gains but for the last digit at three (1e-5), the failed level gi
 mirror at +0.1 V), and every other line is unchanged. CPU time about 34 s a deck before and after. Not
 traced: where in ngspice the NaN is born. The plates are named inside design/sc_cmfb.spice: a drawn
 sc_cmfb must keep the names rpa, rna, rpb, rnb (check them in its extraction).
+
+### CI on the three drawn blocks, first run: red on three rows (CI run on a clean clone of 38daf8b, 2026-12-26 10:24:52 to 11:26:05 UTC, 61.2 minutes, with the schematic and plot runs of the same design beside it for the first 50 minutes)
+croft_hold ended SIGNOFF FAIL: dc_gain had no value at one of 27 points, model_agreement read 0.0119 % at
+ff_hot and tran_sndr 35.14 dB at ss_cold (entries above), and the faults check's pd_divider_pdab_run could
+not judge, since dc_gain failed without the fault too. pfa_core, cs_core and flip_core ended SIGNOFF PASS;
+cs_core's spec check took 103 s and flip_core's 350 s on the loaded machine. The length is no measure of
+CI: the machine ran up to 32 processes on 8 cores. The schematic and plot runs were stopped and not used.
+
+### switch_stress now over 1.32 V at every corner: kp pulled down before the bootstrap's bottom plate falls (boost bench of the CI run on a clean clone of 38daf8b, 2026-12-26 10:24 to 11:26 UTC)
+The row (pending after four recorded attempts, missed at ff_hot only before the array was drawn) read
+1.4228 / 1.4342 / 1.3788 V at tt / ss_cold / ff_hot. The peak at tt and ss_cold is XBG1P's drain-source
+(gp to kp, 1.423 V at tt): at the end of track bst falls only 0.25 ns after p1e with the extracted
+array's wiring, p1db rises and XBG2P pulls kp to 0.48 V while the bootstrap capacitor's bottom plate xpb
+is still at the input (0.77 V), so gp is still boosted to 1.88 V. By the plan the bottom plate returns to
+vss at p1e's fall, before the gate goes to vss at p1d's fall; the drawn array's delays break that order by
+about 0.15 ns. Not mended in this round (the row stays pending with these figures); a fifth attempt would
+delay kp's pull-down or quicken bst and xpb's discharge, each redrawn in layout/flip_array.py.
+
+### Mismatch on the three drawn blocks: 3 of 30 seeds leave the output common mode over 10 mV off vcm (make mc's command on a clone of fd7689e, 2026-12-26 11:38:43 to 12:11:54 UTC, beside other runs)
+Over the 30 fixed seeds at tt: settling error at most 0.00069 % at 45 ns, output offset sigma 0.0835 mV,
+output common mode at the end of the stretched hold 0.03 to 12.06 mV off vcm (sigma 3.21 mV; 10.74,
+11.43 and 12.06 mV over the own cm_loop row's 10 mV; 4 of 30 and sigma 3.63 mV before). The row is judged
+at the nominal die. Not mended: the cause named for the crossing miss (ctl against vbref) was not checked on
+these seeds.
+
+### CI took 47.3 minutes with the three blocks drawn (CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC; lowest-priority schematic and plot runs beside it from 13:08 UTC)
+rc 0: croft_hold ended SIGNOFF OPEN with only the pending switch_stress and the listed fault miss
+pd_divider_pdab open; pfa_core, cs_core and flip_core ended SIGNOFF PASS. croft_hold's spec check took
+1783 s (1380 s on 4a127b0 with pfa_stage alone drawn) and its faults check 952 s (724 s); beside them
+pfa_core's spec check 433 s (370 s), cs_core's 43 s and flip_core's 264 s. Within croft_hold's spec check
+the wake bench ran 945 to 1019 s a corner from 12:41 UTC and set the path, then sndr 312 to 654 s from
+12:57 UTC; the hold bench 191 to 218 s. This is over the plan's aim of about 30 minutes (36.5 minutes on
+4a127b0): the extracted output stage and array slow every transient of the whole circuit. CI's length was
+not measured between the two blocks' landing (1dfd09d and f03a362, 16 minutes apart); the first CI run
+after both, on 38daf8b, ran on a loaded machine (61.2 minutes, entry above). Not mended in this round: the
+wake bench's five phase cases at three corners are the first thing to shorten.
