@@ -829,3 +829,14 @@ the wake bench ran 945 to 1019 s a corner from 12:41 UTC and set the path, then 
 not measured between the two blocks' landing (1dfd09d and f03a362, 16 minutes apart); the first CI run
 after both, on 38daf8b, ran on a loaded machine (61.2 minutes, entry above). Not mended in this round: the
 wake bench's five phase cases at three corners are the first thing to shorten.
+
+### The input's edges reach the held output through the drawn array, about 0.01 % of 0.8 V (hold plot from signoff sim hold --corner tt on a clone of 5a25a53, 2026-12-26 13:08 to 13:25 UTC; layout/pair_caps.py on the extraction of 10:05 UTC)
+In the hold bench's stretched last hold the input source steps at 1210 ns, 60 ns after the sampling
+edge, with every input switch open. With flip_array extracted the held error jumps to about 0.01 % of
+0.8 V there and decays over 20 ns; with the array a schematic the same edge moves it by under 0.0001 %.
+The extraction's couplings are not mirrored at the inputs: vinn to voutn 1.31 fF against vinp to voutp
+0.095 fF (and vinp to voutn 0.036 fF against vinn to voutp 1.25 fF), so an input step puts a differential
+charge on the outputs; vinp and vinn also carry 21.08 and 19.66 fF of wiring (7 % apart). The rows read
+the error at 45 ns and are not affected; an input that changes while the IP holds (the next column's
+pixel) would be. Not mended in this round: the input lanes of layout/flip_array.py are to be mirrored,
+or shielded from the output lanes.
