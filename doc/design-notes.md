@@ -828,7 +828,8 @@ the wake bench ran 945 to 1019 s a corner from 12:41 UTC and set the path, then 
 4a127b0): the extracted output stage and array slow every transient of the whole circuit. CI's length was
 not measured between the two blocks' landing (1dfd09d and f03a362, 16 minutes apart); the first CI run
 after both, on 38daf8b, ran on a loaded machine (61.2 minutes, entry above). Not mended in this round: the
-wake bench's five phase cases at three corners are the first thing to shorten.
+wake bench's five phase cases at three corners are the first thing to shorten. The commits after 5a25a53
+change only documents, the plots and their script, and the reasons (not the keys) of the pending list.
 
 ### The input's edges reach the held output through the drawn array, about 0.01 % of 0.8 V (hold plot from signoff sim hold --corner tt on a clone of 5a25a53, 2026-12-26 13:08 to 13:25 UTC; layout/pair_caps.py on the extraction of 10:05 UTC)
 In the hold bench's stretched last hold the input source steps at 1210 ns, 60 ns after the sampling
