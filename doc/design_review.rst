@@ -201,7 +201,8 @@ last line of SIGNOFF PASS is.
        CI's length: 33.1 minutes on a clean clone of 72210ea (01:41:06 to 02:14:14 UTC) against 29.8 before, 36.5 on
        4a127b0 with the resized output stage, and 47.3 minutes with the three blocks drawn (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC, with
        lowest-priority runs beside it from 13:08 UTC): croft_hold's spec check 1783 s, its faults check 952 s, the wake
-       bench the longest path (945 to 1019 s a corner); not measured between the two blocks' landing (design notes)
+       bench the longest path (945 to 1019 s a corner); 47.6 minutes alone on a clean clone of 5110fc7 (13:50:02 to
+       14:37:37 UTC), the same figures; not measured between the two blocks' landing (design notes)
    * - E5
      - a gate boosted at the start of a track sees 1.6 V to a drain that still holds the last output
      - high

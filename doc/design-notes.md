@@ -830,6 +830,9 @@ not measured between the two blocks' landing (1dfd09d and f03a362, 16 minutes ap
 after both, on 38daf8b, ran on a loaded machine (61.2 minutes, entry above). Not mended in this round: the
 wake bench's five phase cases at three corners are the first thing to shorten. The commits after 5a25a53
 change only documents, the plots and their script, and the reasons (not the keys) of the pending list.
+A second CI run, alone on the machine, on a clean clone of 5110fc7 (2026-12-26 13:50:02 to 14:37:37 UTC):
+47.6 minutes, rc 0, the same last lines, every configuration's values.csv equal to the run on 5a25a53
+(compared with diff); croft_hold's spec check 1790 s, its faults check 950 s.
 
 ### The input's edges reach the held output through the drawn array, about 0.01 % of 0.8 V (hold plot from signoff sim hold --corner tt on a clone of 5a25a53, 2026-12-26 13:08 to 13:25 UTC; layout/pair_caps.py on the extraction of 10:05 UTC)
 In the hold bench's stretched last hold the input source steps at 1210 ns, 60 ns after the sampling
