@@ -72,11 +72,7 @@ def main(argv=None) -> int:
             hi = "max" in spec
             limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if hi else "")
             ext = [worst(figures, name, c, hi) for c in rt.CORNERS]
-            nets = ", ".join(sorted(netlists.get(name, set()))) or "–"
-            if nets == "configured":
-                nets = "no netlist: RTL, model and flow"
-            elif nets != "–" and drawn:
-                nets = drawn
+            nets = rt.netlist_words(netlists, name, drawn)
             schem = [worst(sch_figs, name, c, hi) for c in rt.CORNERS] if cfg == "croft_hold" else ["–"] * 3
             model = " / ".join(model_45ns(c) for c in rt.CORNERS) if name == "hold_settling" and cfg == "croft_hold" \
                 else "–"

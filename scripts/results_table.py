@@ -67,6 +67,15 @@ def load_run(out):
     return figures, netlists, status, verdict, drawn_netlists(out)
 
 
+def netlist_words(netlists: dict, name: str, drawn: str | None) -> str:
+    """The netlist cell of row name: a command bench's "configured" in words, else the run's drawn netlists
+    (drawn_netlists) where it kept any, else what values.csv says."""
+    nets = ", ".join(sorted(netlists.get(name, set()))) or "–"
+    if nets == "configured":
+        return "no netlist: RTL, model and flow (command bench)"
+    return drawn if nets != "–" and drawn else nets
+
+
 def drawn_netlists(out):
     """Which drawn blocks a run simulated from their extraction, in words; None where it kept no netlist of
     any. A netlist that the run kept names its source on its first two lines (the project's merge of
@@ -135,11 +144,7 @@ def main(argv=None) -> int:
             for c in CORNERS:
                 vals = figures.get(name, {}).get(c)
                 cells.append("–" if not vals else f"{(max(vals) if hi else min(vals)):.4g}")
-            nets = ", ".join(sorted(netlists.get(name, set()))) or "–"
-            if nets == "configured":
-                nets = "no netlist: RTL, model and flow (command bench)"
-            elif nets != "–" and core:
-                nets = core
+            nets = netlist_words(netlists, name, core)
             st = status.get(spec.get("about", ""), "")
             keys = [k for k in pending if k.startswith(cfg + ":") and
                     (k.split(":")[-1].split("/")[0] == name or k.endswith(f":{name}"))]

@@ -91,11 +91,11 @@ Sign-off run: the CI run on a clean clone of 5a25a53 with the shared documents b
 | track_phase_margin | ≥ 55 deg | 65.55 | 69.41 | 59.26 | extracted: pfa_stage (fingers merged), cs_stage (fingers merged), flip_array (fingers merged); other blocks schematic | 66.66 | 71.62 | 60.19 | – | met on the schematic |
 | cm_phase_margin | ≥ 55 deg | 69.18 | 70.58 | 67.41 | extracted: pfa_stage (fingers merged), cs_stage (fingers merged), flip_array (fingers merged); other blocks schematic | 69.14 | 70.47 | 67.43 | – | met on the schematic |
 | bias_startup | ≤ 1000 ns | 30.85 | 61.45 | 14.89 | extracted: pfa_stage (fingers merged), cs_stage (fingers merged), flip_array (fingers merged); other blocks schematic | 30.85 | 61.45 | 14.89 | – | met on the schematic |
-| logic_bench | ≤ 0 checks | 0 | – | – | no netlist: RTL, model and flow | – | – | – | – | met |
-| logic_reset | ≤ 0 outputs | 0 | – | – | no netlist: RTL, model and flow | – | – | – | – | met |
-| logic_route | ≤ 0 violations | 0 | – | – | no netlist: RTL, model and flow | – | – | – | – | met |
-| logic_slack_slow | ≥ 0 ns | 0.2875 | – | – | no netlist: RTL, model and flow | – | – | – | – | met |
-| logic_slack_fast | ≥ 0 ns | 0.1091 | – | – | no netlist: RTL, model and flow | – | – | – | – | met |
+| logic_bench | ≤ 0 checks | 0 | – | – | no netlist: RTL, model and flow (command bench) | – | – | – | – | met |
+| logic_reset | ≤ 0 outputs | 0 | – | – | no netlist: RTL, model and flow (command bench) | – | – | – | – | met |
+| logic_route | ≤ 0 violations | 0 | – | – | no netlist: RTL, model and flow (command bench) | – | – | – | – | met |
+| logic_slack_slow | ≥ 0 ns | 0.2875 | – | – | no netlist: RTL, model and flow (command bench) | – | – | – | – | met |
+| logic_slack_fast | ≥ 0 ns | 0.1091 | – | – | no netlist: RTL, model and flow (command bench) | – | – | – | – | met |
 | sampled_noise | ≤ 120 uVrms | 139.6 | 133.4 | 175.2 | extracted: pfa_stage (fingers merged), cs_stage (fingers merged), flip_array (fingers merged); other blocks schematic | 139.6 | 133.1 | 176 | – | stretch; missed on the schematic (stretch) |
 | model_sndr | ≥ 66 dB | 66.2 | 66.58 | 64.23 | extracted: pfa_stage (fingers merged), cs_stage (fingers merged), flip_array (fingers merged); other blocks schematic | – | – | – | – | stretch; missed on the schematic (stretch) |
 | cm_loop | ≤ 10 mV | 0.8164 | 2.427 | 2.111 | extracted: pfa_stage (fingers merged), cs_stage (fingers merged), flip_array (fingers merged); other blocks schematic | 1.348 | 3.251 | 2.84 | – | met on the schematic |
