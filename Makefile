@@ -1,4 +1,4 @@
-# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | model | sndr | boost | icm | flow | test
+# Croft-Hold: make sim | sweep-k CORNER=<tt|ss|ff> | corners | mc | layout | pex | gain-crossings | model | sndr | boost | icm | flow | test
 # Runs outside signoff need the kit's environment; signoff sets up its own.
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
@@ -75,11 +75,18 @@ pex: extract
 pytest:
 	python3 -m pytest -q tests
 
-# what CI runs. The drawn blocks' runs go one after another beside the whole circuit's, whose faults check
+# the DC gain rows at the crossings of passives against transistors (the trim code is chosen by the
+# transistor corner alone): fast passives at the high supply, slow ones at the low supply
+CROSS := signoff/gain_crossings.toml
+.PHONY: gain-crossings
+gain-crossings: extract
+	signoff run $(CROSS)
+
+# what CI runs. The drawn blocks' runs and the gain crossings go one after another beside the whole circuit's, whose faults check
 # keeps only two simulations going for nine minutes; their log is printed when all have ended, and any
 # run's failure fails the target
 test: pytest rules extract flow
-	( fail=0; for c in $(CORES); do echo "== signoff run $$c, run beside signoff run $(CONFIG) =="; \
+	( fail=0; for c in $(CORES) $(CROSS); do echo "== signoff run $$c, run beside signoff run $(CONFIG) =="; \
 	  signoff run $$c || fail=1; done; exit $$fail ) > build/cores.run.log 2>&1 & cores=$$!; \
 	signoff run $(CONFIG); whole=$$?; \
 	wait $$cores; drawn=$$?; \
