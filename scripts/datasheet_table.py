@@ -67,6 +67,7 @@ def main(argv=None) -> int:
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cfg in rt.CONFIGS:
         figures, netlists, status, _, drawn = runs[cfg]
+        figures = rt.by_column(figures, cfg)
         for spec in rt.load_limits(cfg):
             name = spec["name"]
             hi = "max" in spec

@@ -2,13 +2,14 @@
 <!-- results:begin --> and <!-- results:end -->; the table's first line names this generator and the run).
 
 Reads, for each configuration (croft_hold, the whole circuit; pfa_core, cs_core and flip_core, the drawn
-blocks), its build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which
+blocks; gain_crossings, the DC gain rows at passives against transistors), its build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which
 netlist) and spec/table.md (each row's limit and status), and the pending list. For each row of the
 specification and the project's own rows it prints the limit, the worst figure at each corner, the
 netlists it came from (which drawn blocks were simulated from their extraction: read from the first line
 of each netlist the run kept, and from the extractions the configuration's bench decks include
 themselves) and the status that signoff gave (met, or pending with the pending list's reason). A
-configuration whose run is missing stops it.
+configuration's corners that are not the three of the table (gain_crossings') stand in the column of their
+process. A configuration whose run is missing stops it.
 Usage: python3 scripts/results_table.py RUN_LABEL [README.md]
 """
 from __future__ import annotations
@@ -18,21 +19,42 @@ import os
 import re
 import sys
 
-CONFIGS = ("croft_hold", "pfa_core", "cs_core", "flip_core")
+CONFIGS = ("croft_hold", "pfa_core", "cs_core", "flip_core", "gain_crossings")
 DRAWN = ("pfa_stage", "cs_stage", "flip_array")
 INCLUDED = re.compile(r"^\.include\s+build/extracted/(\w+)\.merged\.spice", re.M)
 CORNERS = ("tt", "ss_cold", "ff_hot")
+COLUMN_OF_PROCESS = {"tt": "tt", "ss": "ss_cold", "ff": "ff_hot"}
+
+
+def load_config(name):
+    """The configuration signoff/NAME.toml with its locked limits where it has them (gain_crossings has
+    none): its rows and its corners."""
+    import tomllib
+    rows, corners = [], []
+    for p in (f"signoff/{name}.limits.toml", f"signoff/{name}.toml"):
+        if p.endswith(".limits.toml") and not os.path.isfile(p):
+            continue
+        with open(p, "rb") as fh:
+            data = tomllib.load(fh)
+        rows += data.get("spec", [])
+        corners += data.get("corner", [])
+    return rows, corners
 
 
 def load_limits(name):
-    import tomllib
-    rows = []
-    for p in (f"signoff/{name}.limits.toml", f"signoff/{name}.toml"):
-        with open(p, "rb") as fh:
-            data = tomllib.load(fh)
-        for spec in data.get("spec", []):
-            rows.append(spec)
-    return rows
+    return load_config(name)[0]
+
+
+def by_column(figures: dict, name: str) -> dict:
+    """Figures {row: {corner: values}} of configuration NAME re-keyed by the table's columns: a corner of
+    the three stands in its own, another in its process's."""
+    column = {c["name"]: (c["name"] if c["name"] in CORNERS else COLUMN_OF_PROCESS[c["process"]])
+              for c in load_config(name)[1]}
+    out = {}
+    for row, per in figures.items():
+        for corner, vals in per.items():
+            out.setdefault(row, {}).setdefault(column[corner], []).extend(vals)
+    return out
 
 
 def load_run(out):
@@ -135,6 +157,7 @@ def main(argv=None) -> int:
              "| row | limit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|"]
     for cfg in CONFIGS:
         figures, netlists, status, _, core = runs[cfg]
+        figures = by_column(figures, cfg)
         for spec in load_limits(cfg):
             name = spec["name"]
             limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if "max" in spec else "")

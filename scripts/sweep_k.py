@@ -14,10 +14,13 @@ What the search simulates (pfb_amp open loop with its bias generator, benches/op
   2. a fixed-seed mismatch run of the best candidate and its neighbours at 27 C, 1.2 V, 0 V output, which
      gives the spread of g_r in trim steps;
   3. candidates in order of their least gain at 27 C, searched by bisection: a candidate is tried with its
-     neighbours at the other eight supply and temperature points (-20/27/85 C x 1.08/1.2/1.32 V) at three
-     output levels (-0.4, 0, +0.4 V). g_r falls as the boost grows, at every point, so if a code passes the
-     rule every code with less boost (lower gain at 27 C) passes too: the bisection finds the passing code
-     with the most gain in at most FAR_TRIES tries (the dc_gain bench then judges it at nine levels);
+     neighbours at the other eight supply and temperature points (-20/27/85 C x 1.08/1.2/1.32 V), and at all
+     nine with fast (bcs) and with slow (wcs) passives where the corner's own are others, at three output
+     levels (-0.4, 0, +0.4 V). The code is chosen by the transistor corner alone, while M2's tail follows the
+     bias generator's poly resistor, so the code must hold over the passives spread: fast passives give the
+     most boost. g_r falls as the boost grows, at every point, so if a code passes the rule every code with
+     less boost (lower gain at 27 C) passes too: the bisection finds the passing code with the most gain in
+     at most FAR_TRIES tries (the dc_gain bench then judges it at nine levels);
   4. the mismatch run again at the code found, and the rule again with that code's own sigma; where it
      fails, the next code towards less boost, and so on (at most FAR_TRIES codes). The step shrinks about
      4x from code 0 to 63 while sigma of g_r does not, so sigma in steps at the best candidate of step 2
@@ -26,10 +29,12 @@ What the search simulates (pfb_amp open loop with its bias generator, benches/op
 How it chooses (R6 with the 3-sigma margin of case 2). With r = 1/A, which is proportional to g_r at a
 given point and output level, and the local step dr = |r(c) - r(c +- 1)|:
   - candidates: codes 1..62 that neither latch nor border a latching code at 27 C, 1.2 V;
-  - keep those whose neighbours c-1 and c+1 latch nowhere over the nine points and the output range;
-  - keep those whose margin min(r/dr) over the nine points and the output range is at least
+  - keep those whose neighbours c-1 and c+1 latch nowhere over the points (the nine, and the nine again
+    with each other passives corner) and the output range;
+  - keep those whose margin min(r/dr) over those points and the output range is at least
     1 + 3 * sigma_steps (one step plus three sigma of mismatch, in steps);
-  - of those, the one whose least gain over the other eight points and the output range is highest.
+  - of those, the one whose least gain over the points other than 27 C, 1.2 V with the corner's own
+    passives, and the output range, is highest.
 It prints `code`, `latching_codes`, `margin_excess_steps` (the chosen code's margin less 1 + 3 sigma),
 `sigma_steps` and `step_max_g0` as figures, and the tables as plain text. No code left: a message and exit
 status 3. A simulation that fails (a deck whose transient op stops is run once more with other steps, the
@@ -40,7 +45,8 @@ in units of G0: |1/A(c+1) - 1/A(c)| * A_unboosted, since A = gm1 * A2 / g_r with
 both runs. A code whose operating point was not found is left out of it, and named.
 
 --check (for CI): no search. The committed code c of this process (design/trim_codes.spice) and its
-neighbours at the nine points (nine output levels at 27 C, 1.2 V, three at the other eight), the mismatch
+neighbours at the nine points (nine output levels at 27 C, 1.2 V, three at the other eight) and at the nine
+again with each other passives corner (three levels), the mismatch
 sigma from the same fixed seeds at c, and the step figure. It prints `neighbours_latching` (how many of c-1
 and c+1 latch anywhere), `sigma_steps`, `margin_excess_steps` and `step_max_g0`; the rule's verdict is in
 those figures, so it exits 0 whenever every simulation ran (2 when one failed or no code is committed).
@@ -65,6 +71,7 @@ CODES = range(64)
 LEVELS = [round(-0.4 + 0.1 * i, 3) for i in range(9)]        # V, differential output
 NOMINAL = (27.0, 1.2)
 POINTS = [(t, v) for t in (-20.0, 27.0, 85.0) for v in (1.08, 1.2, 1.32)]
+PASSIVES = ("bcs", "wcs")                                      # the spread of resistors, capacitors and HBT
 LEVELS_FAR = [-0.4, 0.0, 0.4]                                # V, at the other eight points
 FAR_TRIES = 8                                                 # bisection steps at the other points, by count
 WORKERS = 4                                                   # ngspice runs at once, one thread each
@@ -118,7 +125,8 @@ def candidates(t27: dict) -> list[int]:
 
 
 def choose(t27: dict, others: dict, sigma_steps: float) -> tuple[int, dict]:
-    """Apply the rule. `others` maps each of the other eight points to its table."""
+    """Apply the rule. `others` maps each of the other points (the other eight, and the nine with each
+    other passives corner) to its table."""
     need = 1.0 + 3.0 * sigma_steps
     report = {"candidates": candidates(t27), "rejected": {}, "need_steps": need}
     best = None
@@ -231,6 +239,27 @@ def header_lines(path: str, mismatch_seed: int | None = None) -> list[str]:
             out.append(line.rstrip("\n"))
     if mismatch_seed is not None:
         out.append(f".option seed={mismatch_seed}")
+    return out
+
+
+PASSIVES_RE = re.compile(r"^(\.lib\s+\S*corner(RES|CAP|HBT)\.lib\s+)(res|cap|hbt)_(\w+)\s*$")
+
+
+def own_passives(hdr: list[str]) -> str:
+    """The passives corner of a header: its resistor, capacitor and HBT .lib lines must name one corner."""
+    found = {m.group(3): m.group(4) for m in map(PASSIVES_RE.match, (x.strip() for x in hdr)) if m}
+    if set(found) != {"res", "cap", "hbt"} or len(set(found.values())) != 1:
+        raise SimError(f"the header's passives .lib lines are not one corner of res, cap and hbt: {found}")
+    return next(iter(found.values()))
+
+
+def with_passives(hdr: list[str], corner: str) -> list[str]:
+    """The same header with the resistor, capacitor and HBT models of another corner."""
+    own_passives(hdr)
+    out = []
+    for line in hdr:
+        m = PASSIVES_RE.match(line.strip())
+        out.append(f"{m.group(1)}{m.group(3)}_{corner}" if m else line)
     return out
 
 
@@ -363,6 +392,7 @@ class Runner:
     def __init__(self, workdir: str, hdr_path: str, netlist: str, root: str):
         self.workdir, self.hdr_path, self.netlist, self.root = workdir, hdr_path, netlist, root
         self.hdr = header_lines(hdr_path)
+        self.own = own_passives(self.hdr)
         self.bad = set()                     # (code, level) at 27 C, 1.2 V with no operating point
 
     def nominal(self, tag: str, codes, levels) -> dict:
@@ -407,17 +437,20 @@ class Runner:
         return sigma
 
     def far(self, code: int) -> dict:
-        """c-1, c, c+1 at the other eight supply and temperature points, at LEVELS_FAR."""
+        """c-1, c, c+1 at LEVELS_FAR: at the other eight supply and temperature points with the corner's own
+        passives, and at all nine with each other passives corner. Keys (temp, vdd, passives)."""
         trio = [code - 1, code, code + 1]
         jobs = {}
         with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-            for temp, vdd in POINTS:
-                if (temp, vdd) == NOMINAL:
-                    continue
-                tag = f"c{code}_t{int(temp)}_v{vdd}".replace("-", "m")
-                jobs[(temp, vdd)] = pool.submit(simulate, self.workdir, tag,
-                                                deck(self.hdr, self.netlist, self.root, temp, vdd, trio, LEVELS_FAR),
-                                                trio, LEVELS_FAR)
+            for pas in [self.own] + [p for p in PASSIVES if p != self.own]:
+                hdr = self.hdr if pas == self.own else with_passives(self.hdr, pas)
+                for temp, vdd in POINTS:
+                    if (temp, vdd) == NOMINAL and pas == self.own:
+                        continue
+                    tag = f"c{code}_t{int(temp)}_v{vdd}_{pas}".replace("-", "m")
+                    jobs[(temp, vdd, pas)] = pool.submit(simulate, self.workdir, tag,
+                                                         deck(hdr, self.netlist, self.root, temp, vdd, trio,
+                                                              LEVELS_FAR), trio, LEVELS_FAR)
             return {p: job.result() for p, job in jobs.items()}
 
 
@@ -452,12 +485,13 @@ def check(run: Runner, process: str, corner: str) -> int:
     print(f"signed DC gain (dB) of codes {trio} at 27 C, 1.2 V, {corner}; columns: output level "
           f"{LEVELS[0]}..{LEVELS[-1]} V")
     print("\n".join(fmt_table(t27, trio)))
-    for (temp, vdd), t in others.items():
+    for (temp, vdd, pas), t in others.items():
         cells = "  ".join(f"{c}: " + " ".join(f"{20 * math.log10(t[(c, lev)]):.1f}" if t[(c, lev)] > 0 else "latch"
                                               for lev in LEVELS_FAR) for c in trio)
-        print(f"{temp:5.0f} C {vdd:.2f} V, levels {LEVELS_FAR} V (dB): {cells}")
+        print(f"{temp:5.0f} C {vdd:.2f} V {pas}, levels {LEVELS_FAR} V (dB): {cells}")
     rep = judge([t27] + list(others.values()), code, sigma)
-    print(f"code {code}: g_r in trim steps (least over the output range) at 27 C 1.2 V and the other points: "
+    print(f"code {code}: g_r in trim steps (least over the output range) at 27 C 1.2 V and the other points "
+          f"({', '.join(f'{t:.0f} C {v} V {p}' for t, v, p in others)}): "
           + " ".join(f"{margin_steps(t, code):.2f}" for t in [t27] + list(others.values())))
     print(f"code {code}: least gain {min(least_gain_db(t, code) for t in [t27] + list(others.values())):.2f} dB, "
           f"margin {rep['margin_steps']:.2f} steps (needs {rep['need_steps']:.2f})"
@@ -634,7 +668,7 @@ def main(argv=None) -> int:
         return 3
     for c, why in rep["rejected"].items():
         print(f"rejected code {c}: {why}")
-    print(f"chosen code {code}: least gain {rep['least_gain_db']:.1f} dB over the other eight points, "
+    print(f"chosen code {code}: least gain {rep['least_gain_db']:.1f} dB over the other points, "
           f"margin {rep['margin_steps']:.2f} steps (needs {rep['need_steps']:.2f})")
     with open(os.path.join(workdir, "sweep_k.json"), "w") as fh:
         json.dump({"process": process, "code": code, "sigma_steps": sigma_steps, "step_max_g0": step,

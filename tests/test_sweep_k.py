@@ -174,14 +174,18 @@ def test_sigma_is_taken_at_the_chosen_code(curve):
 
 # ---- the whole search and the check on a simulator stand-in with a known answer ----
 # g_r(c) = -0.05 + 0.1 ln(1 + c/8) G0 (+0.002 (lev/0.4)^2), so codes 0..5 latch at 27 C, 1.2 V and the
-# step shrinks from 0.0065 G0 near latching to 0.0026 G0 at code 30; -20 C, 1.32 V has 0.03 G0 less g_r
-# (the binding point); seeds move g_r by SEED_DG, whose spread is 0.004 G0 at every code, so sigma in
+# step shrinks from 0.0065 G0 near latching to 0.0026 G0 at code 30; -20 C, 1.32 V has 0.03 G0 less g_r;
+# fast passives (bcs) take PASSIVES_DG more off at every point (the binding point is -20 C, 1.32 V, bcs),
+# slow ones (wcs) add it; seeds move g_r by SEED_DG, whose spread is 0.004 G0 at every code, so sigma in
 # steps grows with the code and the rule's code is the first whose own sigma it meets.
 SEED_DG = [0.004 * x for x in (1, -1, 1, -1, 1, -1, 1, -1, 1, -1, 1, -1)]
+PASSIVES_DG = {"typ": 0.0, "bcs": -0.02, "wcs": 0.02}
+HEADER = ("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.lib /kit/cornerRES.lib res_typ\n.lib /kit/cornerCAP.lib cap_typ\n"
+          ".lib /kit/cornerHBT.lib hbt_typ\n.temp 27\n.param vdd=1.2\n")
 
 
-def _g_r(c, lev, temp, vdd, seed):
-    g = -0.05 + 0.1 * math.log(1 + c / 8) + 0.002 * (lev / 0.4) ** 2
+def _g_r(c, lev, temp, vdd, seed, pas="typ"):
+    g = -0.05 + 0.1 * math.log(1 + c / 8) + 0.002 * (lev / 0.4) ** 2 + PASSIVES_DG[pas]
     if (temp, vdd) == (-20.0, 1.32):
         g -= 0.03
     if seed is not None:
@@ -189,34 +193,42 @@ def _g_r(c, lev, temp, vdd, seed):
     return g
 
 
+def _passives(text):
+    found = {m.group(1): m.group(2) for m in re.finditer(r"^\.lib \S+ (res|cap|hbt)_(\w+?)(?:_mismatch)?$", text, re.M)}
+    assert set(found) == {"res", "cap", "hbt"} and len(set(found.values())) == 1, found
+    return found["res"]
+
+
 def _fake_simulate(workdir, tag, text, codes, levels, bad_out=None):
     temp = float(re.search(r"^\.temp (\S+)", text, re.M).group(1))
     vdd = float(re.search(r"^\.param vdd=(\S+)", text, re.M).group(1))
     seed = re.search(r"^\.option seed=(\d+)", text, re.M)
     seed = int(seed.group(1)) if seed else None
+    pas = _passives(text)
     if "vbcoff vbc 0 dc 0" in text.splitlines():
         return {(c, lev): 2000.0 for c in codes for lev in levels}
-    return {(c, lev): 2000.0 / _g_r(c, lev, temp, vdd, seed) for c in codes for lev in levels}
+    return {(c, lev): 2000.0 / _g_r(c, lev, temp, vdd, seed, pas) for c in codes for lev in levels}
 
 
-def _expected_code():
+def _expected_code(spread=("typ", "bcs", "wcs")):
     """The rule by brute force: the first code (least g_r, most boost) whose neighbours latch nowhere and
-    whose least margin over the points and levels is one step plus three of its own sigma."""
-    def margin(c, temp, vdd, lev):
-        r = _g_r(c, lev, temp, vdd, None)
-        dr = (abs(r - _g_r(c - 1, lev, temp, vdd, None)) + abs(_g_r(c + 1, lev, temp, vdd, None) - r)) / 2
+    whose least margin over the points, passives and levels is one step plus three of its own sigma."""
+    def margin(c, temp, vdd, lev, pas="typ"):
+        r = _g_r(c, lev, temp, vdd, None, pas)
+        dr = (abs(r - _g_r(c - 1, lev, temp, vdd, None, pas)) + abs(_g_r(c + 1, lev, temp, vdd, None, pas) - r)) / 2
         return r / dr
 
     for c in range(1, 63):
         dr0 = (abs(_g_r(c, 0.0, 27.0, 1.2, None) - _g_r(c - 1, 0.0, 27.0, 1.2, None))
                + abs(_g_r(c + 1, 0.0, 27.0, 1.2, None) - _g_r(c, 0.0, 27.0, 1.2, None))) / 2
         sigma = statistics.pstdev(SEED_DG) / dr0
-        lat = any(_g_r(n, lev, t, v, None) <= 0 for n in (c - 2, c - 1, c, c + 1) for (t, v) in sweep_k.POINTS
-                  for lev in sweep_k.LEVELS)
+        lat = any(_g_r(n, lev, t, v, None, p) <= 0 for n in (c - 2, c - 1, c, c + 1) for (t, v) in sweep_k.POINTS
+                  for lev in sweep_k.LEVELS for p in spread)
         if lat:
             continue
         m = min([margin(c, 27.0, 1.2, lev) for lev in sweep_k.LEVELS]
-                + [margin(c, t, v, lev) for (t, v) in sweep_k.POINTS for lev in sweep_k.LEVELS_FAR])
+                + [margin(c, t, v, lev, p) for (t, v) in sweep_k.POINTS for lev in sweep_k.LEVELS_FAR
+                   for p in spread])
         if m >= 1 + 3 * sigma:
             return c, sigma, m - 1 - 3 * sigma
     raise AssertionError("no code in the stand-in")
@@ -225,7 +237,7 @@ def _expected_code():
 @pytest.fixture
 def standin(tmp_path, monkeypatch):
     header = tmp_path / "header.spice"
-    header.write_text("* tt\n.lib /kit/cornerMOSlv.lib mos_tt\n.temp 27\n.param vdd=1.2\n")
+    header.write_text(HEADER)
     monkeypatch.setattr(sweep_k, "simulate", _fake_simulate)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
@@ -248,6 +260,32 @@ def test_search_finds_the_rule_code_with_its_own_sigma(standin, capsys):
     assert fig["margin_excess_steps"] == pytest.approx(excess, abs=1e-3)
     assert fig["latching_codes"] == 6
     assert fig["step_max_g0"] == pytest.approx(0.1 * math.log(9 / 8), rel=1e-3)   # codes 0 and 1
+
+
+def test_the_passives_spread_moves_the_code_away_from_latching(standin, capsys):
+    # fast passives take 0.02 G0 off g_r: with them among the points the rule's code has less boost than
+    # with the corner's own passives alone
+    code, _, _ = _expected_code()
+    alone, _, _ = _expected_code(spread=("typ",))
+    assert code > alone
+    assert sweep_k.main([]) == 0
+    assert _figures(capsys.readouterr().out)["code"] == code
+
+
+def test_a_header_without_one_passives_corner_fails(standin, capsys):
+    (standin / "header.spice").write_text(HEADER.replace("cap_typ", "cap_bcs"))
+    assert sweep_k.main([]) == 2
+    (standin / "header.spice").write_text(HEADER.replace(".lib /kit/cornerHBT.lib hbt_typ\n", ""))
+    assert sweep_k.main(["--check"]) == 2
+    assert "passives" in capsys.readouterr().err
+
+
+def test_passives_header_swaps_resistors_capacitors_and_hbt_only():
+    hdr = HEADER.splitlines()
+    out = sweep_k.with_passives(hdr, "bcs")
+    assert [x for x in out if "corner" in x] == [".lib /kit/cornerMOSlv.lib mos_tt", ".lib /kit/cornerRES.lib res_bcs",
+                                                 ".lib /kit/cornerCAP.lib cap_bcs", ".lib /kit/cornerHBT.lib hbt_bcs"]
+    assert sweep_k.own_passives(hdr) == "typ" and sweep_k.own_passives(out) == "bcs"
 
 
 def test_check_of_the_committed_code(standin, capsys):

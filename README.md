@@ -36,7 +36,11 @@ of the whole circuit, with the three drawn blocks' extractions) and one configur
 with DRC, LVS, extraction and its own row on it: `signoff/pfa_core.toml` (the first stage: hold settling),
 `signoff/cs_core.toml` (the output stage: the hold loop's phase margin) and `signoff/flip_core.toml` (the
 sampling array: hold settling), at the corners tt (1.2 V, 27 C), ss_cold (ss, 1.08 V, -20 C) and ff_hot
-(ff, 1.32 V, 85 C). Each cell is the worst figure at that corner; the netlist column says which netlists
+(ff, 1.32 V, 85 C). A fifth configuration, `signoff/gain_crossings.toml`, runs the DC gain bench with each
+process's code at the crossings of passives against transistors, at -20, 27 and 85 C: tt and ss devices
+with fast passives at 1.32 V, where the boost is largest, and tt and ff devices with slow passives at 1.08 V,
+where it is smallest; its rows stand in the column of their process. Each cell is the worst figure at that
+corner; the netlist column says which netlists
 the run simulated: pfa_stage, cs_stage and flip_array from their layouts' extraction, the other three
 blocks (bias_gen, sc_cmfb, phase_gen) schematics with estimated wire loads (signoff's status words "on the
 schematic" refer to those). "Pending" rows are listed in `signoff/pending` with their reason, and are not signed
@@ -96,7 +100,8 @@ the stretched hold is off vcm by 0.03 to 12.06 mV (sigma 3.21 mV), above the own
 bash .ci/run          # installs what it uses, prints signoff/pending, then runs: make test
 make test             # pytest, the three layouts and the rule script on each, their extraction,
                       # the logic flow, then signoff run signoff/croft_hold.toml with the drawn
-                      # blocks' runs (pfa_core, cs_core, flip_core) one after another beside it
+                      # blocks' runs (pfa_core, cs_core, flip_core) and the gain crossings
+                      # (gain_crossings) one after another beside it
                       # (their log printed after)
 ```
 
@@ -141,7 +146,7 @@ everything that failed is on the pending list, and is not a sign-off.
   measures, the model's block runs and its benches (`model_params.py`, `model.py`, `sndr.py`), the spectrum
   and the transistor record's reader, the raw-file reader, the results tables' generators.
 - `tests/`: pytest; `tests/cases/` holds the inputs the project writes; `tests/faults/` the planted faults.
-- `signoff/`: the four configurations (croft_hold, pfa_core, cs_core, flip_core), the equal copies of the
+- `signoff/`: the five configurations (croft_hold, pfa_core, cs_core, flip_core, gain_crossings), the equal copies of the
   locked limits, the pending list.
 - `doc/`: the datasheet (`datasheet.md`) with its plots and their script (`doc/plots/`), the ports and
   interfaces, the design notes, the review table (`design_review.rst`), the plots of the three layouts.

@@ -41,7 +41,9 @@ this page is simulated with the three blocks' extracted netlists unless the tabl
 The process corners we sign off are tt (1.2 V, 27 °C), ss_cold (ss devices, 1.08 V, −20 °C, slow
 resistors and capacitors) and ff_hot (ff devices, 1.32 V, 85 °C, fast resistors and capacitors). The DC gain
 and the trim code's neighbours are judged at all nine combinations of −20, 27 and 85 °C with 1.08, 1.2
-and 1.32 V at each process.
+and 1.32 V at each process. Since the trim code follows the transistor corner alone, the DC gain is also
+judged with passives of the other extreme, at −20, 27 and 85 °C: tt and ss devices with fast passives at
+1.32 V, and tt and ff devices with slow passives at 1.08 V.
 
 ## How it works
 
@@ -167,10 +169,16 @@ neighbours stay non-latching at all nine supply and temperature points. Of those
 the highest least gain, with a margin of one trim step plus three sigma of mismatch at every point. The
 sign-off run checks the committed code's neighbours and margin rather than repeating the whole search.
 
+The code follows the transistor corner alone, while the boost also follows the poly resistor of the bias
+generator, which sets the current of the cross-coupled pair. Fast passives give the most boost, so the
+search and the sign-off check judge each code at the nine points with fast and with slow passives too.
+A higher code gives less boost. Where the gain is least, at 1.08 V and 85 °C, the boost adds only a few
+dB, so the codes chosen this way still meet the DC gain row at every point (results table).
+
 | process | code | t5..t0 |
 |---|---|---|
-| tt | 28 | 011100 |
-| ss | 10 | 001010 |
+| tt | 46 | 101110 |
+| ss | 41 | 101001 |
 | ff | 51 | 110011 |
 
 The trim pins must be static while the IP runs. A code chosen for one process corner is not valid at
@@ -319,4 +327,4 @@ At the time of the run named in the results table they are the following:
 - the common-mode row at one crossing corner;
 - the planted fault on the first divider's power-down cut-off, which the power-down row does not catch
   (the dc_gain row catches it);
-- the full trim search, which runs outside CI (run again on this design: the same codes).
+- the full trim search, which runs outside CI (run on this design with the rule over the passives spread: it chose the codes above).

@@ -844,3 +844,29 @@ charge on the outputs; vinp and vinn also carry 21.08 and 19.66 fF of wiring (7 
 the error at 45 ns and are not affected; an input that changes while the IP holds (the next column's
 pixel) would be. Not mended in this round: the input lanes of layout/flip_array.py are to be mirrored,
 or shielded from the output lanes.
+
+## Trim codes over the passives spread
+
+### The tt and ss codes latched with fast passives at 1.32 V (signoff run signoff/gain_crossings.toml on 412ed01's design, 2026-12-27 00:47:56 to 00:49:47 UTC)
+Seen: with bcs resistors, capacitors and HBT at 1.32 V the dc_gain bench gave -99.1 / -98.7 / -108.7 dB
+(latching, printed negative) at -20 / 27 / 85 C with the ss code 10, and -119.8 dB at -20 C with the tt
+code 28, both neighbours latching at each of those points. With wcs passives at 1.08 V the gain held (least
+74.0 dB, ff, 85 C). The specification's corners run each process with its own passives only, and the
+crossing corner ss_rc_bcs sits at 1.08 V, where the margin is wide.
+Cause: M2's tail is a copy of the constant-gm loop's current, which its rppd sets, while the loads and M1,
+which set G0, run from ibias. At ss, 1.32 V, -20 C (benches/gain_split.sp, signoff sim
+benches/crossings.toml gain_split --schematic --at vdd=1.32 at ss_cold_hv and ss_rc_bcs, 00:36 to 00:39
+UTC) the tail carried 6.17 uA with bcs passives against 4.48 uA with wcs (rppd 10 % low, current up
+38 %), and k gm2 less M2's gds rose from 9.4 to 12.6 uS against 11.1 uS of the loads and M1: the boost
+moved by about 0.3 G0, against the plan's window of about 0.15 G0 for g_r at one code. The search had
+chosen each code with its own passives, next to the edge of latching.
+Fix: the search and its CI check judge each code and its neighbours at the nine points with the corner's
+own passives and again with bcs and with wcs ones (scripts/sweep_k.py, Runner.far); the rule, the
+objective and the mismatch margin are as before. A higher code gives less boost, and where the gain is
+least it buys little: scratch runs of the search's decks on the extraction (00:44 to 00:47 UTC) gave 77.1
+dB at code 10 and 74.6 dB at code 58 at ss, wcs, 1.08 V, 85 C, while codes above 28 no longer latch with
+bcs passives at 1.32 V. The full searches (signoff sim signoff/croft_hold.toml sweepk -D sweepk_mode= at the
+three corners, 00:50:34 to 01:18:12 UTC) chose tt 46, ss 41 and ff 51 (ff unchanged; its binding point is
+its own bcs corner at -20 C, 1.32 V). The same configuration then met every row: least 87.9 dB with fast
+passives at 1.32 V, no neighbour latching, and 74.0 dB with slow passives at 1.08 V (signoff run
+signoff/gain_crossings.toml, 01:21:49 to 01:23:14 UTC). No circuit changed, so no block was redrawn.
