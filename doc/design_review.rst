@@ -24,14 +24,14 @@ last line of SIGNOFF PASS is.
      - M2 is a source-coupled pair with its own tail from the constant-gm leg; PMOS loads driven by the
        CMFB through an NMOS mirror, so the common-mode loop runs through both stages
      - rows dc_gain and code_neighbours at the nine supply and temperature points of every corner; the
-       dc_gain bench prints the output and o1 common mode of each operating point: the row met at every point, least gain 76.13 / 77.08 / 74.92 dB at tt / ss_cold / ff_hot
+       dc_gain bench prints the output and o1 common mode of each operating point: the row met at every point, least gain 75.10 / 75.18 / 75.00 dB at tt / ss_cold / ff_hot (the CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, codes tt 46, ss 41, ff 51)
    * - R2
      - one code cannot hold over -20 to 85 C; the first divider leaves strong inversion at ss, 1.08 V
      - high
      - constant-gm tail for M2; M1 cascoded; cs_stage's load cascode biased with twice the current and the
        first stage's PMOS loads doubled in width (gain-row attempts 2 and 3, design notes); first divider
        V_EB at least 0.25 V
-     - dc_gain: least 76.13 / 77.08 / 74.92 dB (tt / ss_cold / ff_hot), no neighbour latching at any of the 27 points; benches/gain_split.sp prints each stage's gain and g_r with and without the boost
+     - dc_gain: least 75.10 / 75.18 / 75.00 dB (tt / ss_cold / ff_hot, the CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, codes tt 46, ss 41, ff 51), no neighbour latching at any of the 27 points, nor with fast passives at 1.32 V (configuration gain_crossings, least 87.95 dB, same run); benches/gain_split.sp prints each stage's gain and g_r with and without the boost
        (design notes); amp_knet block bench: V_EB 0.2647 V at ss_cold (signoff sim benches/crossings.toml
        amp_knet --schematic, 2026-12-25 16:10 UTC)
    * - R3
@@ -60,7 +60,7 @@ last line of SIGNOFF PASS is.
      - high
      - the code rule with one step plus three sigma, sigma measured at the chosen code; the offset bench
        flags a latched seed and keeps it
-     - row trim_margin (sweep-k's check of the committed code) and the offset row at 30 seeds: trim_margin 0.9074 / 0.566 / 0.01931 steps; offset sigma 0.0812 mV over 30 seeds
+     - row trim_margin (sweep-k's check of the committed code) and the offset row at 30 seeds: trim_margin 0.5232 / 0.6978 / 1.12 steps, judged with fast and slow passives too; offset sigma 0.0835 mV over 30 seeds (the CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, codes tt 46, ss 41, ff 51)
    * - R7
      - the ibias pin grounded in power-down
      - medium
@@ -108,13 +108,13 @@ last line of SIGNOFF PASS is.
      - a common-mode loop with two inversions runs to a rail
      - high
      - ctl drives NMOS units whose current a PMOS diode mirrors into the loads (three inversions)
-     - own row cm_loop; row cm_phase_margin: cm_loop 0.816 / 2.427 / 2.111 mV, cm_phase_margin 69.18 / 70.58 / 67.41 deg
-       (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC; sc_cmfb's Cr 0.4 pF and Ct 0.6 pF since the blocks were drawn, design notes)
+     - own row cm_loop; row cm_phase_margin: cm_loop 0.806 / 2.446 / 2.111 mV, cm_phase_margin 69.13 / 70.48 / 67.41 deg
+       (the CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, codes tt 46, ss 41, ff 51; sc_cmfb's Cr 0.4 pF and Ct 0.6 pF since the blocks were drawn, design notes)
    * - case 2
      - the trim rule ignores three sigma of mismatch
      - high
      - one step plus three sigma at every point, sigma at the chosen code
-     - own row trim_margin: 0.9074 / 0.566 / 0.01931 steps above one step plus three sigma
+     - own row trim_margin: 0.5232 / 0.6978 / 1.12 steps above one step plus three sigma (the CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, codes tt 46, ss 41, ff 51)
    * - case 3
      - the power-down current leaves out the vcm pin
      - medium
@@ -161,8 +161,8 @@ last line of SIGNOFF PASS is.
        part dR at most 12 ohm at every corner, from a quadratic fit over 0.4 to 0.8 V
      - own rows input_delta_r and input_ron (boost bench, CI run on a clean clone of 72210ea, 2026-12-26 01:41 to 02:14 UTC): dR 1.13 / 2.434 / 0.69 ohm, ron at most 103.0 / 141.1 / 93.41 ohm at tt / ss_cold / ff_hot;
        row tran_sndr: 90.68 / 84.01 dB at tt / ss_cold (37.28 dB at ss_cold on the plain gates of 4791b05, design notes);
-       with the blocks drawn dR 1.133 / 2.491 / 0.69 ohm, ron at most 106.0 / 147.7 / 94.94 ohm, tran_sndr 93.28 / 75.70 dB
-       (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC)
+       with the blocks drawn dR 1.133 / 2.491 / 0.69 ohm, ron at most 106.0 / 147.7 / 94.94 ohm, tran_sndr 92.96 / 75.37 dB
+       (the CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, codes tt 46, ss 41, ff 51)
    * - E2
      - the noise factor was taken at tt; ff_hot needs about five times less amplifier noise power
      - medium

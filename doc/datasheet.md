@@ -142,23 +142,23 @@ not see it) raises that capacitance, and the stage runs at 0.5 mA a side to keep
 the track loop needs it. The first stage's part goes as kT/(beta Cc), so Cc is 5.5 pF. Further cuts cost
 more than the power row allows: see the design notes ("Sampled noise").
 
-The bench also lists each phase's largest contributors. At tt, in the CI run on a clean clone of 5a25a53
-(2026-12-26 12:37:00 to 13:24:18 UTC, the three blocks extracted), the estimate is 139.64 µVrms: 2kT/Cs
-64.37, track 82.19 and hold 92.74 µVrms (133.41 at ss_cold, 175.18 at ff_hot: the stretch row is missed at
+The bench also lists each phase's largest contributors. At tt, in the CI run on a clean clone of 0d137fe
+(2026-12-27 01:24:23 to 02:31:37 UTC, the three blocks extracted), the estimate is 139.74 µVrms: 2kT/Cs
+64.37, track 82.25 and hold 92.83 µVrms (133.42 at ss_cold, 175.18 at ff_hot: the stretch row is missed at
 every corner). Each row below is one device of a matched pair, and the pair gives twice its share.
 
 | contributor (one of a pair) | hold, µVrms | share | track, µVrms | share | largest sources |
 |---|---|---|---|---|---|
-| pfa_stage PMOS load (48u/1u) | 30.01 | 10.5 % | 25.62 | 9.7 % | channel 74 to 75 %, induced gate 17 to 18 % |
-| cs_stage PMOS common source (432u/0.5u) | 28.60 | 9.5 % | 27.17 | 10.9 % | channel 83 %, induced gate 16 % |
-| pfa_stage input device M1 (80u/1u) | 27.61 | 8.9 % | 23.46 | 8.2 % | channel 69 to 73 %, induced gate 16 to 22 % |
-| cs_stage zero resistor Rz (rppd, 354 Ω) | 24.33 | 6.9 % | 23.00 | 7.8 % | body 95 % |
-| cs_stage NMOS load (108u/1u) | 18.57 | 4.0 % | 17.65 | 4.6 % | channel 79 %, induced gate 20 % |
-| k-network PMOS (0.25u/0.5u) | 15.23 | 2.7 % | 12.03 | 2.1 % | flicker 62 to 66 % |
-| by block: pfa_stage / cs_stage / flip_array | 66.55 / 59.33 / 25.51 | 51.5 / 40.9 / 7.6 % | 56.04 / 56.29 / 20.43 | 46.5 / 46.9 / 6.2 % | |
+| pfa_stage PMOS load (48u/1u) | 30.00 | 10.4 % | 25.60 | 9.7 % | channel 74 to 75 %, induced gate 17 to 18 % |
+| cs_stage PMOS common source (432u/0.5u) | 28.75 | 9.6 % | 27.31 | 11.0 % | channel 82 to 83 %, induced gate 16 % |
+| pfa_stage input device M1 (80u/1u) | 27.61 | 8.8 % | 23.45 | 8.1 % | channel 69 to 73 %, induced gate 16 to 22 % |
+| cs_stage zero resistor Rz (rppd, 354 Ω) | 24.22 | 6.8 % | 22.89 | 7.7 % | body 95 % |
+| cs_stage NMOS load (108u/1u) | 18.66 | 4.0 % | 17.73 | 4.7 % | channel 79 %, induced gate 20 % |
+| k-network PMOS (0.25u/0.5u) | 15.40 | 2.8 % | 12.14 | 2.2 % | flicker 64 to 69 % |
+| by block: pfa_stage / cs_stage / flip_array | 66.59 / 59.44 / 25.52 | 51.5 / 41.0 / 7.6 % | 56.03 / 56.38 / 20.43 | 46.4 / 47.0 / 6.2 % | |
 
-At the top plates the track phase reads 141.46 µVrms at tt (143.56 at ss_cold, 154.81 at ff_hot) in the
-same run, against 82.19 at the outputs.
+At the top plates the track phase reads 141.50 µVrms at tt (143.59 at ss_cold, 154.81 at ff_hot) in the
+same run, against 82.25 at the outputs.
 
 ## Trimming
 
@@ -208,8 +208,8 @@ netlist, every instance of it.
 
 - Drive each input from at most 500 Ω. The gate-boosted input switches add 95 to 148 Ω over the swing
   and the corners, and their resistance's even part over the swing is under 2.5 Ω (row input_delta_r). A
-  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise of 93.3 dB at tt and
-  75.7 dB at ss_cold (row tran_sndr, the CI run on 5a25a53), so near Nyquist the sampled noise, not the
+  full-scale 4.84 MHz input then gives an SNDR of the whole circuit without noise of 93.0 dB at tt and
+  75.4 dB at ss_cold (row tran_sndr, the CI run on 0d137fe), so near Nyquist the sampled noise, not the
   distortion, sets the SNDR.
 - Keep the input common mode at vcm. With it 0.1 V above or below vcm the held value stays within
   0.0103 % of 0.8 V at tt and ff_hot and within 0.039 % at ss_cold (inputs below vcm). The output common
@@ -318,13 +318,13 @@ The plots are made by `doc/plots/make_plots.py` from the runs that `doc/plots/ca
 
 The rows still pending, each with its reason and best figure, are printed by CI from `signoff/pending`.
 At the time of the run named in the results table they are the following:
-- the two stretch rows. The sampled noise is missed at every corner (about 134 to 172 µVrms against
+- the two stretch rows. The sampled noise is missed at every corner (about 133 to 175 µVrms against
   120; see "Noise"). The model's SNDR, which that noise limits, meets the 66 dB at tt and ss_cold and
-  misses it at ff_hot (64.4 dB).
-- the switch stress row at ff_hot, where p1d and two inner nodes of the bootstrap rise up to 69 mV above
-  the 1.32 V supply;
+  misses it at ff_hot (64.2 dB).
+- the switch stress row, missed at every corner with the drawn array (1.38 to 1.43 V against 1.32 V);
 - the output common mode's range against the input common mode (see the integration notes);
 - the common-mode row at one crossing corner;
 - the planted fault on the first divider's power-down cut-off, which the power-down row does not catch
   (the dc_gain row catches it);
-- the full trim search, which runs outside CI (run on this design with the rule over the passives spread: it chose the codes above).
+- the full trim search, which runs outside CI (run on this design with the rule over the passives
+  spread: it chose the codes above).

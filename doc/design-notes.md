@@ -870,3 +870,14 @@ three corners, 00:50:34 to 01:18:12 UTC) chose tt 46, ss 41 and ff 51 (ff unchan
 its own bcs corner at -20 C, 1.32 V). The same configuration then met every row: least 87.9 dB with fast
 passives at 1.32 V, no neighbour latching, and 74.0 dB with slow passives at 1.08 V (signoff run
 signoff/gain_crossings.toml, 01:21:49 to 01:23:14 UTC). No circuit changed, so no block was redrawn.
+
+### The new codes in the sign-off run (CI run on a clean clone of 0d137fe, 2026-12-27 01:24:23 to 02:31:37 UTC, 67.2 minutes with lowest-priority plot and schematic runs beside it throughout)
+Every configuration ended as before: croft_hold SIGNOFF OPEN on the pending switch_stress and the listed
+fault miss pd_divider_pdab alone, pfa_core, cs_core and flip_core SIGNOFF PASS, and gain_crossings SIGNOFF
+PASS (least 87.95 dB with fast passives at 1.32 V, 74.01 dB with slow ones at 1.08 V). With less boost at
+tt and ss the least DC gain over the 27 points is 75.10 / 75.18 / 75.00 dB (76.18 / 77.11 / 75.00 with the
+codes 28 / 10), and hold settling at 45 ns rose from 4.7e-5 to 3.6e-4 % at tt and from 0.00088 to 0.0016 %
+at ss_cold, against 0.05 %. The listed misses moved by less than a tenth: sampled noise 139.74 / 133.42 /
+175.18 uVrms (139.64 / 133.41 / 175.18), model SNDR and switch stress unchanged. trim_margin, now judged
+with fast and slow passives too, is 0.52 / 0.70 / 1.12 steps. croft_hold's spec check took 2612 s and its
+faults check 1272 s (1783 and 952 s on 5a25a53, with fewer runs beside it).
