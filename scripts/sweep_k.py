@@ -72,7 +72,7 @@ LEVELS = [round(-0.4 + 0.1 * i, 3) for i in range(9)]        # V, differential o
 NOMINAL = (27.0, 1.2)
 POINTS = [(t, v) for t in (-20.0, 27.0, 85.0) for v in (1.08, 1.2, 1.32)]
 PASSIVES = ("bcs", "wcs")                                      # the spread of resistors, capacitors and HBT
-LEVELS_FAR = [-0.4, 0.0, 0.4]                                # V, at the other eight points
+LEVELS_FAR = [-0.4, 0.0, 0.4]                                # V, at the other points
 FAR_TRIES = 8                                                 # bisection steps at the other points, by count
 WORKERS = 4                                                   # ngspice runs at once, one thread each
 WINDOW = 14                                                   # codes nearest to latching, whole range at 27 C
@@ -242,12 +242,12 @@ def header_lines(path: str, mismatch_seed: int | None = None) -> list[str]:
     return out
 
 
-PASSIVES_RE = re.compile(r"^(\.lib\s+\S*corner(RES|CAP|HBT)\.lib\s+)(res|cap|hbt)_(\w+)\s*$")
+PASSIVES_RE = re.compile(r"^(\.lib\s+\S*corner(?:RES|CAP|HBT)\.lib\s+)(res|cap|hbt)_(\w+)\s*$")
 
 
 def own_passives(hdr: list[str]) -> str:
     """The passives corner of a header: its resistor, capacitor and HBT .lib lines must name one corner."""
-    found = {m.group(3): m.group(4) for m in map(PASSIVES_RE.match, (x.strip() for x in hdr)) if m}
+    found = {m.group(2): m.group(3) for m in map(PASSIVES_RE.match, (x.strip() for x in hdr)) if m}
     if set(found) != {"res", "cap", "hbt"} or len(set(found.values())) != 1:
         raise SimError(f"the header's passives .lib lines are not one corner of res, cap and hbt: {found}")
     return next(iter(found.values()))
@@ -259,7 +259,7 @@ def with_passives(hdr: list[str], corner: str) -> list[str]:
     out = []
     for line in hdr:
         m = PASSIVES_RE.match(line.strip())
-        out.append(f"{m.group(1)}{m.group(3)}_{corner}" if m else line)
+        out.append(f"{m.group(1)}{m.group(2)}_{corner}" if m else line)
     return out
 
 
