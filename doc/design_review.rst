@@ -3,7 +3,7 @@ Croft-Hold review table
 
 This is the project's one review table. It holds every fault found in the plan: the first design review
 (R1 to R13), the second review's three cases, the review of the plan's additions (D1 to D5), and the
-review of its third additions (E1 to E5) with T1 and P1 from the review of the landed circuit. Each row
+review of its third additions (E1 to E5) with T1, P1 and H1 from the review of the landed circuit. Each row
 gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it.
 Figures are from the CI run on a clean clone of 49e6532 (bash .ci/run with an empty HOME, 2026-12-25 21:17:23 to 21:47:13 UTC; trim codes tt 28, ss 10, ff 51; croft_hold SIGNOFF OPEN, pfa_core SIGNOFF PASS; every figure equal to the CI run on 1adbe5a of 18:02 UTC) unless another run is named; the rows E1 to T1 name their own runs, and R5, case 1, E1, E4 and E5 add figures with the three blocks drawn and extracted (the CI run on a clean clone of 5a25a53, 2026-12-26 12:37:00 to 13:24:18 UTC). A figure that meets a row is not a sign-off: only a
 last line of SIGNOFF PASS is.
@@ -228,3 +228,9 @@ last line of SIGNOFF PASS is.
      - medium
      - the search and its check also judge fast and slow passives: codes tt 46, ss 41
      - gain_crossings and trim_margin, in CI
+   * - H1
+     - at slow devices, 1.08 V, 85 C the held value depends on the previous sample; after a wake the first hold
+       at slow corners sits at the band's edge
+     - low
+     - none: the datasheet states both
+     - not covered by a bench

@@ -2,8 +2,9 @@
 
 Croft-Hold is a fully differential flip-around sample-and-hold IP for the shared 12-bit column readout of an
 image sensor, on IHP SG13G2 `sg13_lv` devices at 1.2 V (1.08 to 1.32 V, -20 to 85 C). It samples a 0.8 Vpp
-differential input at 10 MS/s onto 2 pF per side and holds it on a 2 pF load per side to 0.05 %, 45 ns into
-hold; it powers down between rows and is holding again within 1 us of wake-up. Its amplifier is a two-stage
+differential input at 10 MS/s onto 2 pF per side and holds it on a 2 pF load per side, where the output
+settles to within 0.05 % of full scale of its final value 45 ns into hold; it powers down between rows and
+settles to that accuracy again within 1 us of wake-up. Its amplifier is a two-stage
 Miller amplifier whose first stage (a cascoded NMOS pair) has its output conductance partly cancelled by
 positive feedback: a cross-coupled pair, driven through a trimmed geometric-ratio MOS attenuator (the
 k-network, six static trim pins), adds the last few dB of DC gain where the first stage is weakest. The

@@ -2,9 +2,9 @@
 
 Croft-Hold is a fully differential flip-around sample-and-hold for the shared 12-bit column readout of an
 image sensor, built on IHP SG13G2 `sg13_lv` devices from one 1.2 V supply. It samples a 0.8 Vpp
-differential input at 10 MS/s onto 2 pF per side and holds it on the next stage's 2 pF per side to 0.05 %
-of full scale 45 ns into hold. It powers down between rows and holds to that accuracy again within 1 µs
-of the release of power-down.
+differential input at 10 MS/s onto 2 pF per side and holds it on the next stage's 2 pF per side. The
+output settles to within 0.05 % of full scale of its final value 45 ns into hold. The IP powers down between
+rows and settles to that accuracy again within 1 µs of the release of power-down.
 
 The amplifier is a two-stage Miller amplifier. Its first stage is a cascoded NMOS pair with PMOS current
 loads, and a cross-coupled pair cancels part of that stage's output conductance. The cross-coupled pair
@@ -193,7 +193,8 @@ bench's bias mirror drops out.
 After pd falls, two registers synchronise the release to rising edges of clk. The bias generator starts
 on the second rising edge, and a preset then holds the outputs and the common-mode loop at vcm for three
 more clock periods while the bias settles. The first period after the preset is always a full track, so
-the first good hold comes about six periods after the release. The sequencing logic is the RTL
+the first good hold comes six or seven periods after the release. At slow corners the first hold after
+the preset lies at the edge of the 0.05 % band. The sequencing logic is the RTL
 `rtl/wake_seq.sv`, taken through the kit's stock OpenROAD flow; the transistor benches run its routed
 netlist, every instance of it.
 
@@ -219,6 +220,9 @@ netlist, every instance of it.
   from those runs, the output common mode stays within the 10 mV of the common-mode row for an input
   common mode from about vcm − 70 mV to vcm + 30 mV. That range is an estimate and was not simulated at its
   ends.
+- The held value lies within 0.05 % of full scale of the input at the three corners we sign off, but not
+  at slow devices with 1.08 V and 85 °C, where it also depends on the previous sample because the reset in
+  track leaves part of the previous held value.
 - Load each output with 2 pF. The hold loop's margins are judged with that load and with the flip
   capacitors, so a heavier load lowers them.
 - Take vcm from a low-impedance 0.6 V reference. It feeds the top-plate reset, the output ties and the
