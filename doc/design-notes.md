@@ -881,3 +881,12 @@ at ss_cold, against 0.05 %. The listed misses moved by less than a tenth: sample
 175.18 uVrms (139.64 / 133.41 / 175.18), model SNDR and switch stress unchanged. trim_margin, now judged
 with fast and slow passives too, is 0.52 / 0.70 / 1.12 steps. croft_hold's spec check took 2612 s and its
 faults check 1272 s (1783 and 952 s on 5a25a53, with fewer runs beside it).
+
+### trim_margin below zero at tt and ss_cold on the every-block-schematic run (signoff sim signoff/croft_hold.toml sweepk --schematic at the three corners on 0d137fe's design, 2026-12-27 01:24 to 02:34 UTC)
+The check gave -0.72 / -1.39 / +0.82 steps at tt / ss_cold / ff_hot, against 0.52 / 0.70 / 1.12 on the
+merged extraction in the CI run. The codes' least g_r in steps is the same on both netlists (18.70 / 17.86
+against 18.61 / 17.84); the 12-seed sigma is not: 6.14 / 6.09 steps on the schematic's pieces against
+5.70 / 5.38 on the extraction, where the merged devices take one mismatch draw each. The search picks the
+code with the most gain that passes, so its margin is thin by design, and 12 seeds give sigma to about
+20 %. The codes stay as the search on the netlist that CI judges chose them; the schematic's figures are on
+the pending list (trim_margin_schematic).
