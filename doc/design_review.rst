@@ -219,9 +219,9 @@ last line of SIGNOFF PASS is.
      - medium
      - the transfer staircase with the input common mode 0.1 V above and below vcm (make icm, benches/transfer_cm.sp);
        the datasheet states the range
-     - make icm's command with the three blocks drawn (clone of fd7689e, 2026-12-26 12:10 to 12:28 UTC): held
-       value within 0.0103 % of 0.8 V at tt and ff_hot and 0.039 % at ss_cold (0.0092 % at worst before the
-       blocks were drawn); output common mode 45 ns into hold up to 31.0 mV off vcm (ss_cold, +0.1 V), so about
+     - make icm's command with the three blocks drawn and the codes tt 46, ss 41 (2026-12-27 03:41 to 04:21 UTC): held
+       value within 0.0103 % of 0.8 V at tt and ff_hot and 0.046 % at ss_cold (0.039 % with the codes tt 28, ss 10; 0.0092 % at worst before the
+       blocks were drawn); output common mode 45 ns into hold up to 30.9 mV off vcm (ss_cold, +0.1 V), so about
        vcm - 70 mV to vcm + 30 mV keeps it within 10 mV (a linear estimate; pending list, input_cm_range)
    * - P1
      - codes chosen with each process's own passives; tt and ss latch with fast passives at 1.32 V

@@ -216,10 +216,10 @@ netlist, every instance of it.
   75.4 dB at ss_cold (row tran_sndr, the CI run on 0d137fe), so near Nyquist the sampled noise, not the
   distortion, sets the SNDR.
 - Keep the input common mode at vcm. With it 0.1 V above or below vcm the held value stays within
-  0.0103 % of 0.8 V at tt and ff_hot and within 0.039 % at ss_cold (inputs below vcm). The output common
+  0.0103 % of 0.8 V at tt and ff_hot and within 0.046 % at ss_cold (inputs below vcm). The output common
   mode 45 ns into hold, however, moves by up to 0.31 V per volt of the input's offset (ss_cold, inputs above
-  vcm; 0.13 to 0.21 V/V otherwise), against 0.8 to 2.4 mV with the inputs at vcm (make icm's command and
-  the hold bench on the design of fd7689e, 2026-12-26 11:27 to 12:28 UTC; design notes). Scaled linearly
+  vcm; 0.13 to 0.21 V/V otherwise), against 0.8 to 2.4 mV with the inputs at vcm (make icm's command on
+  this design, 2026-12-27 03:41 to 04:21 UTC, and the hold bench of the CI run on 0d137fe; design notes). Scaled linearly
   from those runs, the output common mode stays within the 10 mV of the common-mode row for an input
   common mode from about vcm − 70 mV to vcm + 30 mV. That range is an estimate and was not simulated at its
   ends.
@@ -231,7 +231,7 @@ netlist, every instance of it.
 - Take vcm from a low-impedance 0.6 V reference. It feeds the top-plate reset, the output ties and the
   common-mode loop. Around the end of the preset after a wake the IP draws up to about 0.12 mA from it for
   about 200 ns: the bench's 1 kΩ source then sags by up to 0.12 V (wake bench at tt, case ph300, signoff
-  sim wake on the design of fd7689e, 2026-12-26 11:27 to 11:38 UTC), which a vcm shared by many columns
+  sim wake --corner tt on this design, 2026-12-27 04:00 to 04:21 UTC), which a vcm shared by many columns
   must absorb.
 - Sink 10 µA at ibias from a mirror. The pin rises towards vdd in power-down, so the mirror must tolerate
   that.

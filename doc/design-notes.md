@@ -890,3 +890,11 @@ against 18.61 / 17.84); the 12-seed sigma is not: 6.14 / 6.09 steps on the schem
 code with the most gain that passes, so its margin is thin by design, and 12 seeds give sigma to about
 20 %. The codes stay as the search on the netlist that CI judges chose them; the schematic's figures are on
 the pending list (trim_margin_schematic).
+
+### The input common-mode runs with the new codes (make icm's command on this design, 2026-12-27 03:41 to 04:21 UTC)
+The output common mode 45 ns into hold with the input common mode 0.1 V above / below vcm is the same to
+0.1 mV as with the codes tt 28, ss 10 (30.9 / 13.7 mV at ss_cold, 21.2 / 12.5 mV at tt), so the range of
+the pending row input_cm_range is unchanged. The held error at ss_cold rose from 0.0277 / 0.0390 % to
+0.0338 / 0.0461 % of 0.8 V. With code 41 the boost at ss is smaller (least DC gain 75.2 against 77.1 dB);
+how that reaches the held error was not analysed. It stays inside 0.05 % at 0.1 V off vcm, outside the estimated
+range of vcm - 70 mV to vcm + 30 mV that the datasheet gives.
