@@ -82,9 +82,9 @@ CROSS := signoff/gain_crossings.toml
 gain-crossings: extract
 	signoff run $(CROSS)
 
-# what CI runs. The drawn blocks' runs and the gain crossings go one after another beside the whole circuit's, whose faults check
-# keeps only two simulations going for nine minutes; their log is printed when all have ended, and any
-# run's failure fails the target
+# what CI runs. The drawn blocks' runs and the gain crossings go one after another beside the whole
+# circuit's, whose faults check keeps only two simulations going for nine minutes; their log is printed
+# when all have ended, and any run's failure fails the target
 test: pytest rules extract flow
 	( fail=0; for c in $(CORES) $(CROSS); do echo "== signoff run $$c, run beside signoff run $(CONFIG) =="; \
 	  signoff run $$c || fail=1; done; exit $$fail ) > build/cores.run.log 2>&1 & cores=$$!; \

@@ -67,8 +67,9 @@ def main(argv=None) -> int:
              "|---|---|---|---|---|---|---|---|---|---|---|"]
     for cfg in rt.CONFIGS:
         figures, netlists, status, _, drawn = runs[cfg]
-        figures = rt.by_column(figures, cfg)
-        for spec in rt.load_limits(cfg):
+        specs, corners = rt.load_config(cfg)
+        figures = rt.by_column(figures, corners)
+        for spec in specs:
             name = spec["name"]
             hi = "max" in spec
             limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if hi else "")

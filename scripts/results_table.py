@@ -2,8 +2,9 @@
 <!-- results:begin --> and <!-- results:end -->; the table's first line names this generator and the run).
 
 Reads, for each configuration (croft_hold, the whole circuit; pfa_core, cs_core and flip_core, the drawn
-blocks; gain_crossings, the DC gain rows at passives against transistors), its build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which
-netlist) and spec/table.md (each row's limit and status), and the pending list. For each row of the
+blocks; gain_crossings, the DC gain rows at passives against transistors), its
+build/signoff/NAME/spec/values.csv (every judged figure, where it was taken and on which netlist) and
+spec/table.md (each row's limit and status), and the pending list. For each row of the
 specification and the project's own rows it prints the limit, the worst figure at each corner, the
 netlists it came from (which drawn blocks were simulated from their extraction: read from the first line
 of each netlist the run kept, and from the extractions the configuration's bench decks include
@@ -41,15 +42,11 @@ def load_config(name):
     return rows, corners
 
 
-def load_limits(name):
-    return load_config(name)[0]
-
-
-def by_column(figures: dict, name: str) -> dict:
-    """Figures {row: {corner: values}} of configuration NAME re-keyed by the table's columns: a corner of
-    the three stands in its own, another in its process's."""
+def by_column(figures: dict, corners: list) -> dict:
+    """Figures {row: {corner: values}} re-keyed by the table's columns, given the configuration's corners
+    (load_config): a corner of the three stands in its own column, another in its process's."""
     column = {c["name"]: (c["name"] if c["name"] in CORNERS else COLUMN_OF_PROCESS[c["process"]])
-              for c in load_config(name)[1]}
+              for c in corners}
     out = {}
     for row, per in figures.items():
         for corner, vals in per.items():
@@ -157,8 +154,9 @@ def main(argv=None) -> int:
              "| row | limit | tt | ss_cold | ff_hot | netlist | status |", "|---|---|---|---|---|---|---|"]
     for cfg in CONFIGS:
         figures, netlists, status, _, core = runs[cfg]
-        figures = by_column(figures, cfg)
-        for spec in load_limits(cfg):
+        specs, corners = load_config(cfg)
+        figures = by_column(figures, corners)
+        for spec in specs:
             name = spec["name"]
             limit = (f"≥ {spec['min']}" if "min" in spec else "") + (f"≤ {spec['max']}" if "max" in spec else "")
             unit = spec.get("unit", "")
