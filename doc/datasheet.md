@@ -333,5 +333,7 @@ At the time of the run named in the results table they are the following:
 - the common-mode row at one crossing corner;
 - the planted fault on the first divider's power-down cut-off, which the power-down row does not catch
   (the dc_gain row catches it);
+- the trim margin on the every-block-schematic run at tt and ss_cold, where the mismatch sigma of the
+  schematic's pieces is larger than on the extraction that the sign-off run judges;
 - the full trim search, which runs outside CI (run on this design with the rule over the passives
   spread: it chose the codes above).
