@@ -898,3 +898,12 @@ the pending row input_cm_range is unchanged. The held error at ss_cold rose from
 0.0338 / 0.0461 % of 0.8 V. With code 41 the boost at ss is smaller (least DC gain 75.2 against 77.1 dB);
 how that reaches the held error was not analysed. It stays inside 0.05 % at 0.1 V off vcm, outside the estimated
 range of vcm - 70 mV to vcm + 30 mV that the datasheet gives.
+
+### CI's length with the passives spread in the trim check (CI runs on clean clones of 0d137fe and 074809c, 2026-12-27)
+The run on 0d137fe took 67.2 minutes (01:24:23 to 02:31:37 UTC) and the one on 074809c 82.7 minutes
+(02:43:39 to 04:06:21 UTC), both with lowest-priority plot, schematic and mismatch runs beside them
+throughout; croft_hold's spec check took 2612 and 3257 s, its faults check 1272 and 1536 s. Both are
+under CI's 120 minutes and over the plan's aim of about 30 (review row E4). The sweepk check now runs the
+nine points again with each other passives corner (26 runs of three codes at tt, 17 at ss_cold and
+ff_hot, against 8), and gain_crossings adds 12 dc_gain runs (186 s in the run on 074809c). A run alone on
+the machine was not finished when this note was written.
